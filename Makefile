@@ -1,0 +1,74 @@
+# ---------------------------------------------------------------------------
+# Makefile  builds, checks and signs off the ag12t library
+# ---------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PDK     ?= sky130A
+CELLS   := $(notdir $(wildcard cells/ag12t_*))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+STEP    := tclsh bin/step
+JOBS    ?= $(shell nproc)
+
+.SECONDEXPANSION:
+.PHONY: all signoff test tests mag mag-update views lef pending-check sizing clean
+
+all: views
+
+# ---------------------------------------------------------------------------
+# Layout and views
+# ---------------------------------------------------------------------------
+
+mag: $(CELLS:%=build/mag/%.mag)
+
+build/mag/%.mag: cells/$$*/$$*.tcl magic/frame.tcl template/ag12t.tcl | build/log
+	$(MAGIC) $< > build/log/mag_$*.log 2>&1 || { tail -20 build/log/mag_$*.log; exit 1; }
+	@test -s $@ || { echo "mag: $* was not written"; exit 1; }
+
+mag-update: mag
+	for cell in $(CELLS); do cp build/mag/$$cell.mag cells/$$cell/$$cell.mag; done
+
+views: $(CELLS:%=build/lef/%.lef)
+
+build/lef/%.lef: cells/$$*/$$*.mag magic/views.tcl | build/log
+	CELL=$* $(MAGIC) magic/views.tcl > build/log/views_$*.log 2>&1 || { tail -20 build/log/views_$*.log; exit 1; }
+	@test -s $@ && test -s build/spice/$*.spice || { echo "views: $* has no LEF or netlist"; exit 1; }
+
+# Copies built LEF over the committed views; CI never calls it
+lef: views
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+build/log:
+	mkdir -p $@
+
+# ---------------------------------------------------------------------------
+# Sign-off
+# ---------------------------------------------------------------------------
+
+signoff: mag views
+	signoff run signoff/ag12t.toml
+
+pending-check:
+	tclsh bin/pending-check
+
+sizing:
+	tclsh bench/sizing.tcl
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+tests:
+	tclsh tests/all.tcl
+
+test:
+	$(STEP) tests         120 -- tclsh tests/all.tcl
+	$(STEP) mag           180 -- $(MAKE) -j$(JOBS) mag
+	$(STEP) views         180 -- $(MAKE) -j$(JOBS) views
+	$(STEP) signoff      1200 --last "SIGNOFF (PASS|OPEN)" -- signoff run signoff/ag12t.toml
+	$(STEP) pending-check  60 -- tclsh bin/pending-check
+	@echo "---- signoff/pending"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+clean:
+	rm -rf build

@@ -1,0 +1,130 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 2114 1536 2124
+rect -1298 -880 1574 2114
+rect -1260 -1308 1536 -880
+<< nwell >>
+rect -38 380 314 854
+<< pwell >>
+rect 0 0 276 380
+<< nmos >>
+rect 123 70 153 174
+<< pmoshvt >>
+rect 123 416 153 596
+<< ndiff >>
+rect 70 139 123 174
+rect 70 105 78 139
+rect 112 105 123 139
+rect 70 70 123 105
+rect 153 139 206 174
+rect 153 105 164 139
+rect 198 105 206 139
+rect 153 70 206 105
+<< pdiff >>
+rect 70 557 123 596
+rect 70 523 78 557
+rect 112 523 123 557
+rect 70 489 123 523
+rect 70 455 78 489
+rect 112 455 123 489
+rect 70 416 123 455
+rect 153 557 206 596
+rect 153 523 164 557
+rect 198 523 206 557
+rect 153 489 206 523
+rect 153 455 164 489
+rect 198 455 206 489
+rect 153 416 206 455
+<< ndiffc >>
+rect 78 105 112 139
+rect 164 105 198 139
+<< pdiffc >>
+rect 78 523 112 557
+rect 78 455 112 489
+rect 164 523 198 557
+rect 164 455 198 489
+<< poly >>
+rect 123 596 153 622
+rect 123 333 153 416
+rect 36 323 153 333
+rect 36 289 52 323
+rect 86 289 153 323
+rect 36 279 153 289
+rect 123 174 153 279
+rect 123 44 153 70
+<< polycont >>
+rect 52 289 86 323
+<< locali >>
+rect 0 799 29 833
+rect 63 799 121 833
+rect 155 799 213 833
+rect 247 799 276 833
+rect 62 557 128 799
+rect 62 523 78 557
+rect 112 523 128 557
+rect 62 489 128 523
+rect 62 455 78 489
+rect 112 455 128 489
+rect 62 428 128 455
+rect 164 557 247 600
+rect 198 523 247 557
+rect 164 489 247 523
+rect 198 455 247 489
+rect 29 323 86 391
+rect 29 289 52 323
+rect 29 273 86 289
+rect 78 139 112 178
+rect 78 17 112 105
+rect 164 139 247 455
+rect 198 105 247 139
+rect 164 66 247 105
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+<< viali >>
+rect 29 799 63 833
+rect 121 799 155 833
+rect 213 799 247 833
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+<< metal1 >>
+rect 0 833 276 864
+rect 0 799 29 833
+rect 63 799 121 833
+rect 155 799 213 833
+rect 247 799 276 833
+rect 0 768 276 799
+rect 0 17 276 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+rect 0 -48 276 -17
+<< labels >>
+rlabel locali 29 273 86 391 0 A
+port 1 nsew signal input
+rlabel locali 164 273 247 391 0 Y
+port 2 nsew signal output
+rlabel metal1 0 -48 276 48 0 VGND
+port 3 nsew ground bidirectional abutment
+rlabel pwell 0 60 20 80 0 VNB
+port 4 nsew ground bidirectional
+rlabel nwell 0 720 20 740 0 VPB
+port 5 nsew power bidirectional
+rlabel metal1 0 768 276 864 0 VPWR
+port 6 nsew power bidirectional abutment
+<< properties >>
+string FIXED_BBOX 0 0 276 816
+string generator cells/ag12t_inv_1/ag12t_inv_1.tcl
+string LEFclass CORE
+string LEFsite ag12t_site
+string LEFsymmetry X Y
+string MASKHINTS_NSDM 0 0 276 380
+string MASKHINTS_PSDM 0 380 276 816
+string MASKHINTS_HVTP 0 380 276 816
+<< end >>
