@@ -11,18 +11,24 @@ rect -38 380 314 854
 << pwell >>
 rect 0 0 276 380
 << nmos >>
-rect 123 70 153 174
+rect 123 70 153 200
 << pmoshvt >>
 rect 123 416 153 596
 << ndiff >>
-rect 70 139 123 174
-rect 70 105 78 139
-rect 112 105 123 139
-rect 70 70 123 105
-rect 153 139 206 174
-rect 153 105 164 139
-rect 198 105 206 139
-rect 153 70 206 105
+rect 70 186 123 200
+rect 70 152 78 186
+rect 112 152 123 186
+rect 70 118 123 152
+rect 70 84 78 118
+rect 112 84 123 118
+rect 70 70 123 84
+rect 153 186 206 200
+rect 153 152 164 186
+rect 198 152 206 186
+rect 153 118 206 152
+rect 153 84 164 118
+rect 198 84 206 118
+rect 153 70 206 84
 << pdiff >>
 rect 70 557 123 596
 rect 70 523 78 557
@@ -39,8 +45,10 @@ rect 153 455 164 489
 rect 198 455 206 489
 rect 153 416 206 455
 << ndiffc >>
-rect 78 105 112 139
-rect 164 105 198 139
+rect 78 152 112 186
+rect 78 84 112 118
+rect 164 152 198 186
+rect 164 84 198 118
 << pdiffc >>
 rect 78 523 112 557
 rect 78 455 112 489
@@ -53,7 +61,7 @@ rect 36 323 153 333
 rect 36 289 52 323
 rect 86 289 153 323
 rect 36 279 153 289
-rect 123 174 153 279
+rect 123 200 153 279
 rect 123 44 153 70
 << polycont >>
 rect 52 289 86 323
@@ -76,11 +84,14 @@ rect 198 455 247 489
 rect 29 323 86 391
 rect 29 289 52 323
 rect 29 273 86 289
-rect 78 139 112 178
-rect 78 17 112 105
-rect 164 139 247 455
-rect 198 105 247 139
-rect 164 66 247 105
+rect 78 186 112 204
+rect 78 118 112 152
+rect 78 17 112 84
+rect 164 186 247 455
+rect 198 152 247 186
+rect 164 118 247 152
+rect 198 84 247 118
+rect 164 66 247 84
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17

@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] .. .. magic frame.tcl]
 
 # Device widths from the sizing sweep
-set wn 0.52
+set wn 0.65
 set wp 0.90
 
 set nbottom 0.35
