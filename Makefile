@@ -4,7 +4,7 @@
 
 SHELL   := /bin/bash
 PDK     ?= sky130A
-CELLS   := $(notdir $(wildcard cells/ag12t_*))
+CELLS   := $(foreach dir,$(wildcard cells/ag12t_*),$(if $(wildcard $(dir)/$(notdir $(dir)).tcl),$(notdir $(dir))))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 STEP    := tclsh bin/step

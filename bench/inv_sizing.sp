@@ -37,6 +37,7 @@ ag12t_inv_1 sizing sweep against sky130_fd_sc_hd__inv_1
 .param wn     = 0.42
 .param wp     = 0.42
 .param sdext  = 0.26
+.param cwire  = 0.48f
 
 .param tstart = {tper}
 .param tend   = {tper*(ncyc+1)}
@@ -56,9 +57,12 @@ ag12t_inv_1 sizing sweep against sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The kit's schematic carries no diffusion areas. These drains are given
-* theirs (sdext beyond the gate), so the DUT is the slower of the two.
+* The kit's schematic carries no diffusion areas or wiring. These drains are
+* given theirs (sdext beyond the gate), and A and Y the wiring capacitance of
+* the drawn cell (cwire, from its extraction), so the DUT is the slower.
 .subckt ag12t_inv_1_sweep A Y VGND VNB VPB VPWR
+CWA A VGND {cwire}
+CWY Y VGND {cwire}
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 + ad={wn*sdext} as={wn*sdext} pd={2*(wn+sdext)} ps={2*(wn+sdext)}
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15

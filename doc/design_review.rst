@@ -189,5 +189,20 @@ the plan.
 4. Runs
 =======
 
-The figures of this review come from ``make test`` on an 8-core machine, and are
-restated each time the review changes.
+The step bounds of D4 were measured with ``bash .ci/run`` on a fresh clone of commit
+``fa22c1a``, held to two cores with ``taskset -c 0,1`` and run with an empty HOME on
+2026-12-19. The figures are given in the following table.
+
+================  ==========  ===========  ===========
+step              bound (s)   wall (s)     peak (MB)
+================  ==========  ===========  ===========
+tests             120         4.2          7
+mag               180         1.2          67
+views             180         1.1          67
+signoff           1200        9.4          400
+pending-check     60          0.1          7
+whole run         3000        16.2
+================  ==========  ===========  ===========
+
+The run ended in ``SIGNOFF OPEN`` with every failing item on an open row, and
+``PENDING-CHECK PASS 117 rows``.

@@ -13,7 +13,7 @@ rect 0 0 276 380
 << nmos >>
 rect 123 70 153 200
 << pmoshvt >>
-rect 123 416 153 596
+rect 123 416 153 636
 << ndiff >>
 rect 70 186 123 200
 rect 70 152 78 186
@@ -30,32 +30,40 @@ rect 153 84 164 118
 rect 198 84 206 118
 rect 153 70 206 84
 << pdiff >>
-rect 70 557 123 596
-rect 70 523 78 557
-rect 112 523 123 557
-rect 70 489 123 523
-rect 70 455 78 489
-rect 112 455 123 489
-rect 70 416 123 455
-rect 153 557 206 596
-rect 153 523 164 557
-rect 198 523 206 557
-rect 153 489 206 523
-rect 153 455 164 489
-rect 198 455 206 489
-rect 153 416 206 455
+rect 70 611 123 636
+rect 70 577 78 611
+rect 112 577 123 611
+rect 70 543 123 577
+rect 70 509 78 543
+rect 112 509 123 543
+rect 70 475 123 509
+rect 70 441 78 475
+rect 112 441 123 475
+rect 70 416 123 441
+rect 153 611 206 636
+rect 153 577 164 611
+rect 198 577 206 611
+rect 153 543 206 577
+rect 153 509 164 543
+rect 198 509 206 543
+rect 153 475 206 509
+rect 153 441 164 475
+rect 198 441 206 475
+rect 153 416 206 441
 << ndiffc >>
 rect 78 152 112 186
 rect 78 84 112 118
 rect 164 152 198 186
 rect 164 84 198 118
 << pdiffc >>
-rect 78 523 112 557
-rect 78 455 112 489
-rect 164 523 198 557
-rect 164 455 198 489
+rect 78 577 112 611
+rect 78 509 112 543
+rect 78 441 112 475
+rect 164 577 198 611
+rect 164 509 198 543
+rect 164 441 198 475
 << poly >>
-rect 123 596 153 622
+rect 123 636 153 662
 rect 123 333 153 416
 rect 36 323 153 333
 rect 36 289 52 323
@@ -70,24 +78,29 @@ rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
 rect 247 799 276 833
-rect 62 557 128 799
-rect 62 523 78 557
-rect 112 523 128 557
-rect 62 489 128 523
-rect 62 455 78 489
-rect 112 455 128 489
-rect 62 428 128 455
-rect 164 557 247 600
-rect 198 523 247 557
-rect 164 489 247 523
-rect 198 455 247 489
+rect 62 611 128 799
+rect 62 577 78 611
+rect 112 577 128 611
+rect 62 543 128 577
+rect 62 509 78 543
+rect 112 509 128 543
+rect 62 475 128 509
+rect 62 441 78 475
+rect 112 441 128 475
+rect 62 428 128 441
+rect 164 611 247 640
+rect 198 577 247 611
+rect 164 543 247 577
+rect 198 509 247 543
+rect 164 475 247 509
+rect 198 441 247 475
 rect 29 323 86 391
 rect 29 289 52 323
 rect 29 273 86 289
 rect 78 186 112 204
 rect 78 118 112 152
 rect 78 17 112 84
-rect 164 186 247 455
+rect 164 186 247 441
 rect 198 152 247 186
 rect 164 118 247 152
 rect 198 84 247 118

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] .. .. magic frame.tcl]
 
 # Device widths from the sizing sweep
 set wn 0.65
-set wp 0.90
+set wp 1.10
 
 set nbottom 0.35
 set ntop    [expr {$nbottom + $wn}]
