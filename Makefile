@@ -21,7 +21,9 @@ all: views
 
 mag: $(CELLS:%=build/mag/%.mag)
 
+# Magic exits 0 after a script error, so the old output goes first
 build/mag/%.mag: cells/$$*/$$*.tcl magic/frame.tcl template/ag12t.tcl | build/log
+	rm -f $@
 	$(MAGIC) $< > build/log/mag_$*.log 2>&1 || { tail -20 build/log/mag_$*.log; exit 1; }
 	@test -s $@ || { echo "mag: $* was not written"; exit 1; }
 
@@ -31,6 +33,7 @@ mag-update: mag
 views: $(CELLS:%=build/lef/%.lef)
 
 build/lef/%.lef: cells/$$*/$$*.mag magic/views.tcl | build/log
+	rm -f $@ build/spice/$*.spice
 	CELL=$* $(MAGIC) magic/views.tcl > build/log/views_$*.log 2>&1 || { tail -20 build/log/views_$*.log; exit 1; }
 	@test -s $@ && test -s build/spice/$*.spice || { echo "views: $* has no LEF or netlist"; exit 1; }
 
