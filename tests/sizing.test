@@ -17,7 +17,7 @@ proc case_text {name} {
 }
 
 proc parse_case {name {wn_list {0.42 0.52}} {wp_list {0.42 0.55}}} {
-    sizing::parse_output [case_text $name] $name $wn_list $wp_list
+    sizing::parse_output [case_text $name] $name [list $wn_list $wp_list]
 }
 
 proc point_of {run wn wp} {

@@ -1,0 +1,434 @@
+ag12t_dlclkp_1 sizing sweep against sky130_fd_sc_hd__dlclkp_1
+* ---------------------------------------------------------------------------
+* dlclkp_sizing.sp  clock path and output sweep of ag12t_dlclkp_1
+* ---------------------------------------------------------------------------
+*
+* Definitions
+*   tcr     CLK rising 50 % to GCLK rising 50 %, cycle 2
+*   tcf     CLK falling 50 % to GCLK falling 50 %, cycle 2
+*   slew_clock
+*           10-90 % transition time at CLK, mean of rise and fall, cycle 2
+*   slew_gate
+*           10-90 % transition time at GATE, mean of its fall and rise
+*   vhigh   least v(GCLK)/vsup over the windows in which GCLK must be high
+*   vlow    greatest v(GCLK)/vsup over the windows in which GCLK must be low
+*   epwr, edrv, energy
+*           energy per cycle from the cell's VPWR, from vdrv and in all,
+*           GATE held high (cycles 1 and 2)
+*   epwr_low, edrv_low, energy_low
+*           the same with GATE held low (cycles 4 and 5)
+* A measure that finds no crossing prints -1.
+*
+* CLK is a 100 MHz clock, high for the first half of each cycle. GATE
+* starts high and moves only while CLK is high, so the latch must hold:
+*   cycles 0 to 3  GCLK pulses, cycle 0 settles the bench
+*   cycle 3        GATE falls 1/4 into the cycle, GCLK must stay high
+*   cycles 4 to 6  GCLK must stay low
+*   cycle 6        GATE rises 1/4 into the cycle, GCLK must stay low
+*   cycle 7        GCLK pulses
+* GCLK must sit in its band from tsettle after each CLK edge until the
+* next one. Each energy window starts 1/8 cycle before its first cycle.
+
+* ---------------------------------------------------------------------------
+* Corner
+* ---------------------------------------------------------------------------
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vsup=1.8
+.temp 25
+
+* ---------------------------------------------------------------------------
+* Stimulus and load
+* ---------------------------------------------------------------------------
+.param tper    = 10n
+.param tdelay  = 1n
+.param tedge   = 50p
+.param tsettle = {tper/8}
+.param ncyc    = 2
+.param cload   = 4f
+.param sdext   = 0.26
+.param kwire   = 1
+
+* swept widths, and the fixed width of every other device
+.param wclk    = 0.42
+.param wnand   = 0.42
+.param wn_out  = 0.65
+.param wp_out  = 0.90
+.param wkeep   = 0.42
+
+* edges, measured from the ideal sources
+.param tzero     = {tdelay + tedge/2}
+.param tgate_off = {tzero + 3.25*tper}
+.param tgate_on  = {tzero + 6.25*tper}
+.param ton       = {tzero + 0.875*tper}
+.param toff      = {tzero + 3.875*tper}
+.param tend      = {tzero + 7.875*tper}
+
+* values for the control block
+.csparam vsup      = {vsup}
+.csparam tper      = {tper}
+.csparam tsettle   = {tsettle}
+.csparam tzero     = {tzero}
+.csparam tgate_off = {tgate_off}
+.csparam tgate_on  = {tgate_on}
+.csparam ton       = {ton}
+.csparam toff      = {toff}
+.csparam tend      = {tend}
+.csparam ncyc      = {ncyc}
+
+* Widths are in microns because the kit's device subcircuits expect it.
+.option scale=1e-6
+
+* Bypass moves the figures by about 0.1 % and saves a fifth of the run
+* time.
+.option bypass=1
+
+* ---------------------------------------------------------------------------
+* Cells
+* ---------------------------------------------------------------------------
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Topology of cells/ag12t_dlclkp_1/ag12t_dlclkp_1.spice with swept widths.
+* Every device carries full drain and source junctions (sdext beyond the
+* gate), although the layout shares some, and the wiring capacitors of the
+* drawn cell as extracted at the schematic's widths (scaled by kwire).
+* The kit's schematic carries neither, so the DUT is judged slow.
+.subckt ag12t_dlclkp_1_sweep CLK GATE GCLK VGND VNB VPB VPWR
+XMCN  CN CLK VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
++ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
+XMCP  CN CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
++ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
+XMDN  GN GATE VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMDP  GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMTN  GN CN  M VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
++ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
+XMTP  GN CLK M VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
++ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
+XMEN  E M VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMEP  E M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMFN1 M  CLK KN   VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMFN2 KN E   VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMFP1 M  CN  KP   VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMFP2 KP E   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMNN1 NG CLK NK   VNB sky130_fd_pr__nfet_01v8     w={wnand} l=0.15
++ ad={wnand*sdext} as={wnand*sdext} pd={2*(wnand+sdext)} ps={2*(wnand+sdext)}
+XMNN2 NK E   VGND VNB sky130_fd_pr__nfet_01v8     w={wnand} l=0.15
++ ad={wnand*sdext} as={wnand*sdext} pd={2*(wnand+sdext)} ps={2*(wnand+sdext)}
+XMNP1 NG CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wnand} l=0.15
++ ad={wnand*sdext} as={wnand*sdext} pd={2*(wnand+sdext)} ps={2*(wnand+sdext)}
+XMNP2 NG E   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wnand} l=0.15
++ ad={wnand*sdext} as={wnand*sdext} pd={2*(wnand+sdext)} ps={2*(wnand+sdext)}
+XMQN  GCLK NG VGND VNB sky130_fd_pr__nfet_01v8     w={wn_out} l=0.15
++ ad={wn_out*sdext} as={wn_out*sdext} pd={2*(wn_out+sdext)} ps={2*(wn_out+sdext)}
+XMQP  GCLK NG VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
++ ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
+
+* wiring
+CW1   CLK   GATE  {kwire*0.3833f}
+CW2   CLK   GCLK  {kwire*0.00163f}
+CW3   CLK   VGND  {kwire*0.162f}
+CW4   CLK   VNB   {kwire*0.5079f}
+CW5   CLK   VPB   {kwire*0.4226f}
+CW6   CLK   VPWR  {kwire*0.07405f}
+CW7   CLK   CN    {kwire*0.4814f}
+CW8   CLK   E     {kwire*0.4342f}
+CW9   CLK   GN    {kwire*0.04324f}
+CW10  CLK   KN    {kwire*0.00155f}
+CW11  CLK   M     {kwire*0.1708f}
+CW12  CLK   NG    {kwire*0.07262f}
+CW13  GATE  VGND  {kwire*0.01885f}
+CW14  GATE  VNB   {kwire*0.1099f}
+CW15  GATE  VPB   {kwire*0.1258f}
+CW16  GATE  VPWR  {kwire*0.02068f}
+CW17  GATE  CN    {kwire*0.04569f}
+CW18  GATE  GN    {kwire*0.177f}
+CW19  GCLK  VGND  {kwire*0.06268f}
+CW20  GCLK  VNB   {kwire*0.1486f}
+CW21  GCLK  VPB   {kwire*0.04473f}
+CW22  GCLK  VPWR  {kwire*0.05562f}
+CW23  GCLK  E     {kwire*0.00812f}
+CW24  GCLK  NG    {kwire*0.1858f}
+CW25  VGND  CN    {kwire*0.08421f}
+CW26  VGND  E     {kwire*0.1152f}
+CW27  VGND  GN    {kwire*0.04278f}
+CW28  VGND  KN    {kwire*0.00786f}
+CW29  VGND  M     {kwire*0.05215f}
+CW30  VGND  NG    {kwire*0.08073f}
+CW31  VGND  NK    {kwire*0.00785f}
+CW32  VNB   CN    {kwire*0.2492f}
+CW33  VNB   E     {kwire*0.2484f}
+CW34  VNB   GN    {kwire*0.01859f}
+CW35  VNB   M     {kwire*0.1283f}
+CW36  VNB   NG    {kwire*0.1839f}
+CW37  VPB   CN    {kwire*0.1992f}
+CW38  VPB   E     {kwire*0.2896f}
+CW39  VPB   GN    {kwire*0.0292f}
+CW40  VPB   M     {kwire*0.1913f}
+CW41  VPB   NG    {kwire*0.1375f}
+CW42  VPWR  CN    {kwire*0.1441f}
+CW43  VPWR  E     {kwire*0.1418f}
+CW44  VPWR  GN    {kwire*0.04614f}
+CW45  VPWR  KP    {kwire*0.00807f}
+CW46  VPWR  M     {kwire*0.1008f}
+CW47  VPWR  NG    {kwire*0.1127f}
+CW48  CN    E     {kwire*0.1087f}
+CW49  CN    GN    {kwire*0.1696f}
+CW50  CN    M     {kwire*0.2196f}
+CW51  E     M     {kwire*0.3229f}
+CW52  E     NG    {kwire*0.3128f}
+CW53  GN    M     {kwire*0.08008f}
+CW54  KN    M     {kwire*0.00299f}
+CW55  KP    M     {kwire*0.00551f}
+CW56  M     NG    {kwire*0.00126f}
+CW57  NG    NK    {kwire*0.00535f}
+.ends
+
+* ---------------------------------------------------------------------------
+* Supplies and sources
+* ---------------------------------------------------------------------------
+* Both sources are inverted by their drivers, so they carry the
+* complement of CLK and GATE.
+VGND     vgnd     0 0
+VCLK     clk_in   0 pulse({vsup} 0 {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
+VGATE    gate_in  0 pwl(0 0
++ {tgate_off-tedge/2} 0      {tgate_off+tedge/2} {vsup}
++ {tgate_on-tedge/2}  {vsup} {tgate_on+tedge/2}  0)
+VRX      vrx      0 {vsup}
+VPWR_DUT vpwr_dut 0 {vsup}
+VDRV_DUT vdrv_dut 0 {vsup}
+VPWR_KIT vpwr_kit 0 {vsup}
+VDRV_KIT vdrv_kit 0 {vsup}
+
+* ---------------------------------------------------------------------------
+* DUT bench
+* ---------------------------------------------------------------------------
+XCDRV_DUT clk_in  vgnd vgnd vdrv_dut vdrv_dut clk_dut  sky130_fd_sc_hd__inv_1
+XGDRV_DUT gate_in vgnd vgnd vdrv_dut vdrv_dut gate_dut sky130_fd_sc_hd__inv_1
+XDUT      clk_dut gate_dut gclk_dut vgnd vgnd vpwr_dut vpwr_dut ag12t_dlclkp_1_sweep
+CL_DUT    gclk_dut 0 {cload}
+XRX_DUT   gclk_dut vgnd vgnd vrx vrx z_dut sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
+* Kit bench
+* ---------------------------------------------------------------------------
+XCDRV_KIT clk_in  vgnd vgnd vdrv_kit vdrv_kit clk_kit  sky130_fd_sc_hd__inv_1
+XGDRV_KIT gate_in vgnd vgnd vdrv_kit vdrv_kit gate_kit sky130_fd_sc_hd__inv_1
+XKIT      clk_kit gate_kit vgnd vgnd vpwr_kit vpwr_kit gclk_kit sky130_fd_sc_hd__dlclkp_1
+CL_KIT    gclk_kit 0 {cload}
+XRX_KIT   gclk_kit vgnd vgnd vrx vrx z_kit sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
+* Sweep
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+set wclklist   = ( 0.42 0.55 )
+set wnandlist  = ( 0.9 1.05 1.2 )
+set wn_outlist = ( 0.84 1.0 )
+set wp_outlist = ( 0.8 1.0 1.2 )
+foreach wclk $wclklist
+  foreach wnand $wnandlist
+    foreach wn_out $wn_outlist
+      foreach wp_out $wp_outlist
+        alterparam wclk=$wclk
+        alterparam wnand=$wnand
+        alterparam wn_out=$wn_out
+        alterparam wp_out=$wp_out
+        reset
+
+        * Steps of at most 10 ps move the delays by less than 1 % against
+        * 1 ps steps and take half the time.
+        tran 0.5p $&tend 0 10p
+
+        * window edges
+        let lo = 0.1*vsup
+        let mid = 0.5*vsup
+        let hi = 0.9*vsup
+        let tcr_from = tzero + 2*tper - tsettle
+        let tcf_from = tzero + 2.5*tper - tsettle
+        let gate_fall_from = tgate_off - tsettle
+        let gate_rise_from = tgate_on - tsettle
+        let ton_end = ton + ncyc*tper
+        let toff_end = toff + ncyc*tper
+
+        * delays and slews
+        let tcr = -1
+        let tcf = -1
+        let clock_rise = -1
+        let clock_fall = -1
+        let gate_rise = -1
+        let gate_fall = -1
+        meas tran tcr TRIG v(clk_dut) VAL=$&mid RISE=1 TD=$&tcr_from TARG v(gclk_dut) VAL=$&mid RISE=1 TD=$&tcr_from
+        meas tran tcf TRIG v(clk_dut) VAL=$&mid FALL=1 TD=$&tcf_from TARG v(gclk_dut) VAL=$&mid FALL=1 TD=$&tcf_from
+        meas tran clock_rise TRIG v(clk_dut) VAL=$&lo RISE=1 TD=$&tcr_from TARG v(clk_dut) VAL=$&hi RISE=1 TD=$&tcr_from
+        meas tran clock_fall TRIG v(clk_dut) VAL=$&hi FALL=1 TD=$&tcf_from TARG v(clk_dut) VAL=$&lo FALL=1 TD=$&tcf_from
+        meas tran gate_rise TRIG v(gate_dut) VAL=$&lo RISE=1 TD=$&gate_rise_from TARG v(gate_dut) VAL=$&hi RISE=1 TD=$&gate_rise_from
+        meas tran gate_fall TRIG v(gate_dut) VAL=$&hi FALL=1 TD=$&gate_fall_from TARG v(gate_dut) VAL=$&lo FALL=1 TD=$&gate_fall_from
+
+        * levels of GCLK cycle by cycle, a failed measure leaving the worst value
+        let vhigh = 1
+        let vlow = 0
+        let cycle = 1
+        while cycle le 7
+          let rise_at = tzero + cycle*tper
+          let fall_at = rise_at + tper/2
+          let low_from = fall_at - tper + tsettle
+          let level = vsup
+          meas tran level MAX v(gclk_dut) FROM=$&low_from TO=$&rise_at
+          if level/vsup gt vlow
+            let vlow = level/vsup
+          end
+          let high_from = rise_at + tsettle
+          if (cycle le 3) | (cycle eq 7)
+            let level = 0
+            meas tran level MIN v(gclk_dut) FROM=$&high_from TO=$&fall_at
+            if level/vsup lt vhigh
+              let vhigh = level/vsup
+            end
+          else
+            let level = vsup
+            meas tran level MAX v(gclk_dut) FROM=$&high_from TO=$&fall_at
+            if level/vsup gt vlow
+              let vlow = level/vsup
+            end
+          end
+          let cycle = cycle + 1
+        end
+        let low_from = tzero + 7.5*tper + tsettle
+        let level = vsup
+        meas tran level MAX v(gclk_dut) FROM=$&low_from TO=$&tend
+        if level/vsup gt vlow
+          let vlow = level/vsup
+        end
+
+        * energy
+        let qpwr = 0
+        let qdrv = 0
+        let qpwr_low = 0
+        let qdrv_low = 0
+        meas tran qpwr INTEG i(vpwr_dut) FROM=$&ton TO=$&ton_end
+        meas tran qdrv INTEG i(vdrv_dut) FROM=$&ton TO=$&ton_end
+        meas tran qpwr_low INTEG i(vpwr_dut) FROM=$&toff TO=$&toff_end
+        meas tran qdrv_low INTEG i(vdrv_dut) FROM=$&toff TO=$&toff_end
+
+        * figures
+        let epwr = -qpwr*vsup/ncyc
+        let edrv = -qdrv*vsup/ncyc
+        let energy = epwr + edrv
+        let epwr_low = -qpwr_low*vsup/ncyc
+        let edrv_low = -qdrv_low*vsup/ncyc
+        let energy_low = epwr_low + edrv_low
+        let slew_clock = (clock_rise + clock_fall)/2
+        if (clock_rise le 0) | (clock_fall le 0)
+          let slew_clock = -1
+        end
+        let slew_gate = (gate_rise + gate_fall)/2
+        if (gate_rise le 0) | (gate_fall le 0)
+          let slew_gate = -1
+        end
+        echo "point wclk=$wclk wnand=$wnand wn_out=$wn_out wp_out=$wp_out tcr=$&tcr tcf=$&tcf slew_clock=$&slew_clock slew_gate=$&slew_gate vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy epwr_low=$&epwr_low edrv_low=$&edrv_low energy_low=$&energy_low"
+      end
+    end
+  end
+end
+
+* kit bench, taken from the last run
+* window edges
+let lo = 0.1*vsup
+let mid = 0.5*vsup
+let hi = 0.9*vsup
+let tcr_from = tzero + 2*tper - tsettle
+let tcf_from = tzero + 2.5*tper - tsettle
+let gate_fall_from = tgate_off - tsettle
+let gate_rise_from = tgate_on - tsettle
+let ton_end = ton + ncyc*tper
+let toff_end = toff + ncyc*tper
+
+* delays and slews
+let tcr = -1
+let tcf = -1
+let clock_rise = -1
+let clock_fall = -1
+let gate_rise = -1
+let gate_fall = -1
+meas tran tcr TRIG v(clk_kit) VAL=$&mid RISE=1 TD=$&tcr_from TARG v(gclk_kit) VAL=$&mid RISE=1 TD=$&tcr_from
+meas tran tcf TRIG v(clk_kit) VAL=$&mid FALL=1 TD=$&tcf_from TARG v(gclk_kit) VAL=$&mid FALL=1 TD=$&tcf_from
+meas tran clock_rise TRIG v(clk_kit) VAL=$&lo RISE=1 TD=$&tcr_from TARG v(clk_kit) VAL=$&hi RISE=1 TD=$&tcr_from
+meas tran clock_fall TRIG v(clk_kit) VAL=$&hi FALL=1 TD=$&tcf_from TARG v(clk_kit) VAL=$&lo FALL=1 TD=$&tcf_from
+meas tran gate_rise TRIG v(gate_kit) VAL=$&lo RISE=1 TD=$&gate_rise_from TARG v(gate_kit) VAL=$&hi RISE=1 TD=$&gate_rise_from
+meas tran gate_fall TRIG v(gate_kit) VAL=$&hi FALL=1 TD=$&gate_fall_from TARG v(gate_kit) VAL=$&lo FALL=1 TD=$&gate_fall_from
+
+* levels of GCLK cycle by cycle, a failed measure leaving the worst value
+let vhigh = 1
+let vlow = 0
+let cycle = 1
+while cycle le 7
+  let rise_at = tzero + cycle*tper
+  let fall_at = rise_at + tper/2
+  let low_from = fall_at - tper + tsettle
+  let level = vsup
+  meas tran level MAX v(gclk_kit) FROM=$&low_from TO=$&rise_at
+  if level/vsup gt vlow
+    let vlow = level/vsup
+  end
+  let high_from = rise_at + tsettle
+  if (cycle le 3) | (cycle eq 7)
+    let level = 0
+    meas tran level MIN v(gclk_kit) FROM=$&high_from TO=$&fall_at
+    if level/vsup lt vhigh
+      let vhigh = level/vsup
+    end
+  else
+    let level = vsup
+    meas tran level MAX v(gclk_kit) FROM=$&high_from TO=$&fall_at
+    if level/vsup gt vlow
+      let vlow = level/vsup
+    end
+  end
+  let cycle = cycle + 1
+end
+let low_from = tzero + 7.5*tper + tsettle
+let level = vsup
+meas tran level MAX v(gclk_kit) FROM=$&low_from TO=$&tend
+if level/vsup gt vlow
+  let vlow = level/vsup
+end
+
+* energy
+let qpwr = 0
+let qdrv = 0
+let qpwr_low = 0
+let qdrv_low = 0
+meas tran qpwr INTEG i(vpwr_kit) FROM=$&ton TO=$&ton_end
+meas tran qdrv INTEG i(vdrv_kit) FROM=$&ton TO=$&ton_end
+meas tran qpwr_low INTEG i(vpwr_kit) FROM=$&toff TO=$&toff_end
+meas tran qdrv_low INTEG i(vdrv_kit) FROM=$&toff TO=$&toff_end
+
+* figures
+let epwr = -qpwr*vsup/ncyc
+let edrv = -qdrv*vsup/ncyc
+let energy = epwr + edrv
+let epwr_low = -qpwr_low*vsup/ncyc
+let edrv_low = -qdrv_low*vsup/ncyc
+let energy_low = epwr_low + edrv_low
+let slew_clock = (clock_rise + clock_fall)/2
+if (clock_rise le 0) | (clock_fall le 0)
+  let slew_clock = -1
+end
+let slew_gate = (gate_rise + gate_fall)/2
+if (gate_rise le 0) | (gate_fall le 0)
+  let slew_gate = -1
+end
+echo "kit cell=sky130_fd_sc_hd__dlclkp_1 tcr=$&tcr tcf=$&tcf slew_clock=$&slew_clock slew_gate=$&slew_gate vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy epwr_low=$&epwr_low edrv_low=$&edrv_low energy_low=$&energy_low"
+echo "end"
+quit
+.endc
+
+.end

@@ -1,0 +1,403 @@
+ag12t_dlxtp_1 sizing sweep against sky130_fd_sc_hd__dlxtp_1
+* ---------------------------------------------------------------------------
+* dlxtp_sizing.sp  clock path and output sweep of ag12t_dlxtp_1
+* ---------------------------------------------------------------------------
+*
+* Definitions
+*   tgr     GATE rising 50 % to Q rising 50 %, D set while opaque
+*   tgf     GATE rising 50 % to Q falling 50 %, D set while opaque
+*   tdr     D rising 50 % to Q rising 50 %, latch transparent
+*   tdf     D falling 50 % to Q falling 50 %, latch transparent
+*   slew_gate, slew_data
+*           10-90 % transition time at GATE and at D, mean of rise and fall
+*   vhigh   least v(Q)/vsup over the windows in which Q must be high
+*   vlow    greatest v(Q)/vsup over the windows in which Q must be low
+*   epwr    energy from the cell's VPWR per cycle over the window
+*   edrv    energy from vdrv per cycle, same window
+*   energy  epwr + edrv
+* A measure that finds no crossing prints -1.
+*
+* GATE is a 100 MHz clock, high for the first half of each cycle. D
+* toggles every other cycle, in a pattern of 8 cycles that holds each of
+* the four delays once:
+*   cycle 1  D rises 3/4 into the cycle (opaque), Q must hold low
+*   cycle 2  GATE rises, Q rises (tgr)
+*   cycle 3  D falls 1/4 into the cycle (transparent), Q falls (tdf)
+*   cycle 5  D rises 1/4 into the cycle (transparent), Q rises (tdr)
+*   cycle 7  D falls 3/4 into the cycle (opaque), Q must hold high
+*   cycle 8  GATE rises, Q falls (tgf)
+* Cycle 0 settles the bench. The energy window starts 1/8 cycle before
+* cycle 1 and spans the 8 cycles, so it begins and ends in the same state.
+* Q must sit in its band from tsettle after each edge that moves it until
+* the next such edge.
+
+* ---------------------------------------------------------------------------
+* Corner
+* ---------------------------------------------------------------------------
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vsup=1.8
+.temp 25
+
+* ---------------------------------------------------------------------------
+* Stimulus and load
+* ---------------------------------------------------------------------------
+.param tper    = 10n
+.param tdelay  = 1n
+.param tedge   = 50p
+.param tsettle = {tper/8}
+.param ncyc    = 8
+.param cload   = 4f
+.param sdext   = 0.26
+.param kwire   = 1
+
+* swept widths, and the fixed storage and feedback width
+.param wclk    = 0.42
+.param wdata   = 0.42
+.param wn_out  = 0.65
+.param wp_out  = 0.90
+.param wkeep   = 0.42
+
+* edges, measured from the ideal sources
+.param tzero         = {tdelay + tedge/2}
+.param tdrise_opaque = {tzero + 1.75*tper}
+.param tgr_at        = {tzero + 2*tper}
+.param tdf_at        = {tzero + 3.25*tper}
+.param tdr_at        = {tzero + 5.25*tper}
+.param tdfall_opaque = {tzero + 7.75*tper}
+.param tgf_at        = {tzero + 8*tper}
+.param tstart        = {tzero + 0.875*tper}
+.param tend          = {tstart + ncyc*tper}
+
+* values for the control block
+.csparam vsup    = {vsup}
+.csparam tper    = {tper}
+.csparam tsettle = {tsettle}
+.csparam tzero   = {tzero}
+.csparam tgr_at  = {tgr_at}
+.csparam tdf_at  = {tdf_at}
+.csparam tdr_at  = {tdr_at}
+.csparam tgf_at  = {tgf_at}
+.csparam tstart  = {tstart}
+.csparam tend    = {tend}
+.csparam ncyc    = {ncyc}
+
+* Widths are in microns because the kit's device subcircuits expect it.
+.option scale=1e-6
+
+* Bypass moves the figures by about 0.1 % and saves a fifth of the run
+* time.
+.option bypass=1
+
+* ---------------------------------------------------------------------------
+* Cells
+* ---------------------------------------------------------------------------
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Topology of cells/ag12t_dlxtp_1/ag12t_dlxtp_1.spice with swept widths.
+* Every device carries full drain and source junctions (sdext beyond the
+* gate), although the layout shares some, and the wiring capacitors of the
+* drawn cell as extracted at the schematic's widths (scaled by kwire).
+* The kit's schematic carries neither, so the DUT is judged slow.
+.subckt ag12t_dlxtp_1_sweep D GATE Q VGND VNB VPB VPWR
+XMGN  GN GATE VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
++ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
+XMGP  GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
++ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
+XMDN  DN D VGND VNB sky130_fd_pr__nfet_01v8     w={wdata} l=0.15
++ ad={wdata*sdext} as={wdata*sdext} pd={2*(wdata+sdext)} ps={2*(wdata+sdext)}
+XMDP  DN D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wdata} l=0.15
++ ad={wdata*sdext} as={wdata*sdext} pd={2*(wdata+sdext)} ps={2*(wdata+sdext)}
+XMTN  DN GATE M VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
++ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
+XMTP  DN GN   M VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
++ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
+XMSN  MB M VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMSP  MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMFN1 M  GN KN   VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMFN2 KN MB VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMFP1 M  GATE KP VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMFP2 KP MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
++ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
+XMQN  Q M VGND VNB sky130_fd_pr__nfet_01v8     w={wn_out} l=0.15
++ ad={wn_out*sdext} as={wn_out*sdext} pd={2*(wn_out+sdext)} ps={2*(wn_out+sdext)}
+XMQP  Q M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
++ ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
+
+* wiring
+CW1   D     GATE  {kwire*0.0595f}
+CW2   D     VGND  {kwire*0.04078f}
+CW3   D     VNB   {kwire*0.1256f}
+CW4   D     VPB   {kwire*0.1201f}
+CW5   D     VPWR  {kwire*0.0232f}
+CW6   D     DN    {kwire*0.08455f}
+CW7   D     GN    {kwire*0.03034f}
+CW8   D     M     {kwire*0.2188f}
+CW9   D     MB    {kwire*0.05776f}
+CW10  GATE  Q     {kwire*0.00129f}
+CW11  GATE  VGND  {kwire*0.02953f}
+CW12  GATE  VNB   {kwire*0.2805f}
+CW13  GATE  VPB   {kwire*0.2584f}
+CW14  GATE  VPWR  {kwire*0.03834f}
+CW15  GATE  DN    {kwire*0.01236f}
+CW16  GATE  GN    {kwire*0.2768f}
+CW17  GATE  M     {kwire*0.1631f}
+CW18  GATE  MB    {kwire*0.3592f}
+CW19  Q     VGND  {kwire*0.09639f}
+CW20  Q     VNB   {kwire*0.1572f}
+CW21  Q     VPB   {kwire*0.04174f}
+CW22  Q     VPWR  {kwire*0.09237f}
+CW23  Q     GN    {kwire*0.05136f}
+CW24  Q     M     {kwire*0.07169f}
+CW25  VGND  DN    {kwire*0.04516f}
+CW26  VGND  GN    {kwire*0.1549f}
+CW27  VGND  KN    {kwire*0.00807f}
+CW28  VGND  M     {kwire*0.1096f}
+CW29  VGND  MB    {kwire*0.1328f}
+CW30  VNB   DN    {kwire*0.02074f}
+CW31  VNB   GN    {kwire*0.12f}
+CW32  VNB   M     {kwire*0.3683f}
+CW33  VNB   MB    {kwire*0.2729f}
+CW34  VPB   DN    {kwire*0.03944f}
+CW35  VPB   GN    {kwire*0.1404f}
+CW36  VPB   M     {kwire*0.3364f}
+CW37  VPB   MB    {kwire*0.1782f}
+CW38  VPWR  DN    {kwire*0.05649f}
+CW39  VPWR  GN    {kwire*0.2138f}
+CW40  VPWR  KP    {kwire*0.00824f}
+CW41  VPWR  M     {kwire*0.1525f}
+CW42  VPWR  MB    {kwire*0.09841f}
+CW43  DN    GN    {kwire*0.04033f}
+CW44  DN    M     {kwire*0.2504f}
+CW45  DN    MB    {kwire*0.06548f}
+CW46  GN    KN    {kwire*0.00317f}
+CW47  GN    KP    {kwire*0.00203f}
+CW48  GN    M     {kwire*0.3538f}
+CW49  GN    MB    {kwire*0.08317f}
+CW50  KN    M     {kwire*0.00281f}
+CW51  KP    M     {kwire*0.00307f}
+CW52  M     MB    {kwire*0.345f}
+.ends
+
+* ---------------------------------------------------------------------------
+* Supplies and sources
+* ---------------------------------------------------------------------------
+* Both sources are inverted by their drivers, so they carry the
+* complement of GATE and D.
+VGND     vgnd     0 0
+VGATE    gate_in  0 pulse({vsup} 0 {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
+VDATA    data_in  0 pwl(0 {vsup}
++ {tdrise_opaque-tedge/2} {vsup} {tdrise_opaque+tedge/2} 0
++ {tdf_at-tedge/2}        0      {tdf_at+tedge/2}        {vsup}
++ {tdr_at-tedge/2}        {vsup} {tdr_at+tedge/2}        0
++ {tdfall_opaque-tedge/2} 0      {tdfall_opaque+tedge/2} {vsup})
+VRX      vrx      0 {vsup}
+VPWR_DUT vpwr_dut 0 {vsup}
+VDRV_DUT vdrv_dut 0 {vsup}
+VPWR_KIT vpwr_kit 0 {vsup}
+VDRV_KIT vdrv_kit 0 {vsup}
+
+* ---------------------------------------------------------------------------
+* DUT bench
+* ---------------------------------------------------------------------------
+XGDRV_DUT gate_in vgnd vgnd vdrv_dut vdrv_dut gate_dut sky130_fd_sc_hd__inv_1
+XDDRV_DUT data_in vgnd vgnd vdrv_dut vdrv_dut d_dut    sky130_fd_sc_hd__inv_1
+XDUT      d_dut gate_dut q_dut vgnd vgnd vpwr_dut vpwr_dut ag12t_dlxtp_1_sweep
+CL_DUT    q_dut 0 {cload}
+XRX_DUT   q_dut vgnd vgnd vrx vrx z_dut sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
+* Kit bench
+* ---------------------------------------------------------------------------
+XGDRV_KIT gate_in vgnd vgnd vdrv_kit vdrv_kit gate_kit sky130_fd_sc_hd__inv_1
+XDDRV_KIT data_in vgnd vgnd vdrv_kit vdrv_kit d_kit    sky130_fd_sc_hd__inv_1
+XKIT      d_kit gate_kit vgnd vgnd vpwr_kit vpwr_kit q_kit sky130_fd_sc_hd__dlxtp_1
+CL_KIT    q_kit 0 {cload}
+XRX_KIT   q_kit vgnd vgnd vrx vrx z_kit sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
+* Sweep
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+set wclklist   = ( 0.42 0.55 )
+set wdatalist  = ( 0.42 0.8 1.0 1.2 )
+set wn_outlist = ( 0.84 1.0 1.2 )
+set wp_outlist = ( 0.42 0.6 )
+foreach wclk $wclklist
+  foreach wdata $wdatalist
+    foreach wn_out $wn_outlist
+      foreach wp_out $wp_outlist
+        alterparam wclk=$wclk
+        alterparam wdata=$wdata
+        alterparam wn_out=$wn_out
+        alterparam wp_out=$wp_out
+        reset
+
+        * Steps of at most 10 ps move the delays by less than 1 % against
+        * 1 ps steps and take half the time.
+        tran 0.5p $&tend 0 10p
+
+        * window edges
+        let lo = 0.1*vsup
+        let mid = 0.5*vsup
+        let hi = 0.9*vsup
+        let tgr_from = tgr_at - tsettle
+        let tdf_from = tdf_at - tsettle
+        let tdr_from = tdr_at - tsettle
+        let tgf_from = tgf_at - tsettle
+        let low1_from = tzero + tsettle
+        let high1_from = tgr_at + tsettle
+        let low2_from = tdf_at + tsettle
+        let high2_from = tdr_at + tsettle
+        let low3_from = tgf_at + tsettle
+
+        * delays and slews
+        let tgr = -1
+        let tgf = -1
+        let tdr = -1
+        let tdf = -1
+        let gate_rise = -1
+        let gate_fall = -1
+        let data_rise = -1
+        let data_fall = -1
+        meas tran tgr TRIG v(gate_dut) VAL=$&mid RISE=1 TD=$&tgr_from TARG v(q_dut) VAL=$&mid RISE=1 TD=$&tgr_from
+        meas tran tgf TRIG v(gate_dut) VAL=$&mid RISE=1 TD=$&tgf_from TARG v(q_dut) VAL=$&mid FALL=1 TD=$&tgf_from
+        meas tran tdr TRIG v(d_dut) VAL=$&mid RISE=1 TD=$&tdr_from TARG v(q_dut) VAL=$&mid RISE=1 TD=$&tdr_from
+        meas tran tdf TRIG v(d_dut) VAL=$&mid FALL=1 TD=$&tdf_from TARG v(q_dut) VAL=$&mid FALL=1 TD=$&tdf_from
+        meas tran gate_rise TRIG v(gate_dut) VAL=$&lo RISE=1 TD=$&tgr_from TARG v(gate_dut) VAL=$&hi RISE=1 TD=$&tgr_from
+        meas tran gate_fall TRIG v(gate_dut) VAL=$&hi FALL=1 TD=$&tgr_from TARG v(gate_dut) VAL=$&lo FALL=1 TD=$&tgr_from
+        meas tran data_rise TRIG v(d_dut) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(d_dut) VAL=$&hi RISE=1 TD=$&tdr_from
+        meas tran data_fall TRIG v(d_dut) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(d_dut) VAL=$&lo FALL=1 TD=$&tdf_from
+
+        * levels of Q, a failed measure leaving the worst value
+        let low1 = vsup
+        let high1 = 0
+        let low2 = vsup
+        let high2 = 0
+        let low3 = vsup
+        meas tran low1 MAX v(q_dut) FROM=$&low1_from TO=$&tgr_at
+        meas tran high1 MIN v(q_dut) FROM=$&high1_from TO=$&tdf_at
+        meas tran low2 MAX v(q_dut) FROM=$&low2_from TO=$&tdr_at
+        meas tran high2 MIN v(q_dut) FROM=$&high2_from TO=$&tgf_at
+        meas tran low3 MAX v(q_dut) FROM=$&low3_from TO=$&tend
+
+        * energy
+        let qpwr = 0
+        let qdrv = 0
+        meas tran qpwr INTEG i(vpwr_dut) FROM=$&tstart TO=$&tend
+        meas tran qdrv INTEG i(vdrv_dut) FROM=$&tstart TO=$&tend
+
+        * figures
+        let epwr = -qpwr*vsup/ncyc
+        let edrv = -qdrv*vsup/ncyc
+        let energy = epwr + edrv
+        let slew_gate = (gate_rise + gate_fall)/2
+        if (gate_rise le 0) | (gate_fall le 0)
+          let slew_gate = -1
+        end
+        let slew_data = (data_rise + data_fall)/2
+        if (data_rise le 0) | (data_fall le 0)
+          let slew_data = -1
+        end
+        let vhigh = high1/vsup
+        if high2 lt high1
+          let vhigh = high2/vsup
+        end
+        let vlow = low1/vsup
+        if low2/vsup gt vlow
+          let vlow = low2/vsup
+        end
+        if low3/vsup gt vlow
+          let vlow = low3/vsup
+        end
+        echo "point wclk=$wclk wdata=$wdata wn_out=$wn_out wp_out=$wp_out tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
+      end
+    end
+  end
+end
+
+* kit bench, taken from the last run
+* window edges
+let lo = 0.1*vsup
+let mid = 0.5*vsup
+let hi = 0.9*vsup
+let tgr_from = tgr_at - tsettle
+let tdf_from = tdf_at - tsettle
+let tdr_from = tdr_at - tsettle
+let tgf_from = tgf_at - tsettle
+let low1_from = tzero + tsettle
+let high1_from = tgr_at + tsettle
+let low2_from = tdf_at + tsettle
+let high2_from = tdr_at + tsettle
+let low3_from = tgf_at + tsettle
+
+* delays and slews
+let tgr = -1
+let tgf = -1
+let tdr = -1
+let tdf = -1
+let gate_rise = -1
+let gate_fall = -1
+let data_rise = -1
+let data_fall = -1
+meas tran tgr TRIG v(gate_kit) VAL=$&mid RISE=1 TD=$&tgr_from TARG v(q_kit) VAL=$&mid RISE=1 TD=$&tgr_from
+meas tran tgf TRIG v(gate_kit) VAL=$&mid RISE=1 TD=$&tgf_from TARG v(q_kit) VAL=$&mid FALL=1 TD=$&tgf_from
+meas tran tdr TRIG v(d_kit) VAL=$&mid RISE=1 TD=$&tdr_from TARG v(q_kit) VAL=$&mid RISE=1 TD=$&tdr_from
+meas tran tdf TRIG v(d_kit) VAL=$&mid FALL=1 TD=$&tdf_from TARG v(q_kit) VAL=$&mid FALL=1 TD=$&tdf_from
+meas tran gate_rise TRIG v(gate_kit) VAL=$&lo RISE=1 TD=$&tgr_from TARG v(gate_kit) VAL=$&hi RISE=1 TD=$&tgr_from
+meas tran gate_fall TRIG v(gate_kit) VAL=$&hi FALL=1 TD=$&tgr_from TARG v(gate_kit) VAL=$&lo FALL=1 TD=$&tgr_from
+meas tran data_rise TRIG v(d_kit) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(d_kit) VAL=$&hi RISE=1 TD=$&tdr_from
+meas tran data_fall TRIG v(d_kit) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(d_kit) VAL=$&lo FALL=1 TD=$&tdf_from
+
+* levels of Q, a failed measure leaving the worst value
+let low1 = vsup
+let high1 = 0
+let low2 = vsup
+let high2 = 0
+let low3 = vsup
+meas tran low1 MAX v(q_kit) FROM=$&low1_from TO=$&tgr_at
+meas tran high1 MIN v(q_kit) FROM=$&high1_from TO=$&tdf_at
+meas tran low2 MAX v(q_kit) FROM=$&low2_from TO=$&tdr_at
+meas tran high2 MIN v(q_kit) FROM=$&high2_from TO=$&tgf_at
+meas tran low3 MAX v(q_kit) FROM=$&low3_from TO=$&tend
+
+* energy
+let qpwr = 0
+let qdrv = 0
+meas tran qpwr INTEG i(vpwr_kit) FROM=$&tstart TO=$&tend
+meas tran qdrv INTEG i(vdrv_kit) FROM=$&tstart TO=$&tend
+
+* figures
+let epwr = -qpwr*vsup/ncyc
+let edrv = -qdrv*vsup/ncyc
+let energy = epwr + edrv
+let slew_gate = (gate_rise + gate_fall)/2
+if (gate_rise le 0) | (gate_fall le 0)
+  let slew_gate = -1
+end
+let slew_data = (data_rise + data_fall)/2
+if (data_rise le 0) | (data_fall le 0)
+  let slew_data = -1
+end
+let vhigh = high1/vsup
+if high2 lt high1
+  let vhigh = high2/vsup
+end
+let vlow = low1/vsup
+if low2/vsup gt vlow
+  let vlow = low2/vsup
+end
+if low3/vsup gt vlow
+  let vlow = low3/vsup
+end
+echo "kit cell=sky130_fd_sc_hd__dlxtp_1 tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
+echo "end"
+quit
+.endc
+
+.end
