@@ -2,6 +2,9 @@
 # ag12t.tcl  template table of the ag12t 12-track library
 # ---------------------------------------------------------------------------
 
+# Kit
+dict set template tech             sky130A             ;# name, Magic tech file of the kit
+
 # Frame
 dict set template height           4.08                ;# um, 12 tracks of 0.34 um
 dict set template site_name        ag12t_site          ;# name, LEF SITE
