@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# all.tcl  runs every tclsh test file and tallies misses
+# all.tcl  runs every test file and tallies misses
 # ---------------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -10,9 +10,19 @@ set here [file dirname [file normalize [info script]]]
 # One test file, in a child process
 # ---------------------------------------------------------------------------
 
+# Inside Magic the argument list is Magic's own, so the file comes by the
+# environment instead
+set one ""
 if {[lindex $argv 0] eq "--one"} {
+    set one [lindex $argv 1]
+} elseif {[info exists env(AGLET_TEST_FILE)] && [namespace exists ::magic]} {
+    set one $env(AGLET_TEST_FILE)
+    unset env(AGLET_TEST_FILE)
+}
+
+if {$one ne ""} {
     package require tcltest
-    set file [lindex $argv 1]
+    set file $one
     set argv {}
     set argc 0
     ::tcltest::configure -verbose {pass skip body error} -testdir $here
@@ -54,6 +64,40 @@ if {![file isfile $missesFile]} {
 # Test files
 # ---------------------------------------------------------------------------
 
+# Files named gauge_*.test run in their own Magic with the kit's magicrc
+proc magic_command {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set pdk sky130A
+    if {[info exists env(PDK)] && $env(PDK) ne ""} {
+        set pdk $env(PDK)
+    }
+    set magicrc [file join $env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
+    if {![file isfile $magicrc]} {
+        error "PDK $pdk has no magicrc at $magicrc"
+    }
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "magic is not on PATH"
+    }
+    return [list {*}$magic -dnull -noconsole -rcfile $magicrc]
+}
+
+proc run_file {file} {
+    global env here
+    if {![string match gauge_*.test [file tail $file]]} {
+        return [exec [info nameofexecutable] [file join $here all.tcl] --one $file 2>@1]
+    }
+    set env(AGLET_TEST_FILE) $file
+    try {
+        return [exec {*}[magic_command] [file join $here all.tcl] < /dev/null 2>@1]
+    } finally {
+        unset -nocomplain env(AGLET_TEST_FILE)
+    }
+}
+
 set passed {}
 set failed {}
 set blocks [dict create]
@@ -61,7 +105,7 @@ set blocks [dict create]
 foreach file [lsort [glob -nocomplain -type f -directory $here *.test]] {
     set tail [file tail $file]
     set code 0
-    if {[catch {exec [info nameofexecutable] [file join $here all.tcl] --one $file 2>@1} output options]} {
+    if {[catch {run_file $file} output options]} {
         lassign [dict get $options -errorcode] kind - status
         set code [expr {$kind eq "CHILDSTATUS" ? $status : -1}]
         regsub {\n?child process exited abnormally$} $output {} output

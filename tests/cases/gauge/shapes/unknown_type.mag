@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< metal9 >>
+rect 29 273 86 391
+<< properties >>
+string FIXED_BBOX 0 0 276 816
+<< end >>
