@@ -1,0 +1,19 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< locali >>
+rect 29 70 86 391
+<< metal1 >>
+rect 0 -47 276 49
+rect 0 768 276 864
+<< labels >>
+rlabel locali 29 70 86 391 0 A
+port 1 nsew signal input
+rlabel metal1 0 -47 276 49 0 VGND
+port 2 nsew ground bidirectional abutment
+rlabel metal1 0 768 276 864 0 VPWR
+port 3 nsew power bidirectional abutment
+<< properties >>
+string FIXED_BBOX 0 0 276 816
+<< end >>
