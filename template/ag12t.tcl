@@ -36,7 +36,8 @@ dict set template psdm_bottom      1.90                ;# um, fixed by inv_1
 dict set template hvtp_bottom      1.90                ;# um, fixed by inv_1
 
 # Join keep-outs, half the least spacing of each layer
-dict set template edge_keepout     {alldifflv 0.135 poly 0.105 locali 0.085 metal1 0.07 metal2 0.07} ;# um, kit rules diff/tap.3 poly.2 li.3 m1.2 m2.2
+# A poly contact carries a nitride cut 0.1 um wider, whose spacing is 0.27 um.
+dict set template edge_keepout     {alldifflv 0.135 poly 0.105 polycont 0.235 locali 0.085 metal1 0.07 metal2 0.07} ;# um, kit rules diff/tap.3 poly.2 npc.2 li.3 m1.2 m2.2
 
 # Taps
 dict set template tap_cell         ag12t_tap_1         ;# cell name

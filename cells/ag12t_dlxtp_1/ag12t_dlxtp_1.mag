@@ -3,202 +3,234 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 2114 2180 2124
-rect -1298 -880 2218 2114
-rect -1260 -1308 2180 -880
+rect -1260 2114 2272 2124
+rect -1298 -880 2310 2114
+rect -1260 -1308 2272 -880
 << nwell >>
-rect -38 380 958 854
+rect -38 380 1050 854
 << pwell >>
-rect 0 0 920 380
+rect 0 0 1012 380
 << nmos >>
-rect 117 58 147 188
-rect 307 58 337 142
-rect 393 58 423 142
-rect 479 58 509 142
-rect 565 58 595 142
-rect 684 58 714 142
-rect 770 58 800 142
+rect 80 228 110 312
+rect 270 228 300 312
+rect 356 228 386 312
+rect 442 228 472 312
+rect 558 228 588 312
+rect 804 112 834 312
+rect 902 72 932 312
 << pmoshvt >>
-rect 117 589 147 769
-rect 307 685 337 769
-rect 393 685 423 769
-rect 479 685 509 769
-rect 565 685 595 769
-rect 684 685 714 769
-rect 770 685 800 769
+rect 80 434 110 518
+rect 166 434 196 518
+rect 270 434 300 518
+rect 356 434 386 518
+rect 558 434 588 518
+rect 804 434 834 518
+rect 902 434 932 674
 << ndiff >>
-rect 64 174 117 188
-rect 64 140 72 174
-rect 106 140 117 174
-rect 64 106 117 140
-rect 64 72 72 106
-rect 106 72 117 106
-rect 64 58 117 72
-rect 147 174 200 188
-rect 147 140 158 174
-rect 192 140 200 174
-rect 147 106 200 140
-rect 147 72 158 106
-rect 192 72 200 106
-rect 147 58 200 72
-rect 254 117 307 142
-rect 254 83 262 117
-rect 296 83 307 117
-rect 254 58 307 83
-rect 337 117 393 142
-rect 337 83 348 117
-rect 382 83 393 117
-rect 337 58 393 83
-rect 423 58 479 142
-rect 509 117 565 142
-rect 509 83 520 117
-rect 554 83 565 117
-rect 509 58 565 83
-rect 595 117 684 142
-rect 595 83 614 117
-rect 648 83 684 117
-rect 595 58 684 83
-rect 714 117 770 142
-rect 714 83 725 117
-rect 759 83 770 117
-rect 714 58 770 83
-rect 800 117 853 142
-rect 800 83 811 117
-rect 845 83 853 117
-rect 800 58 853 83
+rect 27 287 80 312
+rect 27 253 35 287
+rect 69 253 80 287
+rect 27 228 80 253
+rect 110 287 163 312
+rect 110 253 121 287
+rect 155 253 163 287
+rect 110 228 163 253
+rect 217 287 270 312
+rect 217 253 225 287
+rect 259 253 270 287
+rect 217 228 270 253
+rect 300 287 356 312
+rect 300 253 311 287
+rect 345 253 356 287
+rect 300 228 356 253
+rect 386 228 442 312
+rect 472 287 558 312
+rect 472 253 483 287
+rect 517 253 558 287
+rect 472 228 558 253
+rect 588 287 641 312
+rect 588 253 599 287
+rect 633 253 641 287
+rect 588 228 641 253
+rect 751 297 804 312
+rect 751 263 759 297
+rect 793 263 804 297
+rect 751 229 804 263
+rect 751 195 759 229
+rect 793 195 804 229
+rect 751 161 804 195
+rect 751 127 759 161
+rect 793 127 804 161
+rect 751 112 804 127
+rect 834 277 902 312
+rect 834 243 857 277
+rect 891 243 902 277
+rect 834 209 902 243
+rect 834 175 857 209
+rect 891 175 902 209
+rect 834 141 902 175
+rect 834 112 857 141
+rect 849 107 857 112
+rect 891 107 902 141
+rect 849 72 902 107
+rect 932 277 985 312
+rect 932 243 943 277
+rect 977 243 985 277
+rect 932 209 985 243
+rect 932 175 943 209
+rect 977 175 985 209
+rect 932 141 985 175
+rect 932 107 943 141
+rect 977 107 985 141
+rect 932 72 985 107
 << pdiff >>
-rect 64 730 117 769
-rect 64 696 72 730
-rect 106 696 117 730
-rect 64 662 117 696
-rect 64 628 72 662
-rect 106 628 117 662
-rect 64 589 117 628
-rect 147 730 200 769
-rect 147 696 158 730
-rect 192 696 200 730
-rect 147 662 200 696
-rect 254 744 307 769
-rect 254 710 262 744
-rect 296 710 307 744
-rect 254 685 307 710
-rect 337 744 393 769
-rect 337 710 348 744
-rect 382 710 393 744
-rect 337 685 393 710
-rect 423 685 479 769
-rect 509 744 565 769
-rect 509 710 520 744
-rect 554 710 565 744
-rect 509 685 565 710
-rect 595 744 684 769
-rect 595 710 614 744
-rect 648 710 684 744
-rect 595 685 684 710
-rect 714 744 770 769
-rect 714 710 725 744
-rect 759 710 770 744
-rect 714 685 770 710
-rect 800 744 853 769
-rect 800 710 811 744
-rect 845 710 853 744
-rect 800 685 853 710
-rect 147 628 158 662
-rect 192 628 200 662
-rect 147 589 200 628
+rect 493 777 543 789
+rect 493 743 501 777
+rect 535 743 543 777
+rect 493 518 543 743
+rect 849 639 902 674
+rect 849 605 857 639
+rect 891 605 902 639
+rect 849 571 902 605
+rect 849 537 857 571
+rect 891 537 902 571
+rect 849 518 902 537
+rect 27 493 80 518
+rect 27 459 35 493
+rect 69 459 80 493
+rect 27 434 80 459
+rect 110 493 166 518
+rect 110 459 121 493
+rect 155 459 166 493
+rect 110 434 166 459
+rect 196 434 270 518
+rect 300 493 356 518
+rect 300 459 311 493
+rect 345 459 356 493
+rect 300 434 356 459
+rect 386 493 439 518
+rect 386 459 397 493
+rect 431 459 439 493
+rect 386 434 439 459
+rect 493 434 558 518
+rect 588 493 641 518
+rect 588 459 599 493
+rect 633 459 641 493
+rect 588 434 641 459
+rect 751 493 804 518
+rect 751 459 759 493
+rect 793 459 804 493
+rect 751 434 804 459
+rect 834 503 902 518
+rect 834 469 857 503
+rect 891 469 902 503
+rect 834 434 902 469
+rect 932 639 985 674
+rect 932 605 943 639
+rect 977 605 985 639
+rect 932 571 985 605
+rect 932 537 943 571
+rect 977 537 985 571
+rect 932 503 985 537
+rect 932 469 943 503
+rect 977 469 985 503
+rect 932 434 985 469
 << ndiffc >>
-rect 72 140 106 174
-rect 72 72 106 106
-rect 158 140 192 174
-rect 158 72 192 106
-rect 262 83 296 117
-rect 348 83 382 117
-rect 520 83 554 117
-rect 614 83 648 117
-rect 725 83 759 117
-rect 811 83 845 117
+rect 35 253 69 287
+rect 121 253 155 287
+rect 225 253 259 287
+rect 311 253 345 287
+rect 483 253 517 287
+rect 599 253 633 287
+rect 759 263 793 297
+rect 759 195 793 229
+rect 759 127 793 161
+rect 857 243 891 277
+rect 857 175 891 209
+rect 857 107 891 141
+rect 943 243 977 277
+rect 943 175 977 209
+rect 943 107 977 141
 << pdiffc >>
-rect 72 696 106 730
-rect 72 628 106 662
-rect 158 696 192 730
-rect 262 710 296 744
-rect 348 710 382 744
-rect 520 710 554 744
-rect 614 710 648 744
-rect 725 710 759 744
-rect 811 710 845 744
-rect 158 628 192 662
+rect 501 743 535 777
+rect 857 605 891 639
+rect 857 537 891 571
+rect 35 459 69 493
+rect 121 459 155 493
+rect 311 459 345 493
+rect 397 459 431 493
+rect 599 459 633 493
+rect 759 459 793 493
+rect 857 469 891 503
+rect 943 605 977 639
+rect 943 537 977 571
+rect 943 469 977 503
 << poly >>
-rect 117 769 147 795
-rect 307 769 337 795
-rect 393 769 423 795
-rect 479 769 509 795
-rect 565 769 595 795
-rect 684 769 714 795
-rect 770 769 800 795
-rect 117 543 147 589
-rect 105 527 159 543
-rect 105 493 115 527
-rect 149 493 159 527
-rect 105 477 159 493
-rect 117 188 147 477
-rect 307 345 337 685
-rect 393 475 423 685
-rect 381 459 435 475
-rect 381 425 391 459
-rect 425 425 435 459
-rect 381 409 435 425
-rect 295 329 349 345
-rect 295 295 305 329
-rect 339 295 349 329
-rect 295 279 349 295
-rect 307 142 337 279
-rect 393 142 423 409
-rect 479 345 509 685
-rect 565 623 595 685
-rect 553 607 607 623
-rect 553 573 563 607
-rect 597 573 607 607
-rect 553 557 607 573
-rect 467 329 521 345
-rect 467 295 477 329
-rect 511 309 521 329
-rect 511 295 595 309
-rect 467 279 595 295
-rect 467 221 521 237
-rect 467 187 477 221
-rect 511 187 521 221
-rect 467 171 521 187
-rect 479 142 509 171
-rect 565 142 595 279
-rect 684 271 714 685
-rect 770 543 800 685
-rect 758 527 812 543
-rect 758 493 768 527
-rect 802 493 812 527
-rect 758 477 812 493
-rect 672 255 726 271
-rect 672 221 682 255
-rect 716 221 726 255
-rect 672 205 726 221
-rect 684 142 714 205
-rect 770 142 800 477
-rect 117 32 147 58
-rect 307 32 337 58
-rect 393 32 423 58
-rect 479 32 509 58
-rect 565 32 595 58
-rect 684 32 714 58
-rect 770 32 800 58
+rect 180 661 234 677
+rect 180 627 190 661
+rect 224 627 234 661
+rect 28 599 91 615
+rect 28 565 47 599
+rect 81 579 91 599
+rect 180 611 234 627
+rect 81 565 110 579
+rect 180 574 224 611
+rect 28 549 110 565
+rect 80 518 110 549
+rect 166 544 224 574
+rect 166 518 196 544
+rect 270 518 300 544
+rect 356 518 386 544
+rect 746 755 800 771
+rect 746 721 756 755
+rect 790 753 800 755
+rect 790 723 932 753
+rect 790 721 800 723
+rect 746 705 800 721
+rect 902 674 932 723
+rect 558 518 588 544
+rect 804 518 834 544
+rect 80 357 110 434
+rect 166 408 196 434
+rect 270 357 300 434
+rect 80 327 300 357
+rect 80 312 110 327
+rect 270 312 300 327
+rect 356 312 386 434
+rect 558 403 588 434
+rect 521 387 588 403
+rect 521 353 531 387
+rect 565 383 588 387
+rect 804 383 834 434
+rect 565 353 834 383
+rect 442 312 472 338
+rect 521 337 588 353
+rect 558 312 588 337
+rect 804 312 834 353
+rect 902 312 932 434
+rect 80 202 110 228
+rect 270 202 300 228
+rect 356 206 386 228
+rect 344 190 398 206
+rect 344 156 354 190
+rect 388 156 398 190
+rect 344 140 398 156
+rect 442 160 472 228
+rect 558 202 588 228
+rect 442 144 595 160
+rect 442 130 551 144
+rect 541 110 551 130
+rect 585 110 595 144
+rect 541 94 595 110
+rect 804 86 834 112
+rect 902 46 932 72
 << polycont >>
-rect 115 493 149 527
-rect 391 425 425 459
-rect 305 295 339 329
-rect 563 573 597 607
-rect 477 295 511 329
-rect 477 187 511 221
-rect 768 493 802 527
-rect 682 221 716 255
+rect 190 627 224 661
+rect 47 565 81 599
+rect 756 721 790 755
+rect 531 353 565 387
+rect 354 156 388 190
+rect 551 110 585 144
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -210,86 +242,76 @@ rect 523 799 581 833
 rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 857 833
-rect 891 799 920 833
-rect 29 730 106 746
-rect 29 696 72 730
-rect 29 662 106 696
-rect 29 628 72 662
-rect 29 612 106 628
-rect 158 730 192 799
-rect 158 662 192 696
-rect 158 612 192 628
-rect 237 744 296 760
-rect 237 710 262 744
-rect 237 694 296 710
-rect 348 744 382 799
-rect 348 694 382 710
-rect 495 744 554 760
-rect 495 710 520 744
-rect 495 694 554 710
-rect 614 744 665 760
-rect 648 710 665 744
-rect 614 694 665 710
-rect 725 744 759 799
-rect 725 694 759 710
-rect 811 744 887 760
-rect 845 710 887 744
-rect 811 694 887 710
-rect 29 190 81 612
-rect 237 607 271 694
-rect 115 527 149 543
-rect 115 477 149 493
-rect 237 221 271 573
-rect 495 527 529 694
-rect 563 607 597 623
-rect 563 557 597 573
-rect 631 523 665 694
-rect 391 459 425 475
-rect 391 409 425 425
-rect 495 413 529 493
-rect 614 489 665 523
-rect 768 527 802 543
-rect 305 329 339 391
-rect 495 379 579 413
-rect 477 329 511 345
-rect 339 295 477 329
-rect 305 289 511 295
-rect 305 279 339 289
-rect 477 279 511 289
-rect 477 221 511 237
-rect 29 174 106 190
-rect 29 140 72 174
-rect 29 106 106 140
-rect 29 72 72 106
-rect 29 56 106 72
-rect 158 174 192 190
-rect 158 106 192 140
-rect 158 17 192 72
-rect 237 187 477 221
-rect 237 133 271 187
-rect 477 171 511 187
-rect 545 133 579 379
-rect 237 117 296 133
-rect 237 83 262 117
-rect 237 67 296 83
-rect 348 117 382 133
-rect 348 17 382 83
-rect 520 117 579 133
-rect 554 83 579 117
-rect 520 67 579 83
-rect 614 117 648 489
-rect 768 477 802 493
-rect 853 459 887 694
-rect 682 255 799 323
-rect 716 221 799 255
-rect 682 205 799 221
-rect 853 133 887 425
-rect 614 67 648 83
-rect 725 117 759 133
-rect 725 17 759 83
-rect 811 117 887 133
-rect 845 83 887 117
-rect 811 67 887 83
+rect 891 799 949 833
+rect 983 799 1012 833
+rect 29 599 81 663
+rect 29 565 47 599
+rect 29 549 81 565
+rect 35 493 69 509
+rect 35 384 69 459
+rect 121 493 155 799
+rect 501 777 535 799
+rect 501 727 535 743
+rect 740 721 756 755
+rect 790 721 806 755
+rect 190 661 224 677
+rect 224 627 633 658
+rect 765 629 799 721
+rect 857 639 891 799
+rect 190 624 633 627
+rect 190 611 224 624
+rect 121 443 155 459
+rect 225 543 397 577
+rect 35 350 155 384
+rect 35 287 69 303
+rect 35 17 69 253
+rect 121 287 155 350
+rect 121 190 155 253
+rect 225 287 259 543
+rect 225 237 259 253
+rect 311 493 345 509
+rect 311 384 345 459
+rect 397 493 431 543
+rect 397 443 431 459
+rect 599 493 633 624
+rect 857 571 891 605
+rect 531 387 565 403
+rect 311 353 531 384
+rect 311 350 565 353
+rect 311 287 345 350
+rect 531 337 565 350
+rect 311 237 345 253
+rect 483 287 517 303
+rect 121 156 354 190
+rect 388 156 404 190
+rect 483 17 517 253
+rect 599 287 633 459
+rect 599 160 633 253
+rect 551 144 633 160
+rect 585 110 633 144
+rect 759 493 799 509
+rect 793 459 799 493
+rect 759 297 799 459
+rect 857 503 891 537
+rect 857 453 891 469
+rect 943 639 977 655
+rect 943 577 977 605
+rect 943 503 977 537
+rect 793 263 799 297
+rect 759 229 799 263
+rect 793 195 799 229
+rect 759 161 799 195
+rect 793 127 799 161
+rect 759 111 799 127
+rect 857 277 891 293
+rect 857 209 891 243
+rect 857 141 891 175
+rect 551 94 633 110
+rect 857 17 891 107
+rect 943 277 977 469
+rect 943 209 977 243
+rect 943 141 977 175
+rect 943 91 977 107
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -300,7 +322,8 @@ rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
-rect 891 -17 920 17
+rect 891 -17 949 17
+rect 983 -17 1012 17
 << viali >>
 rect 29 799 63 833
 rect 121 799 155 833
@@ -312,13 +335,10 @@ rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
 rect 857 799 891 833
-rect 237 573 271 607
-rect 115 493 149 527
-rect 563 573 597 607
-rect 495 493 529 527
-rect 391 425 425 459
-rect 768 493 802 527
-rect 853 425 887 459
+rect 949 799 983 833
+rect 397 543 431 577
+rect 943 571 977 577
+rect 943 543 977 571
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -329,8 +349,9 @@ rect 581 -17 615 17
 rect 673 -17 707 17
 rect 765 -17 799 17
 rect 857 -17 891 17
+rect 949 -17 983 17
 << metal1 >>
-rect 0 833 920 864
+rect 0 833 1012 864
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -341,49 +362,21 @@ rect 523 799 581 833
 rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 857 833
-rect 891 799 920 833
-rect 0 768 920 799
-rect 225 607 283 613
-rect 225 573 237 607
-rect 271 604 283 607
-rect 551 607 609 613
-rect 551 604 563 607
-rect 271 576 563 604
-rect 271 573 283 576
-rect 225 567 283 573
-rect 551 573 563 576
-rect 597 573 609 607
-rect 551 567 609 573
-rect 103 527 161 533
-rect 103 493 115 527
-rect 149 524 161 527
-rect 483 527 541 533
-rect 483 524 495 527
-rect 149 496 495 524
-rect 149 493 161 496
-rect 103 487 161 493
-rect 483 493 495 496
-rect 529 524 541 527
-rect 756 527 814 533
-rect 756 524 768 527
-rect 529 496 768 524
-rect 529 493 541 496
-rect 483 487 541 493
-rect 756 493 768 496
-rect 802 493 814 527
-rect 756 487 814 493
-rect 379 459 437 465
-rect 379 425 391 459
-rect 425 456 437 459
-rect 847 459 893 471
-rect 847 456 853 459
-rect 425 428 853 456
-rect 425 425 437 428
-rect 379 419 437 425
-rect 847 425 853 428
-rect 887 425 893 459
-rect 847 413 893 425
-rect 0 17 920 48
+rect 891 799 949 833
+rect 983 799 1012 833
+rect 0 768 1012 799
+rect 385 577 443 583
+rect 385 543 397 577
+rect 431 574 443 577
+rect 931 577 989 583
+rect 931 574 943 577
+rect 431 546 943 574
+rect 431 543 443 546
+rect 385 537 443 543
+rect 931 543 943 546
+rect 977 543 989 577
+rect 931 537 989 543
+rect 0 17 1012 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -394,32 +387,33 @@ rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
-rect 891 -17 920 17
-rect 0 -48 920 -17
+rect 891 -17 949 17
+rect 983 -17 1012 17
+rect 0 -48 1012 -17
 << labels >>
-rlabel locali 682 205 799 323 0 D
+rlabel locali 765 629 799 755 0 D
 port 1 nsew signal input
-rlabel locali 305 279 339 391 0 GATE
+rlabel locali 29 549 81 663 0 GATE
 port 2 nsew signal input
-rlabel locali 29 56 81 746 0 Q
+rlabel locali 759 111 799 509 0 Q
 port 3 nsew signal output
-rlabel metal1 0 -48 920 48 0 VGND
+rlabel metal1 0 -48 1012 48 0 VGND
 port 4 nsew ground bidirectional abutment
 rlabel pwell 0 60 20 80 0 VNB
 port 5 nsew ground bidirectional
 rlabel nwell 0 720 20 740 0 VPB
 port 6 nsew power bidirectional
-rlabel metal1 0 768 920 864 0 VPWR
+rlabel metal1 0 768 1012 864 0 VPWR
 port 7 nsew power bidirectional abutment
-rlabel locali 495 550 529 584 0 M
-rlabel locali 853 300 887 334 0 MB
+rlabel locali 311 350 345 384 0 M
+rlabel locali 599 350 633 384 0 MB
 << properties >>
-string FIXED_BBOX 0 0 920 816
+string FIXED_BBOX 0 0 1012 816
 string generator cells/ag12t_dlxtp_1/ag12t_dlxtp_1.tcl
 string LEFclass CORE
 string LEFsite ag12t_site
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 920 380
-string MASKHINTS_PSDM 0 380 920 816
-string MASKHINTS_HVTP 0 380 920 816
+string MASKHINTS_NSDM 0 0 1012 380
+string MASKHINTS_PSDM 0 380 1012 816
+string MASKHINTS_HVTP 0 380 1012 816
 << end >>

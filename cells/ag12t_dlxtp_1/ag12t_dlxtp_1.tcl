@@ -5,260 +5,305 @@
 source [file join [file dirname [info script]] .. .. magic frame.tcl]
 
 # Device widths, by schematic name
-set w(MQN)  0.65
-set w(MQP)  0.90
 set w(MGN)  0.42
 set w(MGP)  0.42
-set w(MFN2) 0.42
-set w(MFP2) 0.42
-set w(MFN1) 0.42
-set w(MFP1) 0.42
 set w(MTN)  0.42
 set w(MTP)  0.42
-set w(MDN)  0.42
-set w(MDP)  0.42
+set w(MFN1) 0.42
+set w(MFP1) 0.42
+set w(MFN2) 0.42
+set w(MFP2) 0.42
 set w(MSN)  0.42
 set w(MSP)  0.42
+set w(MDN)  1.20
+set w(MDP)  1.20
+set w(MQN)  1.00
+set w(MQP)  0.42
 
-set nbottom 0.29
-set ptop    3.845
+# Every nfet hangs from ntop and every pfet stands on pbottom, so that the
+# poly crossing between them stays short. The gap holds one li1 track or one
+# poly contact, which needs 0.19 um to ndiff and 0.235 um to pdiff.
+set ntop    1.56
+set pbottom 2.17
 
-# Column centres, in diffusion order
-#   Q MQ rail1 | GN MG rail2 MF2 MF1 M MT DN MD rail3 MS MB
-# MF2 and MF1 are 0.43 apart, not 0.36, so that the MF2 pad keeps the poly
-# spacing to the MF1 column. DN sits 0.04 further from MT and 0.125 further
-# from MD than the minimum, to make room for the M and DN straps.
+# Gate columns, left to right. The n and p rows of the latch core run in
+# opposite orders, so that GATE (MTN, MFP1) and GN (MFN1, MTP) each have one
+# straight column. MFP2 and MFN2 are then alone in their columns.
 array set x {
-    q     0.445   mq    0.660   rail1 0.875
-    gn    1.395   mg    1.610   rail2 1.825   mf2  2.040
-    mf1   2.470   m     2.685   mt    2.900
-    dn    3.155   md    3.495   rail3 3.710   ms   3.925   mb   4.140
+    mg    0.475
+    mfp2  0.905
+    gate  1.425
+    gn    1.855
+    mfn2  2.285
+    ms    2.865
+    mq    4.095
+    md    4.585
 }
 
-# Gate pad rows
-set row(gn)       1.02
-set row(d)        1.19
-set row(gate)     1.56
-set row(mb)       2.21
-set row(m)        2.55
-set row(gn_upper) 2.95
+# Diffusion contact columns
+array set cx {
+    vgnd1 0.26   gn_n  0.69   gn_p  0.26   vpwr1 0.69
+    dn_n  1.21   m     1.64   dn_p  2.07   vgnd2 2.50
+    mb    3.08   q     3.88   rail3 4.37   dn_d  4.80
+}
 
-frame::start ag12t_dlxtp_1 10
+frame::start ag12t_dlxtp_1 11
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-proc ntop {device} {
-    return [expr {$::nbottom + $::w($device)}]
+proc rect {layer x1 y1 x2 y2} {
+    frame::rect $layer $x1 $y1 $x2 $y2
 }
 
-proc pbottom {device} {
-    return [expr {$::ptop - $::w($device)}]
+proc nbottom {device} {
+    return [expr {$::ntop - $::w($device)}]
 }
 
-# Gate, outer end cap and diffusion from x1 to x2, for one n and p pair
-proc device {n p column x1 x2} {
-    set left  [expr {$::x($column) - 0.075}]
-    set right [expr {$::x($column) + 0.075}]
-    frame::rect ndiff   $x1 $::nbottom $x2 [ntop $n]
-    frame::rect pdiff   $x1 [pbottom $p] $x2 $::ptop
-    frame::rect nfet    $left $::nbottom $right [ntop $n]
-    frame::rect pfethvt $left [pbottom $p] $right $::ptop
-    frame::rect poly    $left [expr {$::nbottom - 0.13}] $right $::nbottom
-    frame::rect poly    $left $::ptop $right [expr {$::ptop + 0.13}]
+proc ptop {device} {
+    return [expr {$::pbottom + $::w($device)}]
 }
 
-proc gate_poly {column n p} {
+# Gate with its end caps
+proc nfet {column device} {
     set c $::x($column)
-    frame::rect poly [expr {$c - 0.075}] [ntop $n] [expr {$c + 0.075}] [pbottom $p]
+    set bottom [nbottom $device]
+    rect nfet [expr {$c - 0.075}] $bottom [expr {$c + 0.075}] $::ntop
+    rect poly [expr {$c - 0.075}] [expr {$bottom - 0.13}] [expr {$c + 0.075}] $bottom
+    rect poly [expr {$c - 0.075}] $::ntop [expr {$c + 0.075}] [expr {$::ntop + 0.13}]
 }
 
-# Contact stack over the diffusion common to the devices, covered in li1.
-# Returns the li1 span.
-proc contacts {type column devices} {
+proc pfet {column device} {
     set c $::x($column)
-    if {$type eq "ndiffc"} {
-        set y1 [expr {$::nbottom + 0.06}]
-        set y2 9
-        foreach device $devices { set y2 [expr {min($y2, [ntop $device] - 0.06)}] }
-    } else {
-        set y1 0
-        set y2 [expr {$::ptop - 0.06}]
-        foreach device $devices { set y1 [expr {max($y1, [pbottom $device] + 0.06)}] }
-    }
-    set count [frame::stack $type [expr {$c - 0.085}] [expr {$c + 0.085}] $y1 $y2]
-    set bottom [expr {($y1 + $y2 - $count * 0.34 + 0.17) / 2.0 - 0.08}]
-    set top    [expr {$bottom + $count * 0.34 - 0.17 + 0.16}]
-    frame::rect locali [expr {$c - 0.085}] $bottom [expr {$c + 0.085}] $top
+    set top [ptop $device]
+    rect pfethvt [expr {$c - 0.075}] $::pbottom [expr {$c + 0.075}] $top
+    rect poly [expr {$c - 0.075}] [expr {$::pbottom - 0.13}] [expr {$c + 0.075}] $::pbottom
+    rect poly [expr {$c - 0.075}] $top [expr {$c + 0.075}] [expr {$top + 0.13}]
+}
+
+# Poly along a gate column
+proc column {column y1 y2} {
+    set c $::x($column)
+    rect poly [expr {$c - 0.075}] $y1 [expr {$c + 0.075}] $y2
+}
+
+# Contact stack over a diffusion span, covered in li1. Returns the li1 span.
+proc contacts {type xc y1 y2} {
+    set count [frame::stack $type [expr {$xc - 0.085}] [expr {$xc + 0.085}] \
+        [expr {$y1 + 0.06}] [expr {$y2 - 0.06}]]
+    set first [expr {($y1 + $y2) / 2.0 - ($count * 0.34 - 0.17) / 2.0}]
+    set bottom [expr {$first - 0.08}]
+    set top    [expr {$first + $count * 0.34 - 0.17 + 0.08}]
+    rect locali [expr {$xc - 0.085}] $bottom [expr {$xc + 0.085}] $top
     return [list $bottom $top]
 }
 
+proc li_bottom {key} { return [lindex $::span($key) 0] }
+proc li_top    {key} { return [lindex $::span($key) 1] }
+
 # Poly contact with its poly and li1 pads, long sides vertical
 proc gate_pad {xc yc} {
-    frame::rect poly     [expr {$xc - 0.135}] [expr {$yc - 0.165}] [expr {$xc + 0.135}] [expr {$yc + 0.165}]
-    frame::rect polycont [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-    frame::rect locali   [expr {$xc - 0.085}] [expr {$yc - 0.165}] [expr {$xc + 0.085}] [expr {$yc + 0.165}]
+    rect poly     [expr {$xc - 0.135}] [expr {$yc - 0.165}] [expr {$xc + 0.135}] [expr {$yc + 0.165}]
+    rect polycont [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+    rect locali   [expr {$xc - 0.085}] [expr {$yc - 0.165}] [expr {$xc + 0.085}] [expr {$yc + 0.165}]
 }
 
-# mcon with its metal1 pad, long sides along x unless told otherwise
-proc via {xc yc {long x}} {
-    if {$long eq "x"} {
-        lassign {0.145 0.115} dx dy
-    } else {
-        lassign {0.115 0.145} dx dy
-    }
-    frame::rect metal1 [expr {$xc - $dx}] [expr {$yc - $dy}] [expr {$xc + $dx}] [expr {$yc + $dy}]
-    frame::rect viali  [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-}
-
-proc m1_wire {x1 x2 y} {
-    frame::rect metal1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
+# mcon with its metal1 pad, long sides along x
+proc via {xc yc} {
+    rect metal1 [expr {$xc - 0.145}] [expr {$yc - 0.115}] [expr {$xc + 0.145}] [expr {$yc + 0.115}]
+    rect viali  [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
 }
 
 # ---------------------------------------------------------------------------
-# Devices
+# Diffusion
 # ---------------------------------------------------------------------------
 
-# Diffusion past a contact centre
-set reach 0.125
+set nshort [nbottom MGN]
+set pshort [ptop MGP]
 
-# Output inverter, a run of its own
-device MQN MQP mq [expr {$x(q) - $reach}] [expr {$x(rail1) + $reach}]
+# MGN, then the latch core with MSN
+rect ndiff 0.135 $nshort 0.815 $ntop
+rect ndiff 1.085 $nshort 3.205 $ntop
 
-# Main run
-device MGN  MGP  mg  [expr {$x(gn) - $reach}]    [expr {$x(rail2) + $reach}]
-device MFN2 MFP2 mf2 [expr {$x(rail2) - $reach}] $x(mf1)
-device MFN1 MFP1 mf1 $x(mf2)                     [expr {$x(m) + $reach}]
-device MTN  MTP  mt  [expr {$x(m) - $reach}]     [expr {$x(dn) + $reach}]
-device MDN  MDP  md  [expr {$x(dn) - $reach}]    [expr {$x(rail3) + $reach}]
-device MSN  MSP  ms  [expr {$x(rail3) - $reach}] [expr {$x(mb) + $reach}]
+# MQN and MDN share VGND. The step keeps 0.075 um to the MQN end cap, and
+# MDN keeps 0.25 um of source beyond its gate.
+rect ndiff 3.755 [nbottom MQN] 4.245 $ntop
+rect ndiff 4.245 [nbottom MDN] 4.925 $ntop
 
-# Full gate columns
-gate_poly mq  MQN  MQP
-gate_poly mg  MGN  MGP
-gate_poly mf2 MFN2 MFP2
-gate_poly md  MDN  MDP
-gate_poly ms  MSN  MSP
+# MGP and the latch core
+rect pdiff 0.135 $pbottom 2.195 $pshort
+
+# MSP reaches VPWR through a finger of its source with the contact under the
+# rail, so that the MB track to MFP2 can cross it in li1. MSP drives only
+# the feedback, so the finger's resistance is harmless.
+rect pdiff 2.465 $pbottom 3.205 $pshort
+rect pdiff 2.465 $pshort 2.715 3.945
+
+# MQP and MDP share VPWR
+rect pdiff 3.755 $pbottom 4.245 [ptop MQP]
+rect pdiff 4.245 $pbottom 4.925 [ptop MDP]
+
+# ---------------------------------------------------------------------------
+# Gates
+# ---------------------------------------------------------------------------
+
+nfet mg   MGN
+nfet gate MTN
+nfet gn   MFN1
+nfet mfn2 MFN2
+nfet ms   MSN
+nfet mq   MQN
+nfet md   MDN
+
+pfet mg   MGP
+pfet mfp2 MFP2
+pfet gate MFP1
+pfet gn   MTP
+pfet ms   MSP
+pfet mq   MQP
+pfet md   MDP
+
+# Columns across the gap
+foreach column {mg gate gn ms mq md} {
+    column $column $ntop $pbottom
+}
 
 # ---------------------------------------------------------------------------
 # Diffusion contacts
 # ---------------------------------------------------------------------------
 
-# Sources to the rails
-foreach {column n p} {
-    rail1 MQN          MQP
-    rail2 {MGN MFN2}   {MGP MFP2}
-    rail3 {MDN MSN}    {MDP MSP}
-} {
-    lassign [contacts ndiffc $column $n] bottom top
-    frame::rect locali [expr {$x($column) - 0.085}] 0 [expr {$x($column) + 0.085}] $top
-    lassign [contacts pdiffc $column $p] bottom top
-    frame::rect locali [expr {$x($column) - 0.085}] $bottom [expr {$x($column) + 0.085}] [frame::value height]
+# 0.42 um devices
+foreach {key xc} [list gn_n $cx(gn_n) vgnd1 $cx(vgnd1) dn_n $cx(dn_n) m_n $cx(m) \
+        vgnd2 $cx(vgnd2) mb_n $cx(mb)] {
+    set span($key) [contacts ndiffc $xc $nshort $ntop]
+}
+foreach {key xc} [list gn_p $cx(gn_p) vpwr1 $cx(vpwr1) m_p $cx(m) dn_p $cx(dn_p) \
+        mb_p $cx(mb) q_p $cx(q)] {
+    set span($key) [contacts pdiffc $xc $pbottom $pshort]
 }
 
-# Signal contacts, joined across the middle below
-foreach {column n p} {
-    q     MQN          MQP
-    gn    MGN          MGP
-    m     {MFN1 MTN}   {MFP1 MTP}
-    dn    {MTN MDN}    {MTP MDP}
-    mb    MSN          MSP
-} {
-    set nspan($column) [contacts ndiffc $column $n]
-    set pspan($column) [contacts pdiffc $column $p]
+# Output and data inverters
+set span(q_n)   [contacts ndiffc $cx(q)     [nbottom MQN] $ntop]
+set span(vgnd3) [contacts ndiffc $cx(rail3) [nbottom MDN] $ntop]
+set span(dn_dn) [contacts ndiffc $cx(dn_d)  [nbottom MDN] $ntop]
+set span(vpwr3) [contacts pdiffc $cx(rail3) $pbottom [ptop MDP]]
+set span(dn_dp) [contacts pdiffc $cx(dn_d)  $pbottom [ptop MDP]]
+
+# MSP source, under the VPWR rail
+rect pdiffc 2.505 3.715 2.675 3.885
+rect locali 2.505 3.635 2.675 4.08
+
+# Straps to the rails
+foreach key {vgnd1 vgnd2 vgnd3} xc [list $cx(vgnd1) $cx(vgnd2) $cx(rail3)] {
+    rect locali [expr {$xc - 0.085}] 0 [expr {$xc + 0.085}] [li_top $key]
+}
+foreach key {vpwr1 vpwr3} xc [list $cx(vpwr1) $cx(rail3)] {
+    rect locali [expr {$xc - 0.085}] [li_bottom $key] [expr {$xc + 0.085}] 4.08
 }
 
 # ---------------------------------------------------------------------------
-# Split gates of MF1 and MT
+# GATE
 # ---------------------------------------------------------------------------
 
-set f $x(mf1)
-set t $x(mt)
+# Bar from MG to the GATE column, 0.21 um below the MFP2 end cap
+rect poly 0.40 1.635 1.50 1.785
 
-# MF1 n on GN, pad low on the column
-frame::rect poly [expr {$f - 0.075}] [ntop MFN1] [expr {$f + 0.075}] [expr {$row(gn) - 0.165}]
-gate_pad $f $row(gn)
-
-# GATE from MT n jogs left under the M strap and runs on up to MF1 p
-frame::rect poly [expr {$t - 0.075}] [ntop MTN] [expr {$t + 0.075}] [expr {$row(gate) - 0.015}]
-frame::rect poly [expr {$f - 0.075}] [expr {$row(gate) - 0.165}] [expr {$t + 0.075}] [expr {$row(gate) - 0.015}]
-frame::rect poly [expr {$f - 0.075}] [expr {$row(gate) - 0.165}] [expr {$f + 0.075}] [pbottom MFP1]
-gate_pad $f $row(gate)
-
-# MT p on GN, pad high on the column
-frame::rect poly [expr {$t - 0.075}] [expr {$row(gn_upper) + 0.165}] [expr {$t + 0.075}] [pbottom MTP]
-gate_pad $t $row(gn_upper)
+# Pad above MGP, narrowed away from the VPWR strap, and pin on track x = 0.23.
+# The contact keeps 0.235 um from the side, so that its nitride cut clears
+# the one of a mirrored neighbour (npc.2).
+column mg $pshort 2.895
+rect poly     0.14 2.745 0.55 2.895
+rect poly     0.14 2.895 0.455 3.075
+rect polycont 0.235 2.825 0.405 2.995
+set gate_pin {0.145 2.745 0.405 3.315}
+rect locali {*}$gate_pin
 
 # ---------------------------------------------------------------------------
-# Gate pads and input pins
+# GN
 # ---------------------------------------------------------------------------
 
-gate_pad $x(mq)  $row(m)
-gate_pad $x(ms)  $row(m)
-gate_pad $x(mf2) $row(mb)
-gate_pad $x(mg)  $row(gate)
-gate_pad $x(md)  $row(d)
+# MG drains joined across the gap
+rect locali 0.175 1.75 0.345 [li_bottom gn_p]
+rect locali 0.175 1.75 0.775 1.92
+rect locali 0.605 [li_top gn_n] 0.775 1.92
 
-# GATE pin on track x = 1.61, and its row to the MF1 p pad
-set gate_pin [list [expr {$x(mg) - 0.085}] 1.395 [expr {$x(mg) + 0.085}] 1.955]
-frame::rect locali {*}$gate_pin
-frame::rect locali [expr {$x(mg) - 0.085}] 1.445 [expr {$f + 0.085}] 1.645
-
-# D pin reaches track x = 3.91 over the middle of rail3 and the MS column
-set d_pin [list [expr {$x(md) - 0.085}] 1.025 3.995 1.615]
-frame::rect locali {*}$d_pin
+# Below the n row to the MFN1 pad. The pad poly is long in y and its li1
+# long in x, which keeps 0.21 um of poly to the GATE end cap and to MFN2.
+rect locali 0.605 0.78 0.775 [li_bottom gn_n]
+rect locali 0.605 0.78 2.02 0.95
+rect poly     1.72 0.70 1.99 1.03
+rect polycont 1.77 0.78 1.94 0.95
+column gn 1.03 $nshort
 
 # ---------------------------------------------------------------------------
-# Straps across the middle region
+# DN
 # ---------------------------------------------------------------------------
 
-# Q, widened to the edge for track x = 0.23
-set q_pin [list 0.145 [lindex $nspan(q) 0] [expr {$x(q) - 0.04}] [lindex $pspan(q) 1]]
-frame::rect locali {*}$q_pin
+# Over KP and above the p row to the MTP drain, clear of the M strap
+rect locali 1.125 [li_top dn_n] 1.295 2.885
+rect locali 1.125 2.715 2.155 2.885
+rect locali 1.985 [li_top dn_p] 2.155 2.885
 
-# GN, moved left off its contacts to clear the MG pad, and its row to MF1 n
-set c $x(gn)
-frame::rect locali [expr {$c - 0.21}] [lindex $nspan(gn) 0] [expr {$c - 0.04}] [lindex $pspan(gn) 1]
-frame::rect locali [expr {$c - 0.21}] [expr {$row(gn) - 0.085}] [expr {$f + 0.085}] [expr {$row(gn) + 0.085}]
+# Metal1 over MS and MQ to the D inverter
+via 2.07 2.80
+via $cx(dn_d) 2.80
+rect metal1 2.07 2.73 $cx(dn_d) 2.87
 
-# M steps right past the two MF1 pads, then left past the MT p pad
-set c $x(m)
-frame::rect locali [expr {$c + 0.04}] [lindex $nspan(m) 0] [expr {$c + 0.21}] 2.065
-frame::rect locali [expr {$c - 0.21}] 1.895 [expr {$c + 0.21}] 2.065
-frame::rect locali [expr {$c - 0.21}] 1.895 [expr {$c - 0.04}] [lindex $pspan(m) 1]
-
-# DN steps right past the MT p pad
-set c $x(dn)
-frame::rect locali [expr {$c - 0.085}] [lindex $nspan(dn) 0] [expr {$c + 0.085}] 2.615
-frame::rect locali $c 2.445 [expr {$c + 0.17}] [lindex $pspan(dn) 1]
-
-# MB runs outside its contacts to clear the MS pad and the M metal1 pad
-set c $x(mb)
-set mb_strap [list 4.265 [lindex $nspan(mb) 0] 4.435 [lindex $pspan(mb) 1]]
-frame::rect locali {*}$mb_strap
-frame::rect locali [expr {$c - 0.085}] [lindex $nspan(mb) 0] 4.435 [lindex $nspan(mb) 1]
-frame::rect locali [expr {$c - 0.085}] [lindex $pspan(mb) 0] 4.435 [lindex $pspan(mb) 1]
+# D inverter drains
+rect locali [expr {$cx(dn_d) - 0.085}] [li_top dn_dn] [expr {$cx(dn_d) + 0.085}] [li_bottom dn_dp]
 
 # ---------------------------------------------------------------------------
-# Metal1
+# M
 # ---------------------------------------------------------------------------
 
-# M from the MQ pad over its strap to the MS pad
-via $x(mq) $row(m)
-via [expr {$x(m) - 0.125}] $row(m)
-via $x(ms) $row(m)
-m1_wire $x(mq) $x(ms) $row(m)
+# Strap, then along the gap to the pad beside MS
+rect locali 1.555 [li_top m_n] 1.725 [li_bottom m_p]
+rect locali 1.555 1.75 2.825 1.92
+gate_pad 2.74 1.85
 
-# MB from its strap to the MF2 pad
-via $x(mf2) $row(mb)
-via 4.35 $row(mb) y
-m1_wire $x(mf2) 4.35 $row(mb)
+# MS to MQ, under the MB and Q straps
+rect poly 2.79 1.765 4.17 1.915
 
-# GN from its strap to the MT p pad
-via [expr {$x(gn) - 0.125}] $row(gn_upper)
-via $t $row(gn_upper)
-m1_wire [expr {$x(gn) - 0.125}] $t $row(gn_upper)
+# ---------------------------------------------------------------------------
+# MB
+# ---------------------------------------------------------------------------
+
+rect locali 2.995 [li_top mb_n] 3.165 [li_bottom mb_p]
+
+# Above the p row to MFP2, whose poly steps right over its end cap
+rect locali 2.995 [li_top mb_p] 3.165 3.29
+rect locali 0.95 3.12 3.165 3.29
+column mfp2 $pshort [expr {$pshort + 0.13}]
+rect poly 0.83 [expr {$pshort + 0.13}] 1.12 [expr {$pshort + 0.28}]
+rect poly 0.90 [expr {$pshort + 0.28}] 1.12 3.22
+gate_pad 1.035 3.22
+
+# Below the n row to MFN2. Its poly turns right under the VGND strap, so
+# that the pad sits beside the MB drain.
+rect locali 2.995 0.47 3.165 [li_bottom mb_n]
+rect locali 2.755 0.47 3.165 0.80
+column mfn2 0.65 $nshort
+rect poly 2.21 0.65 2.975 0.80
+gate_pad 2.84 0.635
+
+# ---------------------------------------------------------------------------
+# Q and D
+# ---------------------------------------------------------------------------
+
+# Q strap, widened right for track x = 3.91
+set q_pin [list 3.795 [li_bottom q_n] 3.995 [li_top q_p]]
+rect locali {*}$q_pin
+
+# D pad above MQP, on the same track. The shared VPWR strap leaves no room
+# for a pad at the MD column, so the poly runs over the top of MDP.
+column md [ptop MDP] 3.765
+rect poly     3.965 3.615 4.66 3.765
+rect poly     3.73 3.525 4.00 3.855
+rect polycont 3.78 3.605 3.95 3.775
+rect locali   3.70 3.605 4.03 3.775
+set d_pin {3.825 3.145 3.995 3.775}
+rect locali {*}$d_pin
 
 # ---------------------------------------------------------------------------
 # Ports and labels
@@ -271,9 +316,9 @@ frame::port Q    locali {*}$q_pin    output signal
 frame::supplies
 
 # Probe labels on the storage nodes
-box [frame::um [expr {$x(m) - 0.21}]] [frame::um 2.75] [frame::um [expr {$x(m) - 0.04}]] [frame::um 2.92]
+box [frame::um 1.555] [frame::um 1.75] [frame::um 1.725] [frame::um 1.92]
 label M center locali
-box [frame::um 4.265] [frame::um 1.50] [frame::um 4.435] [frame::um 1.67]
+box [frame::um 2.995] [frame::um 1.75] [frame::um 3.165] [frame::um 1.92]
 label MB center locali
 
 frame::finish CORE cells/ag12t_dlxtp_1/ag12t_dlxtp_1.tcl
