@@ -11,9 +11,19 @@ STEP    := tclsh bin/step
 JOBS    ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all signoff test tests mag mag-update views lef pending-check sizing clean
+.PHONY: all gauge signoff test tests mag mag-update views lef pending-check sizing clean
+
+GAUGE   := tclsh bin/aglet-gauge --template template/ag12t.tcl --mag cells/*/*.mag \
+           --lef lef/ag12t_site.lef cells/*/*.lef --out build/gauge/ag12t
 
 all: views
+
+# ---------------------------------------------------------------------------
+# Gauge
+# ---------------------------------------------------------------------------
+
+gauge:
+	$(GAUGE)
 
 # ---------------------------------------------------------------------------
 # Layout and views
@@ -68,6 +78,7 @@ test:
 	$(STEP) tests         120 -- tclsh tests/all.tcl
 	$(STEP) mag           180 -- $(MAKE) -j$(JOBS) mag
 	$(STEP) views         180 -- $(MAKE) -j$(JOBS) views
+	$(STEP) gauge          60 --last "GAUGE PASS" -- $(GAUGE)
 	$(STEP) signoff      1200 --last "SIGNOFF (PASS|OPEN)" -- signoff run signoff/ag12t.toml
 	$(STEP) pending-check  60 -- tclsh bin/pending-check
 	@echo "---- signoff/pending"

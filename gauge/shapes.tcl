@@ -749,14 +749,15 @@ proc gauge::shapes::nets {cell {techfile ""}} {
     }
 
     # Pieces in order of their first node
+    set pieceOfRoot [dict create]
     set pieceOf [dict create]
     set gathered [dict create]
     for {set node 0} {$node < [llength $nodes]} {incr node} {
         set root [gauge::rects::Root parent $node]
-        if {![dict exists $pieceOf $root]} {
-            dict set pieceOf $root [dict size $pieceOf]
+        if {![dict exists $pieceOfRoot $root]} {
+            dict set pieceOfRoot $root [dict size $pieceOfRoot]
         }
-        set piece [dict get $pieceOf $root]
+        set piece [dict get $pieceOfRoot $root]
         dict set pieceOf $node $piece
         lassign [lindex $nodes $node] layer group
         if {![dict exists $gathered $piece $layer]} {

@@ -158,6 +158,21 @@ test gauge_shapes-1.9 {A's piece is the gate poly and its polycont} -body {
         [gauge::rects::contains [layer_of $a locali] [dict get $invCell rects polycont]]
 } -result {{locali poly} 1 1}
 
+test gauge_shapes-1.10 {every label names a piece that exists, on a cell of many pieces} -body {
+    set cell [gauge::shapes::read [file join $repo tests cases gauge lef_check dlclkp ag12t_dlclkp_1.mag]]
+    set nets [gauge::shapes::nets $cell]
+    set count [llength [dict get $nets pieces]]
+    set outside {}
+    foreach found [dict get $nets labels] {
+        foreach index $found {
+            if {$index >= $count} {
+                lappend outside $index
+            }
+        }
+    }
+    list [expr {$count > 8}] $outside
+} -result {1 {}}
+
 # ---------------------------------------------------------------------------
 # Grids
 # ---------------------------------------------------------------------------
