@@ -3,233 +3,258 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 2114 2456 2124
-rect -1298 -880 2494 2114
-rect -1260 -1308 2456 -880
+rect -1260 2114 2364 2124
+rect -1298 -880 2402 2114
+rect -1260 -1308 2364 -880
 << nwell >>
-rect -38 380 1234 854
+rect -38 380 1142 854
 << pwell >>
-rect 0 0 1196 380
+rect 0 0 1104 380
 << nmos >>
-rect 129 70 159 154
-rect 215 70 245 154
-rect 351 70 381 154
-rect 487 70 517 154
-rect 573 70 603 154
-rect 659 70 689 154
-rect 849 70 879 154
-rect 935 70 965 154
-rect 1030 70 1060 200
+rect 80 228 110 312
+rect 171 228 201 312
+rect 243 228 273 312
+rect 387 228 417 312
+rect 473 228 503 312
+rect 559 228 589 312
+rect 769 132 799 312
+rect 859 132 889 312
+rect 979 112 1009 312
 << pmoshvt >>
-rect 129 676 159 760
-rect 215 676 245 760
-rect 351 676 381 760
-rect 487 676 517 760
-rect 573 676 603 760
-rect 659 676 689 760
-rect 849 676 879 760
-rect 935 676 965 760
-rect 1030 580 1060 760
+rect 80 434 110 518
+rect 171 434 201 518
+rect 243 434 273 518
+rect 387 434 417 518
+rect 473 434 503 518
+rect 559 434 589 518
+rect 769 434 799 614
+rect 859 434 889 614
+rect 979 434 1009 634
 << ndiff >>
-rect 980 154 1030 200
-rect 76 129 129 154
-rect 76 95 84 129
-rect 118 95 129 129
-rect 76 70 129 95
-rect 159 129 215 154
-rect 159 95 170 129
-rect 204 95 215 129
-rect 159 70 215 95
-rect 245 129 351 154
-rect 245 95 281 129
-rect 315 95 351 129
-rect 245 70 351 95
-rect 381 129 487 154
-rect 381 95 417 129
-rect 451 95 487 129
-rect 381 70 487 95
-rect 517 70 573 154
-rect 603 129 659 154
-rect 603 95 614 129
-rect 648 95 659 129
-rect 603 70 659 95
-rect 689 129 742 154
-rect 689 95 700 129
-rect 734 95 742 129
-rect 689 70 742 95
-rect 796 129 849 154
-rect 796 95 804 129
-rect 838 95 849 129
-rect 796 70 849 95
-rect 879 70 935 154
-rect 965 129 1030 154
-rect 965 95 981 129
-rect 1015 95 1030 129
-rect 965 70 1030 95
-rect 1060 186 1113 200
-rect 1060 152 1071 186
-rect 1105 152 1113 186
-rect 1060 118 1113 152
-rect 1060 84 1071 118
-rect 1105 84 1113 118
-rect 1060 70 1113 84
+rect 27 287 80 312
+rect 27 253 35 287
+rect 69 253 80 287
+rect 27 228 80 253
+rect 110 287 171 312
+rect 110 253 121 287
+rect 155 253 171 287
+rect 110 228 171 253
+rect 201 228 243 312
+rect 273 287 387 312
+rect 273 253 284 287
+rect 318 253 387 287
+rect 273 228 387 253
+rect 417 287 473 312
+rect 417 253 428 287
+rect 462 253 473 287
+rect 417 228 473 253
+rect 503 287 559 312
+rect 503 253 514 287
+rect 548 253 559 287
+rect 503 228 559 253
+rect 589 287 642 312
+rect 589 253 600 287
+rect 634 253 642 287
+rect 589 228 642 253
+rect 716 273 769 312
+rect 716 239 724 273
+rect 758 239 769 273
+rect 716 205 769 239
+rect 716 171 724 205
+rect 758 171 769 205
+rect 716 132 769 171
+rect 799 132 859 312
+rect 889 273 979 312
+rect 889 239 933 273
+rect 967 239 979 273
+rect 889 205 979 239
+rect 889 171 933 205
+rect 967 171 979 205
+rect 889 132 979 171
+rect 929 112 979 132
+rect 1009 297 1062 312
+rect 1009 263 1020 297
+rect 1054 263 1062 297
+rect 1009 229 1062 263
+rect 1009 195 1020 229
+rect 1054 195 1062 229
+rect 1009 161 1062 195
+rect 1009 127 1020 161
+rect 1054 127 1062 161
+rect 1009 112 1062 127
 << pdiff >>
-rect 76 735 129 760
-rect 76 701 84 735
-rect 118 701 129 735
-rect 76 676 129 701
-rect 159 735 215 760
-rect 159 701 170 735
-rect 204 701 215 735
-rect 159 676 215 701
-rect 245 735 351 760
-rect 245 701 281 735
-rect 315 701 351 735
-rect 245 676 351 701
-rect 381 735 487 760
-rect 381 701 417 735
-rect 451 701 487 735
-rect 381 676 487 701
-rect 517 676 573 760
-rect 603 735 659 760
-rect 603 701 614 735
-rect 648 701 659 735
-rect 603 676 659 701
-rect 689 735 742 760
-rect 689 701 700 735
-rect 734 701 742 735
-rect 689 676 742 701
-rect 796 735 849 760
-rect 796 701 804 735
-rect 838 701 849 735
-rect 796 676 849 701
-rect 879 735 935 760
-rect 879 701 890 735
-rect 924 701 935 735
-rect 879 676 935 701
-rect 965 735 1030 760
-rect 965 701 981 735
-rect 1015 701 1030 735
-rect 965 676 1030 701
-rect 980 580 1030 676
-rect 1060 746 1113 760
-rect 1060 712 1071 746
-rect 1105 712 1113 746
-rect 1060 678 1113 712
-rect 1060 644 1071 678
-rect 1105 644 1113 678
-rect 1060 580 1113 644
+rect 929 614 979 634
+rect 716 575 769 614
+rect 716 541 724 575
+rect 758 541 769 575
+rect 27 493 80 518
+rect 27 459 35 493
+rect 69 459 80 493
+rect 27 434 80 459
+rect 110 493 171 518
+rect 110 459 121 493
+rect 155 459 171 493
+rect 110 434 171 459
+rect 201 434 243 518
+rect 273 493 387 518
+rect 273 459 284 493
+rect 318 459 387 493
+rect 273 434 387 459
+rect 417 493 473 518
+rect 417 459 428 493
+rect 462 459 473 493
+rect 417 434 473 459
+rect 503 493 559 518
+rect 503 459 514 493
+rect 548 459 559 493
+rect 503 434 559 459
+rect 589 493 642 518
+rect 589 459 600 493
+rect 634 459 642 493
+rect 589 434 642 459
+rect 716 507 769 541
+rect 716 473 724 507
+rect 758 473 769 507
+rect 716 434 769 473
+rect 799 575 859 614
+rect 799 541 810 575
+rect 844 541 859 575
+rect 799 507 859 541
+rect 799 473 810 507
+rect 844 473 859 507
+rect 799 434 859 473
+rect 889 575 979 614
+rect 889 541 933 575
+rect 967 541 979 575
+rect 889 507 979 541
+rect 889 473 933 507
+rect 967 473 979 507
+rect 889 434 979 473
+rect 1009 619 1062 634
+rect 1009 585 1020 619
+rect 1054 585 1062 619
+rect 1009 551 1062 585
+rect 1009 517 1020 551
+rect 1054 517 1062 551
+rect 1009 483 1062 517
+rect 1009 449 1020 483
+rect 1054 449 1062 483
+rect 1009 434 1062 449
 << ndiffc >>
-rect 84 95 118 129
-rect 170 95 204 129
-rect 281 95 315 129
-rect 417 95 451 129
-rect 614 95 648 129
-rect 700 95 734 129
-rect 804 95 838 129
-rect 981 95 1015 129
-rect 1071 152 1105 186
-rect 1071 84 1105 118
+rect 35 253 69 287
+rect 121 253 155 287
+rect 284 253 318 287
+rect 428 253 462 287
+rect 514 253 548 287
+rect 600 253 634 287
+rect 724 239 758 273
+rect 724 171 758 205
+rect 933 239 967 273
+rect 933 171 967 205
+rect 1020 263 1054 297
+rect 1020 195 1054 229
+rect 1020 127 1054 161
 << pdiffc >>
-rect 84 701 118 735
-rect 170 701 204 735
-rect 281 701 315 735
-rect 417 701 451 735
-rect 614 701 648 735
-rect 700 701 734 735
-rect 804 701 838 735
-rect 890 701 924 735
-rect 981 701 1015 735
-rect 1071 712 1105 746
-rect 1071 644 1105 678
+rect 724 541 758 575
+rect 35 459 69 493
+rect 121 459 155 493
+rect 284 459 318 493
+rect 428 459 462 493
+rect 514 459 548 493
+rect 600 459 634 493
+rect 724 473 758 507
+rect 810 541 844 575
+rect 810 473 844 507
+rect 933 541 967 575
+rect 933 473 967 507
+rect 1020 585 1054 619
+rect 1020 517 1054 551
+rect 1020 449 1054 483
 << poly >>
-rect 129 760 159 786
-rect 215 760 245 786
-rect 351 760 381 786
-rect 487 760 517 786
-rect 573 760 603 786
-rect 659 760 689 786
-rect 849 760 879 786
-rect 935 760 965 786
-rect 1030 760 1060 786
-rect 129 390 159 676
-rect 215 498 245 676
-rect 203 482 257 498
-rect 203 448 213 482
-rect 247 448 257 482
-rect 203 432 257 448
-rect 117 374 171 390
-rect 117 340 127 374
-rect 161 340 171 374
-rect 117 324 171 340
-rect 129 154 159 324
-rect 215 154 245 432
-rect 351 390 381 676
-rect 487 498 517 676
-rect 475 482 529 498
-rect 475 448 485 482
-rect 519 448 529 482
-rect 475 432 529 448
-rect 351 374 529 390
-rect 351 340 485 374
-rect 519 340 529 374
-rect 351 324 529 340
-rect 339 229 393 245
-rect 339 195 349 229
-rect 383 195 393 229
-rect 339 179 393 195
-rect 351 154 381 179
-rect 487 154 517 324
-rect 573 245 603 676
-rect 659 645 689 676
-rect 647 629 701 645
-rect 647 595 657 629
-rect 691 595 701 629
-rect 647 579 701 595
-rect 561 229 615 245
-rect 561 195 571 229
-rect 605 195 615 229
-rect 561 179 615 195
-rect 573 154 603 179
-rect 659 154 689 579
-rect 849 390 879 676
-rect 935 498 965 676
-rect 923 482 977 498
-rect 923 448 933 482
-rect 967 448 977 482
-rect 923 432 977 448
-rect 837 374 891 390
-rect 837 340 847 374
-rect 881 340 891 374
-rect 837 324 891 340
-rect 849 154 879 324
-rect 935 154 965 432
-rect 1030 322 1060 580
-rect 1018 306 1072 322
-rect 1018 272 1028 306
-rect 1062 272 1072 306
-rect 1018 256 1072 272
-rect 1030 200 1060 256
-rect 129 44 159 70
-rect 215 44 245 70
-rect 351 44 381 70
-rect 487 44 517 70
-rect 573 44 603 70
-rect 659 44 689 70
-rect 849 44 879 70
-rect 935 44 965 70
-rect 1030 44 1060 70
+rect 231 667 285 683
+rect 231 633 241 667
+rect 275 633 285 667
+rect 231 617 285 633
+rect 80 518 110 544
+rect 171 518 201 544
+rect 243 518 273 617
+rect 375 599 429 615
+rect 375 565 385 599
+rect 419 565 429 599
+rect 375 549 429 565
+rect 547 599 601 615
+rect 769 614 799 640
+rect 859 614 889 640
+rect 979 634 1009 660
+rect 547 565 557 599
+rect 591 565 601 599
+rect 547 549 601 565
+rect 387 518 417 549
+rect 473 518 503 544
+rect 559 518 589 549
+rect 80 403 110 434
+rect 75 387 129 403
+rect 75 353 85 387
+rect 119 353 129 387
+rect 75 337 129 353
+rect 80 312 110 337
+rect 171 312 201 434
+rect 243 408 273 434
+rect 387 415 417 434
+rect 315 385 417 415
+rect 473 403 503 434
+rect 461 387 515 403
+rect 315 357 345 385
+rect 243 327 345 357
+rect 461 353 471 387
+rect 505 353 515 387
+rect 243 312 273 327
+rect 387 312 417 338
+rect 461 337 515 353
+rect 559 370 589 434
+rect 769 370 799 434
+rect 559 340 799 370
+rect 473 312 503 337
+rect 559 312 589 340
+rect 769 312 799 340
+rect 859 312 889 434
+rect 979 403 1009 434
+rect 967 387 1021 403
+rect 967 353 977 387
+rect 1011 353 1021 387
+rect 967 337 1021 353
+rect 979 312 1009 337
+rect 80 202 110 228
+rect 171 101 201 228
+rect 243 202 273 228
+rect 387 206 417 228
+rect 375 190 429 206
+rect 473 202 503 228
+rect 559 202 589 228
+rect 375 156 385 190
+rect 419 156 429 190
+rect 375 140 429 156
+rect 769 106 799 132
+rect 159 85 213 101
+rect 859 95 889 132
+rect 159 51 169 85
+rect 203 51 213 85
+rect 159 35 213 51
+rect 841 85 907 95
+rect 979 86 1009 112
+rect 841 51 857 85
+rect 891 51 907 85
+rect 841 41 907 51
 << polycont >>
-rect 213 448 247 482
-rect 127 340 161 374
-rect 485 448 519 482
-rect 485 340 519 374
-rect 349 195 383 229
-rect 657 595 691 629
-rect 571 195 605 229
-rect 933 448 967 482
-rect 847 340 881 374
-rect 1028 272 1062 306
+rect 241 633 275 667
+rect 385 565 419 599
+rect 557 565 591 599
+rect 85 353 119 387
+rect 471 353 505 387
+rect 977 353 1011 387
+rect 385 156 419 190
+rect 169 51 203 85
+rect 857 51 891 85
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -243,85 +268,91 @@ rect 707 799 765 833
 rect 799 799 857 833
 rect 891 799 949 833
 rect 983 799 1041 833
-rect 1075 799 1133 833
-rect 1167 799 1196 833
-rect 84 735 118 751
-rect 26 701 84 719
-rect 26 685 118 701
-rect 170 735 204 799
-rect 170 685 204 701
-rect 281 735 315 751
-rect 26 482 60 685
-rect 26 145 60 448
-rect 121 374 161 595
-rect 121 340 127 374
-rect 121 221 161 340
-rect 213 482 247 595
-rect 213 221 247 448
-rect 26 129 118 145
-rect 26 111 84 129
-rect 84 79 118 95
-rect 170 129 204 145
-rect 170 17 204 95
-rect 281 129 315 701
-rect 417 735 451 751
-rect 417 629 451 701
-rect 614 735 648 799
-rect 614 685 648 701
-rect 700 735 734 751
-rect 804 735 838 799
-rect 734 701 759 719
-rect 700 685 759 701
-rect 804 685 838 701
-rect 890 735 924 751
-rect 657 629 691 645
-rect 417 595 657 629
-rect 349 482 383 498
-rect 349 229 383 448
-rect 349 179 383 195
-rect 281 79 315 95
-rect 417 129 451 595
-rect 657 579 691 595
-rect 485 482 519 498
-rect 485 432 519 448
-rect 725 482 759 685
-rect 890 594 924 701
-rect 981 735 1015 799
-rect 981 685 1015 701
-rect 1071 746 1105 762
-rect 1071 678 1105 712
-rect 1105 644 1167 662
-rect 1071 628 1167 644
-rect 890 560 1062 594
-rect 485 374 519 390
-rect 485 324 519 340
-rect 571 229 605 245
-rect 725 229 759 448
-rect 933 482 967 498
-rect 933 432 967 448
-rect 847 374 881 390
-rect 847 324 881 340
-rect 1028 306 1062 560
-rect 605 195 759 229
-rect 571 179 605 195
-rect 725 145 759 195
-rect 417 79 451 95
-rect 614 129 648 145
-rect 614 17 648 95
-rect 700 129 759 145
-rect 734 111 759 129
-rect 804 272 1028 290
-rect 804 256 1062 272
-rect 804 129 838 256
-rect 1099 202 1167 628
-rect 1071 186 1167 202
-rect 1105 168 1167 186
-rect 700 79 734 95
-rect 804 79 838 95
-rect 981 129 1015 145
-rect 981 17 1015 95
-rect 1071 118 1105 152
-rect 1071 68 1105 84
+rect 1075 799 1104 833
+rect 35 493 69 509
+rect 17 459 35 493
+rect 17 443 69 459
+rect 121 493 155 799
+rect 225 633 241 667
+rect 275 633 675 667
+rect 369 565 385 599
+rect 419 565 557 599
+rect 591 565 607 599
+rect 369 561 607 565
+rect 641 509 675 633
+rect 121 443 155 459
+rect 284 493 318 509
+rect 428 493 462 509
+rect 17 303 51 443
+rect 85 387 119 403
+rect 284 387 318 459
+rect 119 353 318 387
+rect 85 337 119 353
+rect 17 287 69 303
+rect 17 253 35 287
+rect 35 85 69 253
+rect 121 287 155 303
+rect 121 237 155 253
+rect 284 287 318 353
+rect 352 459 428 493
+rect 352 287 386 459
+rect 428 443 462 459
+rect 514 493 548 509
+rect 514 443 548 459
+rect 600 493 675 509
+rect 634 459 675 493
+rect 600 443 675 459
+rect 724 575 758 799
+rect 724 507 758 541
+rect 724 457 758 473
+rect 810 575 844 591
+rect 810 507 844 541
+rect 455 387 523 391
+rect 455 353 471 387
+rect 505 353 523 387
+rect 428 287 462 303
+rect 352 253 428 287
+rect 284 237 318 253
+rect 428 237 462 253
+rect 514 287 548 303
+rect 514 237 548 253
+rect 600 287 634 443
+rect 810 387 844 473
+rect 933 575 967 799
+rect 933 507 967 541
+rect 933 457 967 473
+rect 1004 585 1020 619
+rect 1054 585 1079 619
+rect 1004 551 1079 585
+rect 1004 517 1020 551
+rect 1054 517 1079 551
+rect 1004 483 1079 517
+rect 1004 449 1020 483
+rect 1054 449 1079 483
+rect 977 387 1011 403
+rect 600 190 634 253
+rect 369 156 385 190
+rect 419 156 634 190
+rect 724 353 977 387
+rect 724 273 758 353
+rect 977 337 1011 353
+rect 1045 297 1079 449
+rect 724 205 758 239
+rect 724 155 758 171
+rect 933 273 967 289
+rect 933 205 967 239
+rect 933 155 967 171
+rect 1004 263 1020 297
+rect 1054 263 1079 297
+rect 1004 229 1079 263
+rect 1004 195 1020 229
+rect 1054 195 1079 229
+rect 1004 161 1079 195
+rect 1004 127 1020 161
+rect 1054 127 1079 161
+rect 35 51 169 85
+rect 203 51 857 85
+rect 891 51 907 85
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -334,8 +365,7 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
-rect 1075 -17 1133 17
-rect 1167 -17 1196 17
+rect 1075 -17 1104 17
 << viali >>
 rect 29 799 63 833
 rect 121 799 155 833
@@ -349,15 +379,10 @@ rect 765 799 799 833
 rect 857 799 891 833
 rect 949 799 983 833
 rect 1041 799 1075 833
-rect 1133 799 1167 833
-rect 26 448 60 482
-rect 127 340 161 374
-rect 349 448 383 482
-rect 485 448 519 482
-rect 725 448 759 482
-rect 485 340 519 374
-rect 933 448 967 482
-rect 847 340 881 374
+rect 121 253 155 287
+rect 514 459 548 493
+rect 514 253 548 287
+rect 933 171 967 205
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -370,9 +395,8 @@ rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
 rect 1041 -17 1075 17
-rect 1133 -17 1167 17
 << metal1 >>
-rect 0 833 1196 864
+rect 0 833 1104 864
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -385,29 +409,26 @@ rect 707 799 765 833
 rect 799 799 857 833
 rect 891 799 949 833
 rect 983 799 1041 833
-rect 1075 799 1133 833
-rect 1167 799 1196 833
-rect 0 768 1196 799
-rect 20 488 66 494
-rect 20 482 531 488
-rect 20 448 26 482
-rect 60 448 349 482
-rect 383 448 485 482
-rect 519 448 531 482
-rect 20 442 531 448
-rect 713 482 979 488
-rect 713 448 725 482
-rect 759 448 933 482
-rect 967 448 979 482
-rect 713 442 979 448
-rect 20 436 66 442
-rect 115 374 893 380
-rect 115 340 127 374
-rect 161 340 485 374
-rect 519 340 847 374
-rect 881 340 893 374
-rect 115 334 893 340
-rect 0 17 1196 48
+rect 1075 799 1104 833
+rect 0 768 1104 799
+rect 563 505 591 768
+rect 508 493 591 505
+rect 508 459 514 493
+rect 548 459 591 493
+rect 508 447 591 459
+rect 115 287 161 299
+rect 115 253 121 287
+rect 155 253 161 287
+rect 115 48 161 253
+rect 508 287 554 299
+rect 508 253 514 287
+rect 548 253 554 287
+rect 508 48 554 253
+rect 927 205 973 217
+rect 927 171 933 205
+rect 967 171 973 205
+rect 927 48 973 171
+rect 0 17 1104 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -420,33 +441,32 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
-rect 1075 -17 1133 17
-rect 1167 -17 1196 17
-rect 0 -48 1196 -17
+rect 1075 -17 1104 17
+rect 0 -48 1104 -17
 << labels >>
-rlabel locali 417 324 451 390 0 M
-rlabel locali 725 528 759 562 0 E
-rlabel locali 121 374 161 595 0 CLK
+rlabel locali 284 395 318 459 0 M
+rlabel locali 17 303 51 459 0 E
+rlabel locali 419 561 557 599 0 CLK
 port 1 nsew signal input
-rlabel locali 213 221 247 595 0 GATE
+rlabel locali 505 353 523 391 0 GATE
 port 2 nsew signal input
-rlabel locali 1099 168 1167 662 0 GCLK
+rlabel locali 1045 297 1079 449 0 GCLK
 port 3 nsew signal output
-rlabel metal1 0 -48 1196 48 0 VGND
+rlabel metal1 0 -48 1104 48 0 VGND
 port 4 nsew ground bidirectional abutment
 rlabel pwell 0 60 20 80 0 VNB
 port 5 nsew ground bidirectional
 rlabel nwell 0 720 20 740 0 VPB
 port 6 nsew power bidirectional
-rlabel metal1 0 768 1196 864 0 VPWR
+rlabel metal1 0 768 1104 864 0 VPWR
 port 7 nsew power bidirectional abutment
 << properties >>
-string FIXED_BBOX 0 0 1196 816
+string FIXED_BBOX 0 0 1104 816
 string generator cells/ag12t_dlclkp_1/ag12t_dlclkp_1.tcl
 string LEFclass CORE
 string LEFsite ag12t_site
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 1196 380
-string MASKHINTS_PSDM 0 380 1196 816
-string MASKHINTS_HVTP 0 380 1196 816
+string MASKHINTS_NSDM 0 0 1104 380
+string MASKHINTS_PSDM 0 380 1104 816
+string MASKHINTS_HVTP 0 380 1104 816
 << end >>

@@ -20,14 +20,12 @@ set width(MFN1) 0.42
 set width(MFN2) 0.42
 set width(MFP1) 0.42
 set width(MFP2) 0.42
-set width(MNN1) 0.42
-set width(MNN2) 0.42
-set width(MNP1) 0.42
-set width(MNP2) 0.42
-set width(MQN)  0.65
-set width(MQP)  0.90
-
-set nmos {MCN MDN MTN MEN MFN1 MFN2 MNN1 MNN2 MQN}
+set width(MNN1) 0.90
+set width(MNN2) 0.90
+set width(MNP1) 0.90
+set width(MNP2) 0.90
+set width(MQN)  1.00
+set width(MQP)  1.00
 
 frame::load_template
 
@@ -35,13 +33,58 @@ frame::load_template
 # Frame values
 # ---------------------------------------------------------------------------
 
-set sites    13
-set nbottom  0.35                 ;# every ndiff starts here
-set ptop     3.80                 ;# every pdiff ends here
-set clock_y  1.70                 ;# poly contacts under the CLK wire
-set enable_y 2.24                 ;# poly contacts under the CN and E wires
-set pin_low  1.105                ;# CLK and GATE pins, tracks y = 1.19 and 2.89
-set pin_high 2.975
+# Every nfet hangs from ntop and every pfet stands on pbottom, so the gate
+# columns across the gap stay short. The gap holds one li1 track or one
+# poly contact, 0.19 um from ndiff and 0.235 um from pdiff.
+set sites   12
+set ntop    1.56
+set pbottom 2.17
+set gap_y   1.765                 ;# poly contacts and li1 in the gap
+
+# Tracks outside the rows, by the bottom of their cuts
+set e_y     0.255                 ;# E, lowest above the VGND rail
+set low_y   0.780                 ;# CN under the n row
+set clock_y 2.825                 ;# CLK over the p row
+set high_y  3.165                 ;# CN over the p row
+
+# Gate columns by left edge, from the E inverter to the output inverter.
+# The pass gate and feedback rows cross over: MFN1 and MTP take CLK, MTN
+# and MFP1 take CN.
+array set gate {
+    me    0.400
+    mf2   0.855
+    mf1   1.215
+    mt    1.935
+    md    2.365
+    mc    2.795
+    mn1   3.845
+    mn2   4.295
+    mq    4.895
+}
+
+# Contact columns by left edge
+array set contact {
+    e     0.175
+    rail1 0.605
+    m     1.420
+    gn    2.140
+    rail5 2.570
+    cn    3.000
+    ng_n  3.620
+    ng_p  4.050
+    rail9 4.665
+    gclk  5.100
+}
+
+# Diffusion strips of the latch and the NAND, and where MQN and MQP widen
+set latch_left  0.135
+set latch_right 3.210
+set nand_left   3.580
+set step_x      4.645
+set nand_right  5.310
+
+set latch_n {MEN MFN2 MFN1 MTN MDN MCN}
+set latch_p {MEP MFP2 MFP1 MTP MDP MCP}
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -57,118 +100,81 @@ proc need {condition message} {
     }
 }
 
-proc snap {value} {
-    return [expr {round($value * 200) / 200.0}]
+# Comparison of lengths with a margin for rounding
+proc fits {length limit} {
+    return [expr {$length <= $limit + 1e-6}]
 }
 
-proc is_nmos {device} {
-    return [expr {[lsearch -exact $::nmos $device] >= 0}]
-}
-
-# Vertical extent of a device's diffusion
-proc extent {device} {
-    if {[is_nmos $device]} {
-        return [list $::nbottom [expr {$::nbottom + $::width($device)}]]
-    }
-    return [list [expr {$::ptop - $::width($device)}] $::ptop]
-}
-
-proc diffusion {device x1 x2} {
-    set layer [expr {[is_nmos $device] ? "ndiff" : "pdiff"}]
-    lassign [extent $device] y1 y2
+proc rect {layer x1 y1 x2 y2} {
     frame::rect $layer $x1 $y1 $x2 $y2
 }
 
-proc gate {device x} {
-    set layer [expr {[is_nmos $device] ? "nfet" : "pfethvt"}]
-    lassign [extent $device] y1 y2
-    frame::rect $layer $x $y1 [expr {$x + 0.15}] $y2
+proc nbottom {device} {
+    return [expr {$::ntop - $::width($device)}]
 }
 
-# A width step needs 0.25 um of the wider diffusion kept 0.075 um clear of
-# the narrow gate, which opens a 0.28 um gap to 0.325 um
-proc gap {base args} {
-    foreach {first second} $args {
-        if {$::width($first) != $::width($second)} {
-            return [expr {max($base, 0.325)}]
-        }
+proc ptop {device} {
+    return [expr {$::pbottom + $::width($device)}]
+}
+
+# Gate over its diffusion, end caps included
+proc nfet {column device} {
+    set x $::gate($column)
+    set bottom [nbottom $device]
+    rect nfet $x $bottom [expr {$x + 0.15}] $::ntop
+    rect poly $x [expr {$bottom - 0.13}] [expr {$x + 0.15}] $bottom
+    rect poly $x $::ntop [expr {$x + 0.15}] [expr {$::ntop + 0.13}]
+}
+
+proc pfet {column device} {
+    set x $::gate($column)
+    set top [ptop $device]
+    rect pfethvt $x $::pbottom [expr {$x + 0.15}] $top
+    rect poly $x [expr {$::pbottom - 0.13}] [expr {$x + 0.15}] $::pbottom
+    rect poly $x $top [expr {$x + 0.15}] [expr {$top + 0.13}]
+}
+
+# Poly along a gate column
+proc column {column y1 y2} {
+    set x $::gate($column)
+    rect poly $x $y1 [expr {$x + 0.15}] $y2
+}
+
+# Poly contact with its lower left corner at x, y. The poly reaches 0.08 um
+# past the cut along y, or along x when long is x.
+proc pad {x y {long y}} {
+    lassign [expr {$long eq "y" ? {0.05 0.08} : {0.08 0.05}}] ex ey
+    rect poly [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + 0.17 + $ex}] [expr {$y + 0.17 + $ey}]
+    rect polycont $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+# Poly contact centred on a gate column
+proc gate_pad {column y {long y}} {
+    pad [expr {$::gate($column) - 0.01}] $y $long
+}
+
+# Diffusion contacts over a device's span with their li1, returns the
+# bottom of the first cut and the top of the last. Without a pad the caller
+# gives the li1 its 0.08 um along x.
+proc contacts {type column y1 y2 {pad 1}} {
+    set x $::contact($column)
+    set count [frame::stack $type $x [expr {$x + 0.17}] [expr {$y1 + 0.06}] [expr {$y2 - 0.06}]]
+    set first [expr {($y1 + $y2) / 2.0 - ($count * 0.34 - 0.17) / 2.0}]
+    set last  [expr {$first + ($count - 1) * 0.34 + 0.17}]
+    if {$pad} {
+        rect locali $x [expr {$first - 0.08}] [expr {$x + 0.17}] [expr {$last + 0.08}]
     }
-    return $base
+    return [list $first $last]
 }
 
-# Shared source or drain between two gates, the wider part 0.25 um long
-proc shared {first second x1 x2} {
-    set narrow [expr {$::width($first) <= $::width($second) ? $first : $second}]
-    diffusion $narrow $x1 $x2
-    if {$::width($first) > $::width($second)} {
-        diffusion $first $x1 [expr {$x1 + 0.25}]
-    } elseif {$::width($second) > $::width($first)} {
-        diffusion $second [expr {$x2 - 0.25}] $x2
-    }
+# li1 strip over a contact column
+proc strip {column y1 y2} {
+    set x $::contact($column)
+    rect locali $x $y1 [expr {$x + 0.17}] $y2
 }
 
-# Contact column in the narrower device, at most reach um from the rail
-# side, returns the span of its li1
-proc contacts {x reach args} {
-    set narrow [lindex $args 0]
-    foreach device $args {
-        if {$::width($device) < $::width($narrow)} {
-            set narrow $device
-        }
-    }
-    lassign [extent $narrow] y1 y2
-    if {[is_nmos $narrow]} {
-        set y2 [expr {min($y2, $y1 + $reach)}]
-        set type ndiffc
-    } else {
-        set y1 [expr {max($y1, $y2 - $reach)}]
-        set type pdiffc
-    }
-    set y1 [expr {$y1 + 0.06}]
-    set y2 [expr {$y2 - 0.06}]
-    set count [frame::stack $type $x [expr {$x + 0.17}] $y1 $y2]
-    set bottom [expr {($y1 + $y2) / 2.0 - ($count * 0.34 - 0.17) / 2.0}]
-    set top [expr {$bottom + ($count - 1) * 0.34 + 0.17}]
-    return [list [expr {$bottom - 0.08}] [expr {$top + 0.08}]]
-}
-
-# Contact tied to VGND or VPWR
-proc rail_contacts {x args} {
-    lassign [contacts $x 0.54 {*}$args] bottom top
-    if {[is_nmos [lindex $args 0]]} {
-        frame::rect locali $x 0 [expr {$x + 0.17}] $top
-    } else {
-        frame::rect locali $x $bottom [expr {$x + 0.17}] [frame::value height]
-    }
-    return [list $bottom $top]
-}
-
-proc clear_of_diffusion {y args} {
-    foreach device $args {
-        lassign [extent $device] bottom top
-        if {[is_nmos $device]} {
-            need {$top + 0.19 <= $y} "$device too wide for the poly contact at y = $y"
-        } else {
-            need {$y + 0.17 + 0.235 <= $bottom} "$device too wide for the poly contact at y = $y"
-        }
-    }
-}
-
-proc nearest_track {x} {
-    return [expr {0.23 + 0.46 * round(($x - 0.23) / 0.46)}]
-}
-
-# Poly contact centred on x with its pad and li1
-proc poly_contact {x y} {
-    set x1 [expr {$x - 0.085}]
-    set x2 [expr {$x + 0.085}]
-    frame::rect poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x2 + 0.05}] [expr {$y + 0.25}]
-    frame::rect polycont $x1 $y $x2 [expr {$y + 0.17}]
-    frame::rect locali $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.25}]
-}
-
-proc via {x y} {
-    frame::rect viali [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+proc mcon {x y} {
+    rect viali $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
 proc probe_label {name layer x1 y1 x2 y2} {
@@ -177,44 +183,29 @@ proc probe_label {name layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------------------
-# Placement
+# Width checks
 # ---------------------------------------------------------------------------
-# Latch part: CN |CLK| rail |GATE| GN |CN/CLK| M |CLK/CN| K |E| rail |M| E
-# NAND and driver: NG |CLK| NK/NG |E| rail |NG| GCLK
 
-# GATE pad on track x = 1.15
-set left [expr {1.15 - 0.49 - [gap 0.28 MCN MDN MCP MDP]}]
-need {$left >= 0.32} "diffusion reaches the left keep-out"
-set x(1) [expr {$left + 0.265}]
-set x(2) [expr {$x(1) + 0.15 + [gap 0.28 MCN MDN MCP MDP]}]
-# GN and M run straight through the middle, 0.34 um from the gates each side
-set x(3) [expr {$x(2) + 0.15 + 0.53}]
-set x(4) [expr {$x(3) + 0.15 + 0.53}]
-# Gates 4 and 5 carry pads, so their gap is a contacted one
-set x(5) [expr {$x(4) + 0.15 + [gap 0.28 MFN1 MFN2 MFP1 MFP2]}]
-set x(6) [expr {$x(5) + 0.15 + [gap 0.28 MFN2 MEN MFP2 MEP]}]
-set latch_end [expr {$x(6) + 0.415}]
-set nand_start [expr {$latch_end + 0.27}]
-set x(7) [expr {$nand_start + 0.265}]
-set x(8) [expr {$x(7) + 0.15 + [gap 0.28 MNN1 MNN2 MNP1 MNP2]}]
-set x(9) [expr {$x(8) + 0.15 + [gap 0.28 MNN2 MQN MNP2 MQP]}]
-set nand_end [expr {$x(9) + 0.415}]
-
-foreach k {1 2 3 4 5 6 7 8 9} {
-    set center($k) [expr {$x($k) + 0.075}]
-    set right($k) [expr {$x($k) + 0.15}]
+# The latch rows are single strips, and the NAND devices share one height
+foreach device [concat $latch_n $latch_p] {
+    need {$width($device) == $width(MCN)} "latch devices must share one width"
 }
+foreach device {MNN2 MNP1 MNP2} {
+    need {$width($device) == $width(MNN1)} "NAND devices must share one width"
+}
+need {$width(MQN) >= $width(MNN1) && $width(MQP) >= $width(MNP1)} \
+    "the output inverter must be at least as wide as the NAND"
+
+set latch_nbottom [nbottom MCN]
+set latch_ptop    [ptop MCP]
+need {[fits [expr {$low_y + 0.17 + 0.19}] $latch_nbottom]} "latch nfets too wide for the CN contact below them"
+need {[fits [expr {$latch_ptop + 0.235}] $clock_y]} "latch pfets too wide for the CLK contacts above them"
+need {[fits [expr {$e_y + 0.17 + 0.19}] [nbottom MNN2]]} "MNN2 too wide for its E contact"
+need {[fits [expr {$e_y + 0.22 + 0.075}] [nbottom MQN]]} "MQN too wide for the E contact of MNN2"
+need {[fits [expr {[ptop MQP] + 0.13 + 0.105}] [frame::value height]]} "MQP too wide for the row"
 
 set cell_width [expr {$sites * [frame::value site_width]}]
-need {$cell_width - $nand_end >= 0.32} "diffusion reaches the right keep-out"
-
-# CN and E contacts low over the nmos, the M contact high under the pmos
-set cn_y   [expr {$nbottom + $width(MTN) + 0.205}]
-set e_y    [expr {$nbottom + max($width(MFN1), $width(MFN2), $width(MEN)) + 0.205}]
-set high_y [expr {$ptop - max($width(MFP2), $width(MEP)) - 0.235 - 0.17}]
-need {$cn_y + 0.25 + 0.21 <= $clock_y - 0.08} "MTN too wide for the CN contact"
-need {$e_y + 0.25 + 0.21 <= $clock_y - 0.08} "MFN1, MFN2 or MEN too wide for the E contact"
-need {$high_y - 0.08 >= $enable_y + 0.25 + 0.17} "MFP2 or MEP too wide for the M contact"
+need {[fits [expr {$nand_right + 0.135}] $cell_width]} "diffusion reaches the right keep-out"
 
 frame::start ag12t_dlclkp_1 $sites
 
@@ -222,247 +213,216 @@ frame::start ag12t_dlclkp_1 $sites
 # Diffusion and gates
 # ---------------------------------------------------------------------------
 
-# Latch nmos
-diffusion MCN $left $x(1)
-gate      MCN $x(1)
-shared    MCN MDN $right(1) $x(2)
-gate      MDN $x(2)
-shared    MDN MTN $right(2) $x(3)
-gate      MTN $x(3)
-shared    MTN MFN1 $right(3) $x(4)
-gate      MFN1 $x(4)
-shared    MFN1 MFN2 $right(4) $x(5)
-gate      MFN2 $x(5)
-shared    MFN2 MEN $right(5) $x(6)
-gate      MEN $x(6)
-diffusion MEN $right(6) $latch_end
+rect ndiff $latch_left $latch_nbottom $latch_right $ntop
+rect pdiff $latch_left $pbottom $latch_right $latch_ptop
 
-# Latch pmos
-diffusion MCP $left $x(1)
-gate      MCP $x(1)
-shared    MCP MDP $right(1) $x(2)
-gate      MDP $x(2)
-shared    MDP MTP $right(2) $x(3)
-gate      MTP $x(3)
-shared    MTP MFP1 $right(3) $x(4)
-gate      MFP1 $x(4)
-shared    MFP1 MFP2 $right(4) $x(5)
-gate      MFP2 $x(5)
-shared    MFP2 MEP $right(5) $x(6)
-gate      MEP $x(6)
-diffusion MEP $right(6) $latch_end
+# The output inverter widens 0.25 um before its gate and 0.075 um clear of
+# the MNN2 gate
+rect ndiff $nand_left [nbottom MNN2] $step_x $ntop
+rect ndiff $step_x [nbottom MQN] $nand_right $ntop
+rect pdiff $nand_left $pbottom $step_x [ptop MNP2]
+rect pdiff $step_x $pbottom $nand_right [ptop MQP]
 
-# NAND and driver nmos
-diffusion MNN1 $nand_start $x(7)
-gate      MNN1 $x(7)
-shared    MNN1 MNN2 $right(7) $x(8)
-gate      MNN2 $x(8)
-shared    MNN2 MQN $right(8) $x(9)
-gate      MQN $x(9)
-diffusion MQN $right(9) $nand_end
-
-# NAND and driver pmos
-diffusion MNP1 $nand_start $x(7)
-gate      MNP1 $x(7)
-shared    MNP1 MNP2 $right(7) $x(8)
-gate      MNP2 $x(8)
-shared    MNP2 MQP $right(8) $x(9)
-gate      MQP $x(9)
-diffusion MQP $right(9) $nand_end
-
-# ---------------------------------------------------------------------------
-# Poly
-# ---------------------------------------------------------------------------
-
-set poly_bottom [expr {$nbottom - 0.13}]
-set poly_top    [expr {$ptop + 0.13}]
-
-# Endcaps of every gate
-foreach k {1 2 3 4 5 6 7 8 9} {
-    frame::rect poly $x($k) $poly_bottom $right($k) $nbottom
-    frame::rect poly $x($k) $ptop $right($k) $poly_top
+foreach {column n p} {
+    me  MEN  MEP
+    mf2 MFN2 MFP2
+    mf1 MFN1 MFP1
+    mt  MTN  MTP
+    md  MDN  MDP
+    mc  MCN  MCP
+    mn1 MNN1 MNP1
+    mn2 MNN2 MNP2
+    mq  MQN  MQP
+} {
+    nfet $column $n
+    pfet $column $p
 }
 
-# Gates shared by both rows
-foreach {k n p} {1 MCN MCP  2 MDN MDP  5 MFN2 MFP2  6 MEN MEP  7 MNN1 MNP1  8 MNN2 MNP2  9 MQN MQP} {
-    frame::rect poly $x($k) [lindex [extent $n] 1] $right($k) [lindex [extent $p] 0]
+# Straight columns across the gap
+foreach column {me mf2 md mc mn1 mn2 mq} {
+    column $column $ntop $pbottom
 }
 
-# Pass gate and feedback cross over: CLK drives MTP and MFN1 through a poly
-# bar, CN drives MTN and MFP1 through contacts on either side of it
-set bar_bottom [expr {$clock_y - 0.08}]
-set bar_top    [expr {$clock_y + 0.25}]
-frame::rect poly $x(3) [lindex [extent MTN] 1] $right(3) $cn_y
-frame::rect poly $x(3) $bar_bottom $right(3) [lindex [extent MTP] 0]
-frame::rect poly $x(4) [lindex [extent MFN1] 1] $right(4) $bar_top
-frame::rect poly $x(4) $enable_y $right(4) [lindex [extent MFP1] 0]
-frame::rect poly $x(3) $bar_bottom [expr {$center(4) + 0.135}] $bar_top
+# ---------------------------------------------------------------------------
+# Pass gate and feedback crossover
+# ---------------------------------------------------------------------------
 
-# Poly contacts
-poly_contact $center(1) $clock_y
-poly_contact $center(2) $enable_y
-poly_contact $center(3) $cn_y
-poly_contact $center(4) $clock_y
-poly_contact $center(4) $enable_y
-poly_contact $center(5) $e_y
-poly_contact $center(6) $high_y
-poly_contact $center(7) $clock_y
-poly_contact $center(8) $enable_y
-clear_of_diffusion $clock_y  MCN MDN MCP MDP
-clear_of_diffusion $enable_y MCN MDN MTN MCP MDP MTP
-clear_of_diffusion $cn_y     MTN
-clear_of_diffusion $clock_y  MTN MFN1 MFN2 MTP MFP1 MFP2
-clear_of_diffusion $enable_y MTN MFN1 MFN2 MTP MFP1 MFP2
-clear_of_diffusion $e_y      MFN1 MFN2 MEN
-clear_of_diffusion $high_y   MFP2 MEP
-clear_of_diffusion $clock_y  MNN1 MNN2 MNP1 MNP2
-clear_of_diffusion $enable_y MNN1 MNN2 MQN MNP1 MNP2 MQP
+# CLK steps up from MFN1 to MTP, 0.21 um clear of the CN end caps of MTN
+# and MFP1. The step sets the M node at 0.57 um.
+set x1 $gate(mf1)
+set x2 $gate(mt)
+need {[fits 0.72 [expr {$x2 - $x1}]]} "the CLK step needs 0.57 um between MFN1 and MTN"
+rect poly $x1 1.635 [expr {$x1 + 0.51}] 1.785
+rect poly [expr {$x1 + 0.36}] 1.635 [expr {$x1 + 0.51}] 2.075
+rect poly [expr {$x1 + 0.36}] 1.925 [expr {$x2 + 0.15}] 2.075
+rect poly $x2 1.925 [expr {$x2 + 0.15}] $pbottom
+
+# CN of MTN below the n row, CN of MFP1 above the p row
+column mt [expr {$low_y - 0.08}] $latch_nbottom
+gate_pad mt $low_y
+column mf1 $latch_ptop [expr {$high_y + 0.25}]
+gate_pad mf1 $high_y
+
+# ---------------------------------------------------------------------------
+# Gate contacts
+# ---------------------------------------------------------------------------
+
+# M of the E inverter, right of the gate to clear the E strap
+pad [expr {$gate(me) + 0.025}] $gap_y
+
+# E of MFN2 and MNN2 below the rows. The MNN2 pad is long in x, so that its
+# cut stays 0.19 um from the wider MQN diffusion.
+need {[fits [expr {$gate(mn2) + 0.16 + 0.19}] $step_x]} "the E contact of MNN2 is too close to MQN"
+column mf2 [expr {$e_y - 0.08}] $latch_nbottom
+gate_pad mf2 $e_y
+column mn2 [expr {$e_y - 0.05}] [nbottom MNN2]
+gate_pad mn2 $e_y x
+
+# CLK of MTP and MC above the p row, and from MC to the NAND under the CN
+# strap
+column mt $latch_ptop [expr {$clock_y + 0.25}]
+gate_pad mt $clock_y
+column mc $latch_ptop [expr {$clock_y + 0.25}]
+gate_pad mc $clock_y
+rect poly [expr {$gate(mc) + 0.15}] 1.70 $gate(mn1) 1.85
+
+# GATE and NG in the gap
+gate_pad md $gap_y
+gate_pad mq $gap_y
 
 # ---------------------------------------------------------------------------
 # Diffusion contacts
 # ---------------------------------------------------------------------------
 
-foreach k {1 2 3 4 5 6 7 8 9} {
-    set next($k) [expr {$right($k) + 0.055}]
+foreach column {e rail1 m gn rail5 cn} {
+    lassign [contacts ndiffc $column $latch_nbottom $ntop] n_cut($column) n_top($column)
+    lassign [contacts pdiffc $column $pbottom $latch_ptop] p_cut($column) p_top($column)
 }
-set cn_x   [expr {$left + 0.04}]
-set gn_x   [expr {$center(2) + 0.255}]
-set m_x    [expr {$center(3) + 0.255}]
-set e_x    $next(6)
-set ng_x   [expr {$nand_start + 0.04}]
-set nk_x   $next(7)
-set gclk_x $next(9)
-set vgnd_x [snap [expr {($right(8) + $x(9) - 0.17) / 2.0}]]
+lassign [contacts ndiffc ng_n  [nbottom MNN1] $ntop] n_cut(ng) n_top(ng)
+lassign [contacts pdiffc ng_n  $pbottom [ptop MNP1]] p_cut(vpwr7) p_top(vpwr7)
+lassign [contacts pdiffc ng_p  $pbottom [ptop MNP1]] p_cut(ng) p_top(ng)
+lassign [contacts ndiffc rail9 [nbottom MNN2] $ntop] n_cut(rail9) n_top(rail9)
+lassign [contacts pdiffc rail9 $pbottom [ptop MNP2]] p_cut(rail9) p_top(rail9)
+lassign [contacts ndiffc gclk  [nbottom MQN] $ntop 0] n_cut(gclk) n_top(gclk)
+lassign [contacts pdiffc gclk  $pbottom [ptop MQP] 0] p_cut(gclk) p_top(gclk)
 
+# ---------------------------------------------------------------------------
 # Rails
-set span(rail1_n) [rail_contacts $next(1) MCN MDN]
-set span(rail1_p) [rail_contacts $next(1) MCP MDP]
-set span(rail5_n) [rail_contacts $next(5) MFN2 MEN]
-set span(rail5_p) [rail_contacts $next(5) MFP2 MEP]
-set span(rail7_p) [rail_contacts $ng_x MNP1]
-set span(rail9_n) [rail_contacts $vgnd_x MNN2 MQN]
-set span(rail9_p) [rail_contacts $vgnd_x MNP2 MQP]
+# ---------------------------------------------------------------------------
 
-# Signals, capped where they meet the routing
-set span(cn_n)   [contacts $cn_x 0.54 MCN]
-set span(cn_p)   [contacts $cn_x 0.54 MCP]
-set span(gn_n)   [contacts $gn_x Inf MDN MTN]
-set span(gn_p)   [contacts $gn_x Inf MDP MTP]
-set span(m_n)    [contacts $m_x Inf MTN MFN1]
-set span(m_p)    [contacts $m_x Inf MTP MFP1]
-set span(e_n)    [contacts $e_x Inf MEN]
-set span(e_p)    [contacts $e_x 0.54 MEP]
-set span(ng_n)   [contacts $ng_x 0.65 MNN1]
-set span(ng_p)   [contacts $nk_x 0.54 MNP1 MNP2]
-set span(gclk_n) [contacts $gclk_x 0.65 MQN]
-set span(gclk_p) [contacts $gclk_x 0.65 MQP]
+set height [frame::value height]
 
-foreach name [array names span] {
-    lassign $span($name) li_bottom($name) li_top($name)
+# VPWR in li1 where no track passes above the p row
+strip rail1 $p_top(rail1) $height
+strip ng_n  $p_top(vpwr7) $height
+strip rail9 $p_top(rail9) $height
+
+# VGND in metal1 over the E and CN tracks
+foreach column {rail1 rail5 rail9} {
+    set x $contact($column)
+    mcon $x $n_cut($column)
+    rect metal1 [expr {$x - 0.03}] 0 [expr {$x + 0.20}] [expr {$n_cut($column) + 0.23}]
 }
 
-# ---------------------------------------------------------------------------
-# Local interconnect
-# ---------------------------------------------------------------------------
-
-# CN, moved to the left margin to clear the CLK pad
-set margin 0.13
-frame::rect locali $cn_x $li_bottom(cn_n) [expr {$cn_x + 0.17}] $li_top(cn_n)
-frame::rect locali $cn_x $li_bottom(cn_p) [expr {$cn_x + 0.17}] $li_top(cn_p)
-frame::rect locali $margin [expr {$li_top(cn_n) - 0.17}] [expr {$cn_x + 0.17}] $li_top(cn_n)
-frame::rect locali $margin $li_bottom(cn_p) [expr {$cn_x + 0.17}] [expr {$li_bottom(cn_p) + 0.17}]
-frame::rect locali $margin [expr {$li_top(cn_n) - 0.17}] [expr {$margin + 0.17}] [expr {$li_bottom(cn_p) + 0.17}]
-
-# CN riser from the MTN contact up to the CN wire
-frame::rect locali [expr {$center(3) - 0.085}] [expr {$cn_y - 0.08}] [expr {$center(3) + 0.085}] [expr {$enable_y + 0.25}]
-
-# GN and M straight through
-frame::rect locali $gn_x $li_bottom(gn_n) [expr {$gn_x + 0.17}] $li_top(gn_p)
-frame::rect locali $m_x $li_bottom(m_n) [expr {$m_x + 0.17}] $li_top(m_p)
-
-# M to the gates of MEN and MEP
-frame::rect locali $m_x $high_y [expr {$center(6) + 0.085}] [expr {$high_y + 0.17}]
-need {$high_y + 0.25 + 0.17 <= min($li_bottom(rail5_p), $li_bottom(e_p))} "contacts too close to the M contact"
-
-# E, moved right of the M pad, and its run to the gates of MFN2 and MFP2
-set e_strip [expr {$center(6) + 0.255}]
-frame::rect locali $e_x $li_bottom(e_n) [expr {$e_x + 0.17}] $li_top(e_n)
-frame::rect locali $e_x $li_bottom(e_p) [expr {$e_x + 0.17}] $li_top(e_p)
-frame::rect locali $e_strip [expr {$li_top(e_n) - 0.17}] [expr {$e_strip + 0.17}] [expr {$li_bottom(e_p) + 0.17}]
-frame::rect locali [expr {$center(5) - 0.085}] $e_y [expr {$e_strip + 0.17}] [expr {$e_y + 0.17}]
-need {$e_y - 0.08 >= $li_top(rail5_n) + 0.17} "VGND contact too close to the E contact"
-
-# NG: MNN1 drain, MNP1 and MNP2 drains, driver gate
-set ng_low  [expr {$clock_y - 0.08 - 0.17 - 0.17}]
-set ng_high [expr {$li_bottom(gclk_p) - 0.17}]
-set ng_gate [expr {max($ng_low + 0.08, $nbottom + max($width(MNN2), $width(MQN)) + 0.19)}]
-need {$ng_low >= max($li_top(gclk_n), $li_top(rail9_n)) + 0.17} "contacts too close to the NG wire"
-need {$ng_high <= $li_bottom(rail9_p) - 0.17} "VPWR contact too close to the NG wire"
-need {$ng_high - 0.17 >= $enable_y + 0.25 + 0.17} "GCLK contacts too close to the NG wire"
-need {$ng_gate + 0.25 + 0.21 <= $enable_y - 0.08} "MQN too wide for the NG contact"
-clear_of_diffusion $ng_gate MNN2 MQN MNP2 MQP
-frame::rect locali $ng_x $li_bottom(ng_n) [expr {$ng_x + 0.17}] [expr {$ng_low + 0.17}]
-frame::rect locali $ng_x $ng_low [expr {$center(9) + 0.085}] [expr {$ng_low + 0.17}]
-frame::rect locali [expr {$center(9) - 0.085}] $ng_low [expr {$center(9) + 0.085}] $ng_high
-frame::rect locali $nk_x [expr {$ng_high - 0.17}] [expr {$center(9) + 0.085}] $ng_high
-frame::rect locali $nk_x [expr {$ng_high - 0.17}] [expr {$nk_x + 0.17}] $li_top(ng_p)
-poly_contact $center(9) $ng_gate
-
-# GCLK, moved right of the NG riser and out to the next track
-set gclk_strip [expr {$center(9) + 0.27}]
-set gclk_track [expr {0.23 + 0.46 * ceil(($gclk_strip + 0.085 - 0.23) / 0.46 - 1e-6)}]
-set gclk_edge  [expr {max($gclk_strip + 0.17, $gclk_track + 0.085)}]
-need {$gclk_edge <= $cell_width - 0.085} "GCLK strip reaches the right keep-out"
-frame::rect locali $gclk_x $li_bottom(gclk_n) [expr {$gclk_x + 0.17}] $li_top(gclk_n)
-frame::rect locali $gclk_x $li_bottom(gclk_p) [expr {$gclk_x + 0.17}] $li_top(gclk_p)
-set gclk_bottom [expr {$li_top(gclk_n) - 0.17}]
-set gclk_top    [expr {$li_bottom(gclk_p) + 0.17}]
-frame::rect locali $gclk_strip $gclk_bottom $gclk_edge $gclk_top
-
-# CLK and GATE pins
-need {$pin_low >= max($li_top(cn_n), $li_top(rail1_n)) + 0.17} "contacts too close to the CLK and GATE pins"
-need {$pin_high <= min($li_bottom(cn_p), $li_bottom(rail1_p)) - 0.17} "contacts too close to the CLK and GATE pins"
-set clk_track [nearest_track $center(1)]
-set clk_left  [expr {min($center(1), $clk_track) - 0.085}]
-set clk_right [expr {max($center(1), $clk_track) + 0.085}]
-frame::rect locali $clk_left $pin_low $clk_right $pin_high
-frame::rect locali [expr {$center(2) - 0.085}] $pin_low [expr {$center(2) + 0.085}] $pin_high
+# VPWR of MD and MC in metal1 over the CLK and CN tracks. It steps right
+# below the CLK track to leave track x = 2.53 free for the CLK pin.
+set x $contact(rail5)
+mcon $x $p_cut(rail5)
+rect metal1 [expr {$x - 0.03}] [expr {$p_cut(rail5) - 0.06}] 2.955 [expr {$p_top(rail5) + 0.06}]
+rect metal1 2.815 [expr {$p_cut(rail5) - 0.06}] 2.955 $height
 
 # ---------------------------------------------------------------------------
-# Metal1
+# E
 # ---------------------------------------------------------------------------
 
-# CLK: its pin, the poly bar and the NAND gate
-via $center(1) $clock_y
-via $center(4) $clock_y
-via $center(7) $clock_y
-frame::rect metal1 [expr {$center(1) - 0.145}] [expr {$clock_y - 0.03}] [expr {$center(7) + 0.145}] [expr {$clock_y + 0.20}]
+# Strap moved to the side in the gap to clear the M pad
+set x    $contact(e)
+set side 0.085
+rect locali $side $n_cut(e) [expr {$x + 0.17}] $n_top(e)
+rect locali $side $n_cut(e) [expr {$side + 0.17}] $p_top(e)
+rect locali $side $p_cut(e) [expr {$x + 0.17}] $p_top(e)
 
-# CN: the margin strip, the MTN riser and the MFP1 gate
-set margin_center [expr {$margin + 0.085}]
-via $margin_center $enable_y
-via $center(3) $enable_y
-via $center(4) $enable_y
-frame::rect metal1 [expr {$margin - 0.03}] [expr {$enable_y - 0.03}] [expr {$center(4) + 0.145}] [expr {$enable_y + 0.20}]
-frame::rect metal1 [expr {$margin - 0.03}] [expr {$enable_y - 0.06}] [expr {$margin + 0.20}] [expr {$enable_y + 0.23}]
+# Down to the track under both rows, out to MFN2 and MNN2
+strip e $e_y $n_top(e)
+rect locali $x $e_y [expr {$gate(mn2) + 0.24}] [expr {$e_y + 0.17}]
 
-# E: its strip and the NAND gate
-via [expr {$e_strip + 0.085}] $enable_y
-via $center(8) $enable_y
-frame::rect metal1 [expr {$e_strip - 0.06}] [expr {$enable_y - 0.03}] [expr {$center(8) + 0.145}] [expr {$enable_y + 0.20}]
+# ---------------------------------------------------------------------------
+# M and GN
+# ---------------------------------------------------------------------------
+
+strip m $n_cut(m) $p_top(m)
+set x [expr {$gate(me) + 0.025}]
+rect locali $x $gap_y [expr {$contact(m) + 0.17}] [expr {$gap_y + 0.17}]
+rect locali $x [expr {$gap_y - 0.08}] [expr {$x + 0.17}] [expr {$gap_y + 0.25}]
+
+# GN crosses the gap left of the MT gate, out of the way of the GATE pin
+set jog [expr {$contact(m) + 0.34}]
+set x   [expr {$contact(gn) + 0.17}]
+rect locali $jog $n_cut(gn) $x $n_top(gn)
+rect locali $jog $p_cut(gn) $x $p_top(gn)
+rect locali $jog $n_cut(gn) [expr {$jog + 0.17}] $p_top(gn)
+
+# ---------------------------------------------------------------------------
+# CN
+# ---------------------------------------------------------------------------
+
+# Drains, then under the n row to MTN
+strip cn $low_y $p_top(cn)
+rect locali [expr {$gate(mt) - 0.09}] $low_y [expr {$contact(cn) + 0.17}] [expr {$low_y + 0.17}]
+
+# Over the p row to MFP1, moved right to clear the CLK pad of MC
+set edge [expr {$gate(mc) + 0.58}]
+rect locali $contact(cn) [expr {$p_cut(cn) - 0.08}] $edge [expr {$p_top(cn) + 0.08}]
+rect locali [expr {$edge - 0.17}] $p_cut(cn) $edge [expr {$high_y + 0.17}]
+rect locali [expr {$gate(mf1) - 0.09}] $high_y $edge [expr {$high_y + 0.17}]
+
+# ---------------------------------------------------------------------------
+# NG and GCLK
+# ---------------------------------------------------------------------------
+
+strip ng_n $n_top(ng) [expr {$gap_y + 0.17}]
+rect locali $contact(ng_n) $gap_y [expr {$gate(mq) + 0.16}] [expr {$gap_y + 0.17}]
+strip ng_p $gap_y $p_cut(ng)
+
+# The NG cut of MQ takes its 0.08 um along y, since GCLK is close on the right
+set x [expr {$gate(mq) - 0.01}]
+rect locali $x [expr {$gap_y - 0.08}] [expr {$x + 0.17}] [expr {$gap_y + 0.25}]
+
+# GCLK widened right for track x = 5.29, 0.17 um clear of the NG pad
+set x     [expr {$contact(gclk) - 0.08}]
+set right 5.395
+rect locali $x $n_cut(gclk) $right $n_top(gclk)
+rect locali $x $p_cut(gclk) $right $p_top(gclk)
+rect locali [expr {$right - 0.17}] $n_top(gclk) $right $p_cut(gclk)
+
+# ---------------------------------------------------------------------------
+# Pins
+# ---------------------------------------------------------------------------
+
+# CLK over the p row from MTP to MC, on tracks x = 2.07 and 2.53
+set clk_pin [list [expr {$gate(mt) - 0.09}] [expr {$clock_y - 0.02}] \
+    [expr {$gate(mc) + 0.24}] [expr {$clock_y + 0.17}]]
+rect locali {*}$clk_pin
+
+# GATE in the gap on track x = 2.53 only. A second track would take the pin
+# over MC and push the CN strap right, which adds about 0.07 fF to CLK and
+# CN together.
+set gate_pin [list [expr {$gate(md) - 0.09}] $gap_y 2.615 [expr {$gap_y + 0.19}]]
+rect locali {*}$gate_pin
 
 # ---------------------------------------------------------------------------
 # Labels and ports
 # ---------------------------------------------------------------------------
 
-probe_label M locali $m_x [expr {$clock_y - 0.08}] [expr {$m_x + 0.17}] [expr {$clock_y + 0.25}]
-probe_label E locali $e_strip [expr {$enable_y + 0.40}] [expr {$e_strip + 0.17}] [expr {$enable_y + 0.57}]
+probe_label M locali $contact(m) 1.975 [expr {$contact(m) + 0.17}] $p_cut(m)
+probe_label E locali $side [expr {$n_top(e) + 0.08}] [expr {$side + 0.17}] $p_cut(e)
 
 frame::implants
-# Magic trims a label box that holds an mcon, so CLK is labelled above its contact
-frame::port CLK  locali $clk_left [expr {$clock_y + 0.17}] $clk_right $pin_high input signal
-frame::port GATE locali [expr {$center(2) - 0.085}] $pin_low [expr {$center(2) + 0.085}] $pin_high input signal
-frame::port GCLK locali $gclk_strip $gclk_bottom $gclk_edge $gclk_top output signal
+# Port labels sit clear of the cuts, which Magic would trim them around
+frame::port CLK  locali [expr {$gate(mt) + 0.16}] [lindex $clk_pin 1] \
+    [expr {$gate(mc) - 0.01}] [lindex $clk_pin 3] input signal
+frame::port GATE locali [expr {$gate(md) + 0.16}] $gap_y {*}[lrange $gate_pin 2 3] input signal
+frame::port GCLK locali [expr {$right - 0.17}] $n_top(gclk) $right $p_cut(gclk) output signal
 frame::supplies
 frame::finish CORE cells/ag12t_dlclkp_1/ag12t_dlclkp_1.tcl
 quit -noprompt
