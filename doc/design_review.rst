@@ -40,16 +40,19 @@ The findings on the plan are listed in the following table.
        kit's LEF, and every gauge fault then fails on the clean copy.
      - The LEF reader passes over the statements that Magic and the kit write and stops
        only on a token outside LEF 5.8.
-     - Not built yet. The LEF reader of the gauge and its tests on a Magic LEF and a kit
-       macro in ``tests/fixtures/`` will cover it. The committed ag12t LEF already holds
-       both statements (``cells/ag12t_inv_1/ag12t_inv_1.lef``).
+     - ``gauge/lefread.tcl`` and ``tests/lefread.test``, which read the Magic LEF of
+       ag12t_inv_1 and the kit macro sky130_fd_sc_hd__dlclkp_1 (both in
+       ``tests/fixtures/gauge/``) without error and stop with the line number on a token
+       outside LEF 5.8. ``make gauge`` reads every committed ag12t LEF in CI.
    * - D2
      - high
      - Magic writes a rail PIN as its whole net, with li1 and mcon shapes under the metal1
        label. A pin rule keyed on the label's layer flags the rails of every cell.
      - PIN shapes are judged by connection to the labelled piece of the net.
-     - Not built yet. The ``lef/pin_label`` rule of the gauge and its tests will cover it.
-       The committed LEF of ag12t_inv_1 shows the case (VGND on li1 and met1).
+     - ``gauge/lef.tcl`` judges each PIN shape against the piece of metal connected to the
+       port's label. ``tests/gauge_lef.test`` passes a rail PIN with li1 and mcon under a
+       metal1 label and fails a PIN shape one unit off its metal. The fault
+       ``clk_gate_swapped`` is caught as ``lef/pin_label``.
    * - D3
      - high
      - A change moves a cell's layout while CI never characterises, so the committed
@@ -102,9 +105,12 @@ The findings on the plan are listed in the following table.
        a 0.35 um edge, so clean cells get grid findings.
      - Geometry is kept in integer Magic internal units, and the template table converts
        each length once.
-     - Not built yet. The template reader and the ``grid`` check of the gauge will cover
-       it. The cell generators already place every edge on the 0.005 um grid, and the
-       inverter is exactly three sites (1.38 um).
+     - ``gauge/units.tcl`` converts decimal strings exactly, and each cell keeps the
+       integer units of its .mag. ``tests/gauge_grid.test`` passes the 1.38 um inverter
+       and a 0.35 um edge, and flags an edge 0.0025 um off grid in a fixture at magscale
+       1 4. Magic itself can't hold 0.0025 um, so the shape reader reads such a cell from
+       a copy that declares Magic's own scale (``tests/gauge_shapes.test``). The fault
+       ``shifted_one_grid_step`` is caught as ``grid/rail``.
    * - D10
      - medium
      - The routed block came last, so cells were drawn on a template that no router had
@@ -146,8 +152,9 @@ The findings on the plan are listed in the following table.
        ``make test``, and a kit cell with no MACRO stopped the run.
      - The check runs after signoff, the kit run is in ``make test`` with a fixed bound,
        and a missing MACRO is the finding ``lef/macro_missing``.
-     - ``make test`` runs ``pending-check`` after ``signoff run``. The kit run and
-       ``lef/macro_missing`` are not built yet.
+     - ``make test`` runs ``pending-check`` after ``signoff run``. A cell with no MACRO
+       gives ``lef/macro_missing`` and the run goes on (``tests/gauge_lef.test``,
+       ``tests/gauge_driver.test``). The kit run is not built yet.
 
 3. Cases raised on the plan and the specification
 =================================================

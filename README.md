@@ -28,11 +28,13 @@ Each cell folder in `cells/` holds a Magic generator (`<cell>.tcl`), the layout 
 Verilog model (`<cell>.v`) and the LEF that Magic writes (`<cell>.lef`). The drawn cells are
 listed below.
 
-| cell           | sites | ports                              |
-|----------------|-------|------------------------------------|
-| `ag12t_inv_1`  | 3     | A, Y, VGND, VNB, VPB, VPWR         |
-| `ag12t_tap_1`  | 1     | VGND, VPWR (wells tied inside)     |
-| `ag12t_fill_1` | 1     | VGND, VNB, VPB, VPWR               |
+| cell             | sites | ports                                  |
+|------------------|-------|----------------------------------------|
+| `ag12t_inv_1`    | 3     | A, Y, VGND, VNB, VPB, VPWR             |
+| `ag12t_tap_1`    | 1     | VGND, VPWR (wells tied inside)         |
+| `ag12t_fill_1`   | 1     | VGND, VNB, VPB, VPWR                   |
+| `ag12t_dlxtp_1`  | 11    | D, GATE, Q, VGND, VNB, VPB, VPWR       |
+| `ag12t_dlclkp_1` | 12    | CLK, GATE, GCLK, VGND, VNB, VPB, VPWR  |
 
 The sizing of each cell is given in `doc/sizing.rst`. Cells still to come, and every other
 open item, are listed in `signoff/pending`.
@@ -48,19 +50,50 @@ signed off, and `SIGNOFF OPEN` means that every failing item is still an open ro
 Two commands do all the work:
 
 ```
-make signoff     # rebuild the layouts and views, then signoff run signoff/ag12t.toml
-make test        # unit tests, rebuild, signoff run and the check of the open items
+make gauge       # the gauge on every ag12t cell and its committed LEF
+make test        # unit tests, rebuild, gauge, signoff run and the check of the open items
 ```
 
-`make signoff` is the main job until the gauge exists. `.ci/run` installs what it uses and
-calls `make test`.
+`.ci/run` installs what it uses and calls `make test`. `make signoff` rebuilds the layouts
+and views and runs `signoff run signoff/ag12t.toml` alone.
 
-## 3. Targets
+## 3. The gauge
+
+`bin/aglet-gauge` starts Magic in batch mode with the kit's magicrc, loads the `aglet_gauge`
+package from `gauge/` and judges the given cells against a template table.
+
+```
+bin/aglet-gauge --template template/ag12t.tcl --mag cells/*/*.mag \
+    --lef lef/ag12t_site.lef cells/*/*.lef [--only grid,lef] [--list] [--out DIR]
+```
+
+Each finding is one line on stdout and one row of `findings.tsv` in the run folder, with
+its location in microns in the cell's frame:
+
+```
+FINDING lef/obs_missing ag12t_dlxtp_1 at (1.125, 2.715) um: li1 within ... lies outside every PIN and no OBS covers it
+```
+
+The last line is `GAUGE PASS` (exit 0), `GAUGE FINDINGS <n>` (exit 1, or 0 with `--list`)
+or `GAUGE ERROR <reason>` (exit 2). A missing or garbled input, a .mag without a boundary
+or a bad template is an error that names the input. The checks built so far are listed
+below.
+
+| check  | rules                                                                                         |
+|--------|-----------------------------------------------------------------------------------------------|
+| `grid` | offgrid, width, height, origin, rail, pin_layer                                               |
+| `lef`  | size, site, foreign, macro_missing, pin_missing, pin_use, pin_label, obs_missing, obs_phantom |
+
+Every limit comes from the template table, and every length is kept in the integer units
+of the .mag it came from, never in floating-point microns.
+
+## 4. Targets
 
 The make targets are listed below. Built files go under `build/`, which is never committed.
 
 | target          | result                                                              |
 |-----------------|---------------------------------------------------------------------|
+| `gauge`         | the gauge on ag12t, run folder `build/gauge/ag12t`                  |
 | `mag`           | `build/mag/<cell>.mag` from each generator                          |
 | `mag-update`    | copies the built layouts over the committed ones                    |
 | `views`         | GDS, LEF, extraction and netlist of each cell in `build/`           |
