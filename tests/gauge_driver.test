@@ -312,6 +312,37 @@ test driver-5.7 {the same cell given twice} -body {
     verdict --template $template --mag $inv $inv --out [out same_cell]
 } -result [list 2 "GAUGE ERROR cell ag12t_inv_1 is given twice, in $inv and $inv"]
 
+test driver-5.8 {a LEF with a token outside LEF 5.8 is named with its line} -body {
+    set bad [file join [file dirname $cases] lef frobnicate.lef]
+    verdict --template $template --mag $inv --lef $bad --out [out frobnicate]
+} -match glob -result [list 2 "GAUGE ERROR *frobnicate.lef:*FROBNICATE*"]
+
+# Template variants written from the committed table
+proc template_variant {name pattern replacement} {
+    set channel [open $::template r]
+    set text [read $channel]
+    close $channel
+    set count [regsub -line -- $pattern $text $replacement text]
+    if {$count != 1} {
+        error "template_variant $name: pattern matched $count lines"
+    }
+    set path [file join $::scratch template_$name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test driver-5.9 {a template without a key names the key} -body {
+    set path [template_variant no_height {^dict set template height .*$} {}]
+    verdict --template $path --mag $inv --out [out no_key]
+} -match glob -result [list 2 "GAUGE ERROR *height*"]
+
+test driver-5.10 {a template naming a kit that is not on this machine names it} -body {
+    set path [template_variant nokit {^dict set template tech .*$} {dict set template tech nokit}]
+    verdict --template $path --mag $inv --out [out nokit]
+} -match glob -result [list 2 "GAUGE ERROR *nokit*"]
+
 # ---------------------------------------------------------------------------
 # Whole runs
 # ---------------------------------------------------------------------------
