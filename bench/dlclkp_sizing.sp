@@ -48,6 +48,14 @@ ag12t_dlclkp_1 sizing sweep against sky130_fd_sc_hd__dlclkp_1
 .param sdext   = 0.26
 .param kwire   = 1
 
+* A terminal on diffusion shared by two gates takes half the gap between
+* them and one gate edge. These are the drawn half gaps (sdnand on NK and
+* on the pfet side of NG).
+.param sdgn    = 0.14
+.param sdm     = 0.285
+.param sdk     = 0.105
+.param sdnand  = 0.15
+
 * swept widths, and the fixed width of every other device
 .param wclk    = 0.42
 .param wnand   = 0.42
@@ -88,106 +96,110 @@ ag12t_dlclkp_1 sizing sweep against sky130_fd_sc_hd__dlclkp_1
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Topology of cells/ag12t_dlclkp_1/ag12t_dlclkp_1.spice with swept widths.
-* Every device carries full drain and source junctions (sdext beyond the
-* gate), although the layout shares some, and the wiring capacitors of the
-* drawn cell as extracted at the schematic's widths (scaled by kwire).
-* The kit's schematic carries neither, so the DUT is judged slow.
+* Junctions and wiring follow the drawn cell (12 sites) at its current
+* widths. The capacitors are those of build/extracted/ag12t_dlclkp_1.spice
+* from signoff extract, less the ones between two supply or bias nets.
+* The kit's schematic carries no junctions or wiring, so the DUT is judged
+* slow.
 .subckt ag12t_dlclkp_1_sweep CLK GATE GCLK VGND VNB VPB VPWR
 XMCN  CN CLK VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
 XMCP  CN CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
 XMDN  GN GATE VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdgn} as={wkeep*sdext} pd={wkeep+2*sdgn} ps={2*(wkeep+sdext)}
 XMDP  GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdgn} as={wkeep*sdext} pd={wkeep+2*sdgn} ps={2*(wkeep+sdext)}
 XMTN  GN CN  M VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
-+ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
++ ad={wclk*sdgn} as={wclk*sdm} pd={wclk+2*sdgn} ps={wclk+2*sdm}
 XMTP  GN CLK M VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
-+ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
++ ad={wclk*sdgn} as={wclk*sdm} pd={wclk+2*sdgn} ps={wclk+2*sdm}
 XMEN  E M VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
 + ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
 XMEP  E M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
 + ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
 XMFN1 M  CLK KN   VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdm} as={wkeep*sdk} pd={wkeep+2*sdm} ps={wkeep+2*sdk}
 XMFN2 KN E   VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdk} as={wkeep*sdext} pd={wkeep+2*sdk} ps={2*(wkeep+sdext)}
 XMFP1 M  CN  KP   VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdm} as={wkeep*sdk} pd={wkeep+2*sdm} ps={wkeep+2*sdk}
 XMFP2 KP E   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdk} as={wkeep*sdext} pd={wkeep+2*sdk} ps={2*(wkeep+sdext)}
 XMNN1 NG CLK NK   VNB sky130_fd_pr__nfet_01v8     w={wnand} l=0.15
-+ ad={wnand*sdext} as={wnand*sdext} pd={2*(wnand+sdext)} ps={2*(wnand+sdext)}
++ ad={wnand*sdext} as={wnand*sdnand} pd={2*(wnand+sdext)} ps={wnand+2*sdnand}
 XMNN2 NK E   VGND VNB sky130_fd_pr__nfet_01v8     w={wnand} l=0.15
-+ ad={wnand*sdext} as={wnand*sdext} pd={2*(wnand+sdext)} ps={2*(wnand+sdext)}
++ ad={wnand*sdnand} as={wnand*sdext} pd={wnand+2*sdnand} ps={2*(wnand+sdext)}
 XMNP1 NG CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wnand} l=0.15
-+ ad={wnand*sdext} as={wnand*sdext} pd={2*(wnand+sdext)} ps={2*(wnand+sdext)}
++ ad={wnand*sdnand} as={wnand*sdext} pd={wnand+2*sdnand} ps={2*(wnand+sdext)}
 XMNP2 NG E   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wnand} l=0.15
-+ ad={wnand*sdext} as={wnand*sdext} pd={2*(wnand+sdext)} ps={2*(wnand+sdext)}
++ ad={wnand*sdnand} as={wnand*sdext} pd={wnand+2*sdnand} ps={2*(wnand+sdext)}
 XMQN  GCLK NG VGND VNB sky130_fd_pr__nfet_01v8     w={wn_out} l=0.15
 + ad={wn_out*sdext} as={wn_out*sdext} pd={2*(wn_out+sdext)} ps={2*(wn_out+sdext)}
 XMQP  GCLK NG VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 + ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
 
 * wiring
-CW1   CLK   GATE  {kwire*0.3833f}
-CW2   CLK   GCLK  {kwire*0.00163f}
-CW3   CLK   VGND  {kwire*0.162f}
-CW4   CLK   VNB   {kwire*0.5079f}
-CW5   CLK   VPB   {kwire*0.4226f}
-CW6   CLK   VPWR  {kwire*0.07405f}
-CW7   CLK   CN    {kwire*0.4814f}
-CW8   CLK   E     {kwire*0.4342f}
-CW9   CLK   GN    {kwire*0.04324f}
-CW10  CLK   KN    {kwire*0.00155f}
-CW11  CLK   M     {kwire*0.1708f}
-CW12  CLK   NG    {kwire*0.07262f}
-CW13  GATE  VGND  {kwire*0.01885f}
-CW14  GATE  VNB   {kwire*0.1099f}
-CW15  GATE  VPB   {kwire*0.1258f}
-CW16  GATE  VPWR  {kwire*0.02068f}
-CW17  GATE  CN    {kwire*0.04569f}
-CW18  GATE  GN    {kwire*0.177f}
-CW19  GCLK  VGND  {kwire*0.06268f}
-CW20  GCLK  VNB   {kwire*0.1486f}
-CW21  GCLK  VPB   {kwire*0.04473f}
-CW22  GCLK  VPWR  {kwire*0.05562f}
-CW23  GCLK  E     {kwire*0.00812f}
-CW24  GCLK  NG    {kwire*0.1858f}
-CW25  VGND  CN    {kwire*0.08421f}
-CW26  VGND  E     {kwire*0.1152f}
-CW27  VGND  GN    {kwire*0.04278f}
-CW28  VGND  KN    {kwire*0.00786f}
-CW29  VGND  M     {kwire*0.05215f}
-CW30  VGND  NG    {kwire*0.08073f}
-CW31  VGND  NK    {kwire*0.00785f}
-CW32  VNB   CN    {kwire*0.2492f}
-CW33  VNB   E     {kwire*0.2484f}
-CW34  VNB   GN    {kwire*0.01859f}
-CW35  VNB   M     {kwire*0.1283f}
-CW36  VNB   NG    {kwire*0.1839f}
-CW37  VPB   CN    {kwire*0.1992f}
-CW38  VPB   E     {kwire*0.2896f}
-CW39  VPB   GN    {kwire*0.0292f}
-CW40  VPB   M     {kwire*0.1913f}
-CW41  VPB   NG    {kwire*0.1375f}
-CW42  VPWR  CN    {kwire*0.1441f}
-CW43  VPWR  E     {kwire*0.1418f}
-CW44  VPWR  GN    {kwire*0.04614f}
-CW45  VPWR  KP    {kwire*0.00807f}
-CW46  VPWR  M     {kwire*0.1008f}
-CW47  VPWR  NG    {kwire*0.1127f}
-CW48  CN    E     {kwire*0.1087f}
-CW49  CN    GN    {kwire*0.1696f}
-CW50  CN    M     {kwire*0.2196f}
-CW51  E     M     {kwire*0.3229f}
-CW52  E     NG    {kwire*0.3128f}
-CW53  GN    M     {kwire*0.08008f}
-CW54  KN    M     {kwire*0.00299f}
-CW55  KP    M     {kwire*0.00551f}
-CW56  M     NG    {kwire*0.00126f}
-CW57  NG    NK    {kwire*0.00535f}
+CW1   CLK   GATE  {kwire*0.09832f}
+CW2   CLK   VGND  {kwire*0.02893f}
+CW3   CLK   VNB   {kwire*0.24721f}
+CW4   CLK   VPB   {kwire*0.2817f}
+CW5   CLK   VPWR  {kwire*0.08038f}
+CW6   CLK   CN    {kwire*0.22658f}
+CW7   CLK   E     {kwire*0.09233f}
+CW8   CLK   GN    {kwire*0.05668f}
+CW9   CLK   M     {kwire*0.02771f}
+CW10  CLK   NG    {kwire*0.04668f}
+CW11  GATE  VGND  {kwire*0.01392f}
+CW12  GATE  VNB   {kwire*0.0498f}
+CW13  GATE  VPB   {kwire*0.03684f}
+CW14  GATE  VPWR  {kwire*0.01191f}
+CW15  GATE  CN    {kwire*0.0414f}
+CW16  GATE  GN    {kwire*0.02539f}
+CW17  GCLK  VGND  {kwire*0.09335f}
+CW18  GCLK  VNB   {kwire*0.10724f}
+CW19  GCLK  VPB   {kwire*0.02103f}
+CW20  GCLK  VPWR  {kwire*0.08364f}
+CW21  GCLK  E     {kwire*0.00292f}
+CW22  GCLK  NG    {kwire*0.07106f}
+CW23  GCLK  NK    {kwire*0.00104f}
+CW24  VGND  CN    {kwire*0.08448f}
+CW25  VGND  E     {kwire*0.59966f}
+CW26  VGND  GN    {kwire*0.03397f}
+CW27  VGND  KN    {kwire*0.00497f}
+CW28  VGND  M     {kwire*0.04674f}
+CW29  VGND  NG    {kwire*0.06992f}
+CW30  VGND  NK    {kwire*0.01303f}
+CW31  VNB   CN    {kwire*0.13239f}
+CW32  VNB   E     {kwire*0.45438f}
+CW33  VNB   GN    {kwire*0.01103f}
+CW34  VNB   M     {kwire*0.08852f}
+CW35  VNB   NG    {kwire*0.09753f}
+CW36  VPB   CN    {kwire*0.19105f}
+CW37  VPB   E     {kwire*0.08187f}
+CW38  VPB   GN    {kwire*0.00829f}
+CW39  VPB   M     {kwire*0.06179f}
+CW40  VPB   NG    {kwire*0.07175f}
+CW41  VPWR  CN    {kwire*0.2557f}
+CW42  VPWR  E     {kwire*0.05665f}
+CW43  VPWR  GN    {kwire*0.0312f}
+CW44  VPWR  KP    {kwire*0.00406f}
+CW45  VPWR  M     {kwire*0.04552f}
+CW46  VPWR  NG    {kwire*0.1469f}
+CW47  VPWR  NK    {kwire*0.00116f}
+CW48  CN    E     {kwire*0.1064f}
+CW49  CN    GN    {kwire*0.05742f}
+CW50  CN    M     {kwire*0.02592f}
+CW51  CN    NG    {kwire*0.06137f}
+CW52  E     GN    {kwire*0.00229f}
+CW53  E     KN    {kwire*0.00168f}
+CW54  E     M     {kwire*0.15024f}
+CW55  E     NG    {kwire*0.08602f}
+CW56  E     NK    {kwire*0.0055f}
+CW57  GN    M     {kwire*0.1165f}
+CW58  KN    M     {kwire*0.00445f}
+CW59  KP    M     {kwire*0.0044f}
+CW60  NG    NK    {kwire*0.01193f}
 .ends
 
 * ---------------------------------------------------------------------------

@@ -50,6 +50,12 @@ ag12t_dlxtp_1 sizing sweep against sky130_fd_sc_hd__dlxtp_1
 .param sdext   = 0.26
 .param kwire   = 1
 
+* A terminal on diffusion shared by two gates takes half the gap between
+* them and one gate edge. These are the drawn half gaps.
+.param sdm     = 0.14
+.param sdkn    = 0.14
+.param sdkp    = 0.185
+
 * swept widths, and the fixed storage and feedback width
 .param wclk    = 0.42
 .param wdata   = 0.42
@@ -94,10 +100,11 @@ ag12t_dlxtp_1 sizing sweep against sky130_fd_sc_hd__dlxtp_1
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Topology of cells/ag12t_dlxtp_1/ag12t_dlxtp_1.spice with swept widths.
-* Every device carries full drain and source junctions (sdext beyond the
-* gate), although the layout shares some, and the wiring capacitors of the
-* drawn cell as extracted at the schematic's widths (scaled by kwire).
-* The kit's schematic carries neither, so the DUT is judged slow.
+* Junctions and wiring follow the drawn cell (11 sites) at its current
+* widths. The capacitors are those of build/extracted/ag12t_dlxtp_1.spice
+* from signoff extract, less the ones between two supply or bias nets.
+* The kit's schematic carries no junctions or wiring, so the DUT is judged
+* slow.
 .subckt ag12t_dlxtp_1_sweep D GATE Q VGND VNB VPB VPWR
 XMGN  GN GATE VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
@@ -108,79 +115,79 @@ XMDN  DN D VGND VNB sky130_fd_pr__nfet_01v8     w={wdata} l=0.15
 XMDP  DN D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wdata} l=0.15
 + ad={wdata*sdext} as={wdata*sdext} pd={2*(wdata+sdext)} ps={2*(wdata+sdext)}
 XMTN  DN GATE M VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
-+ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
++ ad={wclk*sdext} as={wclk*sdm} pd={2*(wclk+sdext)} ps={wclk+2*sdm}
 XMTP  DN GN   M VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
-+ ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
++ ad={wclk*sdext} as={wclk*sdm} pd={2*(wclk+sdext)} ps={wclk+2*sdm}
 XMSN  MB M VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
 + ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
 XMSP  MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
 + ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
 XMFN1 M  GN KN   VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdm} as={wkeep*sdkn} pd={wkeep+2*sdm} ps={wkeep+2*sdkn}
 XMFN2 KN MB VGND VNB sky130_fd_pr__nfet_01v8     w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdkn} as={wkeep*sdext} pd={wkeep+2*sdkn} ps={2*(wkeep+sdext)}
 XMFP1 M  GATE KP VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdm} as={wkeep*sdkp} pd={wkeep+2*sdm} ps={wkeep+2*sdkp}
 XMFP2 KP MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
-+ ad={wkeep*sdext} as={wkeep*sdext} pd={2*(wkeep+sdext)} ps={2*(wkeep+sdext)}
++ ad={wkeep*sdkp} as={wkeep*sdext} pd={wkeep+2*sdkp} ps={2*(wkeep+sdext)}
 XMQN  Q M VGND VNB sky130_fd_pr__nfet_01v8     w={wn_out} l=0.15
 + ad={wn_out*sdext} as={wn_out*sdext} pd={2*(wn_out+sdext)} ps={2*(wn_out+sdext)}
 XMQP  Q M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 + ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
 
 * wiring
-CW1   D     GATE  {kwire*0.0595f}
-CW2   D     VGND  {kwire*0.04078f}
-CW3   D     VNB   {kwire*0.1256f}
-CW4   D     VPB   {kwire*0.1201f}
-CW5   D     VPWR  {kwire*0.0232f}
-CW6   D     DN    {kwire*0.08455f}
-CW7   D     GN    {kwire*0.03034f}
-CW8   D     M     {kwire*0.2188f}
-CW9   D     MB    {kwire*0.05776f}
-CW10  GATE  Q     {kwire*0.00129f}
-CW11  GATE  VGND  {kwire*0.02953f}
-CW12  GATE  VNB   {kwire*0.2805f}
-CW13  GATE  VPB   {kwire*0.2584f}
-CW14  GATE  VPWR  {kwire*0.03834f}
-CW15  GATE  DN    {kwire*0.01236f}
-CW16  GATE  GN    {kwire*0.2768f}
-CW17  GATE  M     {kwire*0.1631f}
-CW18  GATE  MB    {kwire*0.3592f}
-CW19  Q     VGND  {kwire*0.09639f}
-CW20  Q     VNB   {kwire*0.1572f}
-CW21  Q     VPB   {kwire*0.04174f}
-CW22  Q     VPWR  {kwire*0.09237f}
-CW23  Q     GN    {kwire*0.05136f}
-CW24  Q     M     {kwire*0.07169f}
-CW25  VGND  DN    {kwire*0.04516f}
-CW26  VGND  GN    {kwire*0.1549f}
-CW27  VGND  KN    {kwire*0.00807f}
-CW28  VGND  M     {kwire*0.1096f}
-CW29  VGND  MB    {kwire*0.1328f}
-CW30  VNB   DN    {kwire*0.02074f}
-CW31  VNB   GN    {kwire*0.12f}
-CW32  VNB   M     {kwire*0.3683f}
-CW33  VNB   MB    {kwire*0.2729f}
-CW34  VPB   DN    {kwire*0.03944f}
-CW35  VPB   GN    {kwire*0.1404f}
-CW36  VPB   M     {kwire*0.3364f}
-CW37  VPB   MB    {kwire*0.1782f}
-CW38  VPWR  DN    {kwire*0.05649f}
-CW39  VPWR  GN    {kwire*0.2138f}
-CW40  VPWR  KP    {kwire*0.00824f}
-CW41  VPWR  M     {kwire*0.1525f}
-CW42  VPWR  MB    {kwire*0.09841f}
-CW43  DN    GN    {kwire*0.04033f}
-CW44  DN    M     {kwire*0.2504f}
-CW45  DN    MB    {kwire*0.06548f}
-CW46  GN    KN    {kwire*0.00317f}
-CW47  GN    KP    {kwire*0.00203f}
-CW48  GN    M     {kwire*0.3538f}
-CW49  GN    MB    {kwire*0.08317f}
-CW50  KN    M     {kwire*0.00281f}
-CW51  KP    M     {kwire*0.00307f}
-CW52  M     MB    {kwire*0.345f}
+CW1   D     Q     {kwire*0.01117f}
+CW2   D     VGND  {kwire*0.02498f}
+CW3   D     VNB   {kwire*0.10447f}
+CW4   D     VPB   {kwire*0.17359f}
+CW5   D     VPWR  {kwire*0.12331f}
+CW6   D     DN    {kwire*0.04401f}
+CW7   D     M     {kwire*0.03473f}
+CW8   D     MB    {kwire*0.0056f}
+CW9   GATE  VGND  {kwire*0.01531f}
+CW10  GATE  VNB   {kwire*0.20904f}
+CW11  GATE  VPB   {kwire*0.1548f}
+CW12  GATE  VPWR  {kwire*0.07233f}
+CW13  GATE  DN    {kwire*0.03746f}
+CW14  GATE  GN    {kwire*0.11615f}
+CW15  GATE  M     {kwire*0.01547f}
+CW16  GATE  MB    {kwire*0.05628f}
+CW17  Q     VGND  {kwire*0.07574f}
+CW18  Q     VNB   {kwire*0.01839f}
+CW19  Q     VPB   {kwire*0.01287f}
+CW20  Q     VPWR  {kwire*0.01893f}
+CW21  Q     DN    {kwire*0.03362f}
+CW22  Q     M     {kwire*0.03516f}
+CW23  Q     MB    {kwire*0.0685f}
+CW24  VGND  DN    {kwire*0.14682f}
+CW25  VGND  GN    {kwire*0.14219f}
+CW26  VGND  KN    {kwire*0.00509f}
+CW27  VGND  M     {kwire*0.06612f}
+CW28  VGND  MB    {kwire*0.12998f}
+CW29  VNB   DN    {kwire*0.13802f}
+CW30  VNB   GN    {kwire*0.16521f}
+CW31  VNB   M     {kwire*0.19903f}
+CW32  VNB   MB    {kwire*0.19329f}
+CW33  VPB   DN    {kwire*0.0937f}
+CW34  VPB   GN    {kwire*0.05257f}
+CW35  VPB   M     {kwire*0.16564f}
+CW36  VPB   MB    {kwire*0.20958f}
+CW37  VPWR  DN    {kwire*0.26726f}
+CW38  VPWR  GN    {kwire*0.04214f}
+CW39  VPWR  KP    {kwire*0.00234f}
+CW40  VPWR  M     {kwire*0.01472f}
+CW41  VPWR  MB    {kwire*0.16841f}
+CW42  DN    GN    {kwire*0.07586f}
+CW43  DN    KN    {kwire*0.0012f}
+CW44  DN    KP    {kwire*0.00723f}
+CW45  DN    M     {kwire*0.1682f}
+CW46  DN    MB    {kwire*0.1454f}
+CW47  GN    KN    {kwire*0.00111f}
+CW48  GN    M     {kwire*0.06353f}
+CW49  GN    MB    {kwire*0.04447f}
+CW50  KN    M     {kwire*0.0059f}
+CW51  KP    MB    {kwire*0.00122f}
+CW52  M     MB    {kwire*0.12524f}
 .ends
 
 * ---------------------------------------------------------------------------

@@ -103,6 +103,57 @@ test latch-1.8 {unknown cell fails} -body {
     sizing::spec ag12t_dlxtn_1
 } -returnCodes error -match glob -result {unknown cell 'ag12t_dlxtn_1'*}
 
+# Lines of one swept subcircuit, without its header and the params line
+# that the extracted bench adds
+proc sweep_body {text cell source} {
+    set lines {}
+    set state before
+    foreach line [split $text \n] {
+        switch $state {
+            before {
+                if {[regexp "^\\.subckt\\s+${cell}_sweep\\s" $line]} {
+                    set state header
+                }
+            }
+            header {
+                set state inside
+                if {![regexp {^\+\s*params:} $line]} {
+                    lappend lines $line
+                }
+            }
+            inside {
+                if {[regexp {^\.ends} $line]} {
+                    return $lines
+                }
+                lappend lines $line
+            }
+        }
+    }
+    error "$source: no complete subcircuit ${cell}_sweep"
+}
+
+test latch-1.9 {extracted bench holds the swept subcircuits of both decks} -body {
+    set bench [tree_text bench/latch_extracted.sp]
+    set found {}
+    foreach {cell deck} {ag12t_dlxtp_1 dlxtp_sizing.sp ag12t_dlclkp_1 dlclkp_sizing.sp} {
+        set copy [sweep_body $bench $cell latch_extracted.sp]
+        lappend found [llength $copy] \
+            [expr {$copy eq [sweep_body [tree_text bench/$deck] $cell $deck]}]
+    }
+    return $found
+} -result {82 1 98 1}
+
+test latch-1.10 {changed wiring in a sweep deck differs from the bench} -body {
+    set deck [string map {{kwire*0.01117f} {kwire*0.02234f}} [tree_text bench/dlxtp_sizing.sp]]
+    expr {[sweep_body [tree_text bench/latch_extracted.sp] ag12t_dlxtp_1 latch_extracted.sp]
+        eq [sweep_body $deck ag12t_dlxtp_1 dlxtp_sizing.sp]}
+} -result 0
+
+test latch-1.11 {bench without the swept subcircuit fails} -body {
+    regsub {\.subckt ag12t_dlclkp_1_sweep} [tree_text bench/latch_extracted.sp] {.subckt other} bench
+    sweep_body $bench ag12t_dlclkp_1 latch_extracted.sp
+} -returnCodes error -result {latch_extracted.sp: no complete subcircuit ag12t_dlclkp_1_sweep}
+
 # ---------------------------------------------------------------------------
 # Capture checks
 # ---------------------------------------------------------------------------
