@@ -4,9 +4,9 @@
 
 namespace eval gauge {
     # Checks in the order they run
-    variable registry {grid lef}
+    variable registry {grid lef abut wells}
 
-    variable synopsis "aglet-gauge --template FILE --mag FILE... \[--lef FILE...\] \[--only LIST\] \[--list\] \[--out DIR\]"
+    variable synopsis "aglet-gauge --template FILE --mag FILE... \[--lef FILE...\] \[--rows FILE...\] \[--only LIST\] \[--list\] \[--out DIR\]"
 }
 
 proc gauge::Fail {message {kind INPUT}} {
@@ -22,7 +22,7 @@ proc gauge::Usage {message} {
 # ---------------------------------------------------------------------------
 
 proc gauge::arguments {argv} {
-    set options [dict create template "" mag {} lef {} only {} list 0 out ""]
+    set options [dict create template "" mag {} lef {} rows {} only {} list 0 out ""]
 
     while {[llength $argv]} {
         set argv [lassign $argv word]
@@ -39,7 +39,7 @@ proc gauge::arguments {argv} {
                 dict set options $key $value
                 set argv [lrange $argv 1 end]
             }
-            --mag - --lef {
+            --mag - --lef - --rows {
                 set key [string range $word 2 end]
                 set files {}
                 while {[llength $argv] && ![string match --* [lindex $argv 0]]} {
@@ -222,6 +222,15 @@ proc gauge::ReadLef {paths} {
     return $merged
 }
 
+# Placed rows refer to the cells already read
+proc gauge::ReadRows {paths cells} {
+    set rows {}
+    foreach path $paths {
+        lappend rows [Read "rows file" $path [list gauge::check::wells::placement $path $cells]]
+    }
+    return $rows
+}
+
 # ---------------------------------------------------------------------------
 # Driver
 # ---------------------------------------------------------------------------
@@ -241,8 +250,9 @@ proc gauge::Run {options} {
     set template [Read template $path [list gauge::table::load $path]]
     set cells [ReadCells [dict get $options mag]]
     set lef [ReadLef [dict get $options lef]]
+    set rows [ReadRows [expr {[dict exists $options rows] ? [dict get $options rows] : {}}] $cells]
 
-    set context [dict create template $template cells $cells lef $lef options $options]
+    set context [dict create template $template cells $cells lef $lef rows $rows options $options]
     foreach check $checks {
         if {[catch {::gauge::check::${check}::run $context} message info]} {
             return -options $info "check $check: $message"

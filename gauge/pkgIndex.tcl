@@ -13,6 +13,8 @@ package ifneeded aglet_gauge 0.1 [list apply {{dir} {
         lefread.tcl
         grid.tcl
         lef.tcl
+        abut.tcl
+        wells.tcl
     } {
         uplevel #0 [list source [file join $dir $file]]
     }

@@ -29,6 +29,9 @@ namespace eval ::gauge::table {
         nsdm_top         length
         psdm_bottom      length
         hvtp_bottom      length
+        implant_enclosure length
+        implant_width    size
+        hvtp_enclosure   length
         edge_keepout     keepout
         tap_cell         name
         tap_pitch        size

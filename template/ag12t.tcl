@@ -34,6 +34,9 @@ dict set template nwell_overhang   0.19                ;# um, past each side, fi
 dict set template nsdm_top         1.90                ;# um, fixed by inv_1
 dict set template psdm_bottom      1.90                ;# um, fixed by inv_1
 dict set template hvtp_bottom      1.90                ;# um, fixed by inv_1
+dict set template implant_enclosure 0.125              ;# um, kit rules nsdm/psdm enclosure of diffusion
+dict set template implant_width    0.38                ;# um, kit rules nsdm.2 psdm.2 hvtp.1
+dict set template hvtp_enclosure   0.18                ;# um, Magic grows pfethvt by this for HVTP
 
 # Join keep-outs, half the least spacing of each layer
 # A poly contact carries a nitride cut 0.1 um wider, whose spacing is 0.27 um.

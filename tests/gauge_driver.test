@@ -24,6 +24,7 @@ lappend auto_path [file join $repo gauge]
 set inv      cells/ag12t_inv_1/ag12t_inv_1.mag
 set invLef   cells/ag12t_inv_1/ag12t_inv_1.lef
 set tap      cells/ag12t_tap_1/ag12t_tap_1.mag
+set tapLef   cells/ag12t_tap_1/ag12t_tap_1.lef
 set template template/ag12t.tcl
 
 # ---------------------------------------------------------------------------
@@ -102,12 +103,12 @@ test driver-1.2 {--mag without a file is a usage error} -body {
 } -result {2 {GAUGE ERROR usage: --mag needs at least one file}}
 
 test driver-1.3 {an unknown argument is a usage error} -body {
-    verdict --template $template --mag $inv --rows x.def
-} -result {2 {GAUGE ERROR usage: unknown argument "--rows"}}
+    verdict --template $template --mag $inv --frob x.def
+} -result {2 {GAUGE ERROR usage: unknown argument "--frob"}}
 
 test driver-1.4 {an unknown check in --only is named} -body {
     verdict --template $template --mag $inv --only grid,frob
-} -result {2 {GAUGE ERROR usage: unknown check "frob" in --only (known checks: grid, lef)}}
+} -result {2 {GAUGE ERROR usage: unknown check "frob" in --only (known checks: grid, lef, abut, wells)}}
 
 test driver-1.5 {--only with no name in it} -body {
     verdict --template $template --mag $inv --only " , "
@@ -122,7 +123,7 @@ test driver-1.7 {--only keeps the registry order, comma or space separated} -bod
         [gauge::selected [gauge::arguments {--template t.tcl --mag a.mag --only {lef grid lef}}]] \
         [gauge::selected [gauge::arguments {--template t.tcl --mag a.mag --only lef}]] \
         [gauge::selected [gauge::arguments {--template t.tcl --mag a.mag}]]
-} -result {{grid lef} {grid lef} lef {grid lef}}
+} -result {{grid lef} {grid lef} lef {grid lef abut wells}}
 
 test driver-1.8 {--mag and --lef take several files, and the run folder defaults to the template name} -body {
     set options [gauge::arguments {--mag a.mag b.mag --lef a.lef b.lef --template dir/ag12t.tcl --list}]
@@ -347,12 +348,12 @@ test driver-5.10 {a template naming a kit that is not on this machine names it} 
 # Whole runs
 # ---------------------------------------------------------------------------
 
-test driver-6.1 {inv_1 with its LEF passes} -body {
+test driver-6.1 {inv_1 and the tap with their LEF pass every check} -body {
     set folder [out clean]
-    set result [launch --template $template --mag $inv --lef $invLef --out $folder]
+    set result [launch --template $template --mag $inv $tap --lef $invLef $tapLef --out $folder]
     list [lindex $result 0] [lsearch -all -inline -regexp $result {^(cells|time|FINDING|GAUGE)}] \
         [read_text [file join $folder findings.tsv]]
-} -match glob -result [list 0 {{cells 1, checks grid lef} {time * s} {GAUGE PASS}} "check\trule\tcells\tx\ty\tdetail\n"]
+} -match glob -result [list 0 {{cells 2, checks grid lef abut wells} {time * s} {GAUGE PASS}} "check\trule\tcells\tx\ty\tdetail\n"]
 
 test driver-6.2 {a cell with no MACRO in the given LEF is a finding, not an error} -body {
     set result [launch --template $template --mag $inv $tap --lef $invLef --out [out macro_missing]]

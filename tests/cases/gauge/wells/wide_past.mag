@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 380 6039 854
+<< properties >>
+string FIXED_BBOX 0 0 6001 816
+string LEFclass CORE
+<< end >>

@@ -64,7 +64,7 @@ package from `gauge/` and judges the given cells against a template table.
 
 ```
 bin/aglet-gauge --template template/ag12t.tcl --mag cells/*/*.mag \
-    --lef lef/ag12t_site.lef cells/*/*.lef [--only grid,lef] [--list] [--out DIR]
+    --lef lef/ag12t_site.lef cells/*/*.lef [--only grid,lef] [--rows FILE] [--list] [--out DIR]
 ```
 
 Each finding is one line on stdout and one row of `findings.tsv` in the run folder, with
@@ -83,9 +83,13 @@ below.
 |--------|-----------------------------------------------------------------------------------------------|
 | `grid` | offgrid, width, height, origin, rail, pin_layer                                               |
 | `lef`  | size, site, foreign, macro_missing, pin_missing, pin_use, pin_label, obs_missing, obs_phantom |
+| `abut` | shared_mismatch, spacing_risk, inner_on_side                                                  |
+| `wells`| nwell_edge, nwell_notch, nwell_join, device_well, tap_reach                                   |
 
 Every limit comes from the template table, and every length is kept in the integer units
-of the .mag it came from, never in floating-point microns.
+of the .mag it came from, never in floating-point microns. `--rows FILE` adds placed rows
+(a .mag of instances of the given cells) to the tap-reach check. The rules are described
+in `doc/gauge.rst`.
 
 ## 4. Targets
 
