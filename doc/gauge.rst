@@ -73,12 +73,18 @@ wells      device_well        a pfet lies outside nwell or an nfet inside it
 wells      tap_reach          a diffusion lies beyond the latch-up reach of a tap contact
                               of the opposite type, in a worst-case row at the template's
                               tap pitch or in a row given with ``--rows``
+access     no_access          no crossing of an access track (x on the site grid, y on the
+                              metal1 tracks) on a signal pin holds an mcon wholly on the
+                              pin's li1 with a metal1 pad clear of all other metal1
 =========  =================  ===========================================================
 
 The joins judged are every ordered pair of row cells, each cell with itself, in the four
 side-by-side flips, and every pair across a shared rail with the other row flipped about x
 at each whole-site offset. Cells with equal side profiles form a class, and each pair of
 classes is judged once.
+
+The ``access`` check also writes ``access.tsv`` to the run folder, with the usable
+crossings of every pin, and names the pins with a single crossing as fragile.
 
 4. Performance
 ==============

@@ -4,7 +4,7 @@
 
 namespace eval gauge {
     # Checks in the order they run
-    variable registry {grid lef abut wells}
+    variable registry {grid lef abut wells access}
 
     variable synopsis "aglet-gauge --template FILE --mag FILE... \[--lef FILE...\] \[--rows FILE...\] \[--only LIST\] \[--list\] \[--out DIR\]"
 }

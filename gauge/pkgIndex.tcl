@@ -15,6 +15,7 @@ package ifneeded aglet_gauge 0.1 [list apply {{dir} {
         lef.tcl
         abut.tcl
         wells.tcl
+        access.tcl
     } {
         uplevel #0 [list source [file join $dir $file]]
     }

@@ -108,7 +108,7 @@ test driver-1.3 {an unknown argument is a usage error} -body {
 
 test driver-1.4 {an unknown check in --only is named} -body {
     verdict --template $template --mag $inv --only grid,frob
-} -result {2 {GAUGE ERROR usage: unknown check "frob" in --only (known checks: grid, lef, abut, wells)}}
+} -result {2 {GAUGE ERROR usage: unknown check "frob" in --only (known checks: grid, lef, abut, wells, access)}}
 
 test driver-1.5 {--only with no name in it} -body {
     verdict --template $template --mag $inv --only " , "
@@ -123,7 +123,7 @@ test driver-1.7 {--only keeps the registry order, comma or space separated} -bod
         [gauge::selected [gauge::arguments {--template t.tcl --mag a.mag --only {lef grid lef}}]] \
         [gauge::selected [gauge::arguments {--template t.tcl --mag a.mag --only lef}]] \
         [gauge::selected [gauge::arguments {--template t.tcl --mag a.mag}]]
-} -result {{grid lef} {grid lef} lef {grid lef abut wells}}
+} -result {{grid lef} {grid lef} lef {grid lef abut wells access}}
 
 test driver-1.8 {--mag and --lef take several files, and the run folder defaults to the template name} -body {
     set options [gauge::arguments {--mag a.mag b.mag --lef a.lef b.lef --template dir/ag12t.tcl --list}]
@@ -353,7 +353,7 @@ test driver-6.1 {inv_1 and the tap with their LEF pass every check} -body {
     set result [launch --template $template --mag $inv $tap --lef $invLef $tapLef --out $folder]
     list [lindex $result 0] [lsearch -all -inline -regexp $result {^(cells|time|FINDING|GAUGE)}] \
         [read_text [file join $folder findings.tsv]]
-} -match glob -result [list 0 {{cells 2, checks grid lef abut wells} {time * s} {GAUGE PASS}} "check\trule\tcells\tx\ty\tdetail\n"]
+} -match glob -result [list 0 {{cells 2, checks grid lef abut wells access} {time * s} {GAUGE PASS}} "check\trule\tcells\tx\ty\tdetail\n"]
 
 test driver-6.2 {a cell with no MACRO in the given LEF is a finding, not an error} -body {
     set result [launch --template $template --mag $inv $tap --lef $invLef --out [out macro_missing]]

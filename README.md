@@ -85,6 +85,7 @@ below.
 | `lef`  | size, site, foreign, macro_missing, pin_missing, pin_use, pin_label, obs_missing, obs_phantom |
 | `abut` | shared_mismatch, spacing_risk, inner_on_side                                                  |
 | `wells`| nwell_edge, nwell_notch, nwell_join, device_well, tap_reach                                   |
+| `access`| no_access                                                                                    |
 
 Every limit comes from the template table, and every length is kept in the integer units
 of the .mag it came from, never in floating-point microns. `--rows FILE` adds placed rows
