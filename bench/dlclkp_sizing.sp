@@ -241,10 +241,10 @@ XRX_KIT   gclk_kit vgnd vgnd vrx vrx z_kit sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-set wclklist   = ( 0.42 0.55 )
-set wnandlist  = ( 0.9 1.05 1.2 )
-set wn_outlist = ( 0.84 1.0 )
-set wp_outlist = ( 0.8 1.0 1.2 )
+set wclklist   = ( 0.42 )
+set wnandlist  = ( 0.7 0.75 0.8 0.85 )
+set wn_outlist = ( 0.42 0.45 0.5 0.55 )
+set wp_outlist = ( 0.65 0.7 0.75 0.8 )
 foreach wclk $wclklist
   foreach wnand $wnandlist
     foreach wn_out $wn_outlist

@@ -231,10 +231,10 @@ XRX_KIT   q_kit vgnd vgnd vrx vrx z_kit sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-set wclklist   = ( 0.42 0.55 )
-set wdatalist  = ( 0.42 0.8 1.0 1.2 )
-set wn_outlist = ( 0.84 1.0 1.2 )
-set wp_outlist = ( 0.42 0.6 )
+set wclklist   = ( 0.42 )
+set wdatalist  = ( 0.7 0.75 0.8 0.85 0.9 0.95 1.0 )
+set wn_outlist = ( 0.42 0.5 0.55 0.6 0.65 0.7 0.75 0.84 )
+set wp_outlist = ( 0.42 )
 foreach wclk $wclklist
   foreach wdata $wdatalist
     foreach wn_out $wn_outlist
