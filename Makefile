@@ -11,7 +11,7 @@ STEP    := tclsh bin/step
 JOBS    ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all gauge signoff test tests mag mag-update views lef pending-check sizing clean
+.PHONY: all gauge gauge-kit signoff test tests mag mag-update views lef pending-check sizing clean
 
 GAUGE   := tclsh bin/aglet-gauge --template template/ag12t.tcl --mag cells/*/*.mag \
            --lef lef/ag12t_site.lef cells/*/*.lef --out build/gauge/ag12t
@@ -24,6 +24,17 @@ all: views
 
 gauge:
 	$(GAUGE)
+
+KIT_HD    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+GAUGE_KIT := tclsh bin/aglet-gauge --list --template template/sky130_fd_sc_hd.tcl \
+             --mag $(KIT_HD)/mag/sky130_fd_sc_hd__*.mag --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef \
+             --out build/gauge/sky130_fd_sc_hd
+
+# The kit's findings are listed, not failed; an error still fails
+gauge-kit:
+	$(GAUGE_KIT)
+	tclsh bin/gauge-kit-report --run build/gauge/sky130_fd_sc_hd --out doc/gauge-sky130_fd_sc_hd.rst \
+	    --command '$(GAUGE_KIT)'
 
 # ---------------------------------------------------------------------------
 # Layout and views
@@ -79,6 +90,7 @@ test:
 	$(STEP) mag           180 -- $(MAKE) -j$(JOBS) mag
 	$(STEP) views         180 -- $(MAKE) -j$(JOBS) views
 	$(STEP) gauge          60 --last "GAUGE PASS" -- $(GAUGE)
+	$(STEP) gauge-kit     240 --last "from GAUGE (PASS|FINDINGS [0-9]+)" -- $(MAKE) -s --no-print-directory gauge-kit
 	$(STEP) signoff      1200 --last "SIGNOFF (PASS|OPEN)" -- signoff run signoff/ag12t.toml
 	$(STEP) pending-check  60 -- tclsh bin/pending-check
 	@echo "---- signoff/pending"

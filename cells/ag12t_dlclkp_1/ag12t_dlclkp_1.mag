@@ -17,9 +17,9 @@ rect 243 228 273 312
 rect 387 228 417 312
 rect 473 228 503 312
 rect 559 228 589 312
-rect 769 132 799 312
-rect 859 132 889 312
-rect 979 112 1009 312
+rect 769 162 799 312
+rect 859 162 889 312
+rect 979 212 1009 312
 << pmoshvt >>
 rect 80 434 110 518
 rect 171 434 201 518
@@ -27,9 +27,9 @@ rect 243 434 273 518
 rect 387 434 417 518
 rect 473 434 503 518
 rect 559 434 589 518
-rect 769 434 799 614
-rect 859 434 889 614
-rect 979 434 1009 634
+rect 769 434 799 584
+rect 859 434 889 584
+rect 979 434 1009 574
 << ndiff >>
 rect 27 287 80 312
 rect 27 253 35 287
@@ -56,37 +56,30 @@ rect 589 287 642 312
 rect 589 253 600 287
 rect 634 253 642 287
 rect 589 228 642 253
-rect 716 273 769 312
-rect 716 239 724 273
-rect 758 239 769 273
-rect 716 205 769 239
-rect 716 171 724 205
-rect 758 171 769 205
-rect 716 132 769 171
-rect 799 132 859 312
-rect 889 273 979 312
-rect 889 239 933 273
-rect 967 239 979 273
-rect 889 205 979 239
-rect 889 171 933 205
-rect 967 171 979 205
-rect 889 132 979 171
-rect 929 112 979 132
-rect 1009 297 1062 312
-rect 1009 263 1020 297
-rect 1054 263 1062 297
-rect 1009 229 1062 263
-rect 1009 195 1020 229
-rect 1054 195 1062 229
-rect 1009 161 1062 195
-rect 1009 127 1020 161
-rect 1054 127 1062 161
-rect 1009 112 1062 127
+rect 716 288 769 312
+rect 716 254 724 288
+rect 758 254 769 288
+rect 716 220 769 254
+rect 716 186 724 220
+rect 758 186 769 220
+rect 716 162 769 186
+rect 799 162 859 312
+rect 889 288 979 312
+rect 889 254 910 288
+rect 944 254 979 288
+rect 889 220 979 254
+rect 889 186 910 220
+rect 944 212 979 220
+rect 1009 279 1062 312
+rect 1009 245 1020 279
+rect 1054 245 1062 279
+rect 1009 212 1062 245
+rect 944 186 952 212
+rect 889 162 952 186
 << pdiff >>
-rect 929 614 979 634
-rect 716 575 769 614
-rect 716 541 724 575
-rect 758 541 769 575
+rect 716 560 769 584
+rect 716 526 724 560
+rect 758 526 769 560
 rect 27 493 80 518
 rect 27 459 35 493
 rect 69 459 80 493
@@ -112,34 +105,32 @@ rect 589 493 642 518
 rect 589 459 600 493
 rect 634 459 642 493
 rect 589 434 642 459
-rect 716 507 769 541
-rect 716 473 724 507
-rect 758 473 769 507
-rect 716 434 769 473
-rect 799 575 859 614
-rect 799 541 810 575
-rect 844 541 859 575
-rect 799 507 859 541
-rect 799 473 810 507
-rect 844 473 859 507
-rect 799 434 859 473
-rect 889 575 979 614
-rect 889 541 933 575
-rect 967 541 979 575
-rect 889 507 979 541
-rect 889 473 933 507
-rect 967 473 979 507
-rect 889 434 979 473
-rect 1009 619 1062 634
-rect 1009 585 1020 619
-rect 1054 585 1062 619
-rect 1009 551 1062 585
-rect 1009 517 1020 551
-rect 1054 517 1062 551
-rect 1009 483 1062 517
-rect 1009 449 1020 483
-rect 1054 449 1062 483
-rect 1009 434 1062 449
+rect 716 492 769 526
+rect 716 458 724 492
+rect 758 458 769 492
+rect 716 434 769 458
+rect 799 560 859 584
+rect 799 526 810 560
+rect 844 526 859 560
+rect 799 492 859 526
+rect 799 458 810 492
+rect 844 458 859 492
+rect 799 434 859 458
+rect 889 574 952 584
+rect 889 560 979 574
+rect 889 526 910 560
+rect 944 526 979 560
+rect 889 492 979 526
+rect 889 458 910 492
+rect 944 458 979 492
+rect 889 434 979 458
+rect 1009 555 1062 574
+rect 1009 521 1020 555
+rect 1054 521 1062 555
+rect 1009 487 1062 521
+rect 1009 453 1020 487
+rect 1054 453 1062 487
+rect 1009 434 1062 453
 << ndiffc >>
 rect 35 253 69 287
 rect 121 253 155 287
@@ -147,29 +138,26 @@ rect 284 253 318 287
 rect 428 253 462 287
 rect 514 253 548 287
 rect 600 253 634 287
-rect 724 239 758 273
-rect 724 171 758 205
-rect 933 239 967 273
-rect 933 171 967 205
-rect 1020 263 1054 297
-rect 1020 195 1054 229
-rect 1020 127 1054 161
+rect 724 254 758 288
+rect 724 186 758 220
+rect 910 254 944 288
+rect 910 186 944 220
+rect 1020 245 1054 279
 << pdiffc >>
-rect 724 541 758 575
+rect 724 526 758 560
 rect 35 459 69 493
 rect 121 459 155 493
 rect 284 459 318 493
 rect 428 459 462 493
 rect 514 459 548 493
 rect 600 459 634 493
-rect 724 473 758 507
-rect 810 541 844 575
-rect 810 473 844 507
-rect 933 541 967 575
-rect 933 473 967 507
-rect 1020 585 1054 619
-rect 1020 517 1054 551
-rect 1020 449 1054 483
+rect 724 458 758 492
+rect 810 526 844 560
+rect 810 458 844 492
+rect 910 526 944 560
+rect 910 458 944 492
+rect 1020 521 1054 555
+rect 1020 453 1054 487
 << poly >>
 rect 231 667 285 683
 rect 231 633 241 667
@@ -183,15 +171,15 @@ rect 375 565 385 599
 rect 419 565 429 599
 rect 375 549 429 565
 rect 547 599 601 615
-rect 769 614 799 640
-rect 859 614 889 640
-rect 979 634 1009 660
 rect 547 565 557 599
 rect 591 565 601 599
+rect 769 584 799 610
+rect 859 584 889 610
 rect 547 549 601 565
 rect 387 518 417 549
 rect 473 518 503 544
 rect 559 518 589 549
+rect 979 574 1009 600
 rect 80 403 110 434
 rect 75 387 129 403
 rect 75 353 85 387
@@ -233,18 +221,18 @@ rect 473 202 503 228
 rect 559 202 589 228
 rect 375 156 385 190
 rect 419 156 429 190
+rect 979 186 1009 212
 rect 375 140 429 156
-rect 769 106 799 132
+rect 769 136 799 162
+rect 859 101 889 162
 rect 159 85 213 101
-rect 859 95 889 132
 rect 159 51 169 85
 rect 203 51 213 85
 rect 159 35 213 51
-rect 841 85 907 95
-rect 979 86 1009 112
-rect 841 51 857 85
-rect 891 51 907 85
-rect 841 41 907 51
+rect 847 85 901 101
+rect 847 51 857 85
+rect 891 51 901 85
+rect 847 35 901 51
 << polycont >>
 rect 241 633 275 667
 rect 385 565 419 599
@@ -302,11 +290,8 @@ rect 514 443 548 459
 rect 600 493 675 509
 rect 634 459 675 493
 rect 600 443 675 459
-rect 724 575 758 799
-rect 724 507 758 541
-rect 724 457 758 473
-rect 810 575 844 591
-rect 810 507 844 541
+rect 724 560 758 799
+rect 724 492 758 526
 rect 455 387 523 391
 rect 455 353 471 387
 rect 505 353 523 387
@@ -317,39 +302,35 @@ rect 428 237 462 253
 rect 514 287 548 303
 rect 514 237 548 253
 rect 600 287 634 443
-rect 810 387 844 473
-rect 933 575 967 799
-rect 933 507 967 541
-rect 933 457 967 473
-rect 1004 585 1020 619
-rect 1054 585 1079 619
-rect 1004 551 1079 585
-rect 1004 517 1020 551
-rect 1054 517 1079 551
-rect 1004 483 1079 517
-rect 1004 449 1020 483
-rect 1054 449 1079 483
+rect 724 442 758 458
+rect 810 560 844 576
+rect 810 492 844 526
+rect 810 387 844 458
+rect 910 560 944 799
+rect 910 492 944 526
+rect 910 442 944 458
+rect 1004 555 1079 595
+rect 1004 521 1020 555
+rect 1054 521 1079 555
+rect 1004 487 1079 521
+rect 1004 453 1020 487
+rect 1054 453 1079 487
 rect 977 387 1011 403
 rect 600 190 634 253
 rect 369 156 385 190
 rect 419 156 634 190
 rect 724 353 977 387
-rect 724 273 758 353
+rect 724 288 758 353
 rect 977 337 1011 353
-rect 1045 297 1079 449
-rect 724 205 758 239
-rect 724 155 758 171
-rect 933 273 967 289
-rect 933 205 967 239
-rect 933 155 967 171
-rect 1004 263 1020 297
-rect 1054 263 1079 297
-rect 1004 229 1079 263
-rect 1004 195 1020 229
-rect 1054 195 1079 229
-rect 1004 161 1079 195
-rect 1004 127 1020 161
-rect 1054 127 1079 161
+rect 724 220 758 254
+rect 724 170 758 186
+rect 910 288 944 304
+rect 1045 279 1079 453
+rect 910 220 944 254
+rect 910 170 944 186
+rect 1004 245 1020 279
+rect 1054 245 1079 279
+rect 1004 153 1079 245
 rect 35 51 169 85
 rect 203 51 857 85
 rect 891 51 907 85
@@ -382,7 +363,7 @@ rect 1041 799 1075 833
 rect 121 253 155 287
 rect 514 459 548 493
 rect 514 253 548 287
-rect 933 171 967 205
+rect 910 186 944 220
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -424,10 +405,10 @@ rect 508 287 554 299
 rect 508 253 514 287
 rect 548 253 554 287
 rect 508 48 554 253
-rect 927 205 973 217
-rect 927 171 933 205
-rect 967 171 973 205
-rect 927 48 973 171
+rect 904 220 950 232
+rect 904 186 910 220
+rect 944 186 950 220
+rect 904 48 950 186
 rect 0 17 1104 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -450,7 +431,7 @@ rlabel locali 419 561 557 599 0 CLK
 port 1 nsew signal input
 rlabel locali 505 353 523 391 0 GATE
 port 2 nsew signal input
-rlabel locali 1045 297 1079 449 0 GCLK
+rlabel locali 1045 279 1079 453 0 GCLK
 port 3 nsew signal output
 rlabel metal1 0 -48 1104 48 0 VGND
 port 4 nsew ground bidirectional abutment

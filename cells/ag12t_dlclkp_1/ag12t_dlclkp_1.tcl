@@ -20,12 +20,12 @@ set width(MFN1) 0.42
 set width(MFN2) 0.42
 set width(MFP1) 0.42
 set width(MFP2) 0.42
-set width(MNN1) 0.90
-set width(MNN2) 0.90
-set width(MNP1) 0.90
-set width(MNP2) 0.90
-set width(MQN)  1.00
-set width(MQP)  1.00
+set width(MNN1) 0.75
+set width(MNN2) 0.75
+set width(MNP1) 0.75
+set width(MNP2) 0.75
+set width(MQN)  0.50
+set width(MQP)  0.70
 
 frame::load_template
 
@@ -72,15 +72,15 @@ array set contact {
     cn    3.000
     ng_n  3.620
     ng_p  4.050
-    rail9 4.665
+    rail9 4.550
     gclk  5.100
 }
 
-# Diffusion strips of the latch and the NAND, and where MQN and MQP widen
+# Diffusion strips of the latch and the NAND, and where MQN and MQP narrow
 set latch_left  0.135
 set latch_right 3.210
 set nand_left   3.580
-set step_x      4.645
+set step_x      4.760
 set nand_right  5.310
 
 set latch_n {MEN MFN2 MFN1 MTN MDN MCN}
@@ -193,16 +193,15 @@ foreach device [concat $latch_n $latch_p] {
 foreach device {MNN2 MNP1 MNP2} {
     need {$width($device) == $width(MNN1)} "NAND devices must share one width"
 }
-need {$width(MQN) >= $width(MNN1) && $width(MQP) >= $width(MNP1)} \
-    "the output inverter must be at least as wide as the NAND"
+need {$width(MQN) <= $width(MNN1) && $width(MQP) <= $width(MNP1)} \
+    "the output inverter must be at most as wide as the NAND"
 
 set latch_nbottom [nbottom MCN]
 set latch_ptop    [ptop MCP]
 need {[fits [expr {$low_y + 0.17 + 0.19}] $latch_nbottom]} "latch nfets too wide for the CN contact below them"
 need {[fits [expr {$latch_ptop + 0.235}] $clock_y]} "latch pfets too wide for the CLK contacts above them"
 need {[fits [expr {$e_y + 0.17 + 0.19}] [nbottom MNN2]]} "MNN2 too wide for its E contact"
-need {[fits [expr {$e_y + 0.22 + 0.075}] [nbottom MQN]]} "MQN too wide for the E contact of MNN2"
-need {[fits [expr {[ptop MQP] + 0.13 + 0.105}] [frame::value height]]} "MQP too wide for the row"
+need {[fits [expr {[ptop MNP1] + 0.13 + 0.105}] [frame::value height]]} "NAND pfets too wide for the row"
 
 set cell_width [expr {$sites * [frame::value site_width]}]
 need {[fits [expr {$nand_right + 0.135}] $cell_width]} "diffusion reaches the right keep-out"
@@ -216,8 +215,11 @@ frame::start ag12t_dlclkp_1 $sites
 rect ndiff $latch_left $latch_nbottom $latch_right $ntop
 rect pdiff $latch_left $pbottom $latch_right $latch_ptop
 
-# The output inverter widens 0.25 um before its gate and 0.075 um clear of
-# the MNN2 gate
+# The NAND diffusion keeps its width for at least 0.25 um past MNN2 and
+# MNP2, and narrows to the output inverter at least 0.075 um before its gate
+need {[fits [expr {$gate(mn2) + 0.15 + 0.25}] $step_x]} "the step is too close to MNN2"
+need {[fits [expr {$contact(rail9) + 0.17 + 0.04}] $step_x]} "the step cuts into the rail contacts"
+need {[fits [expr {$step_x + 0.075}] $gate(mq)]} "the step is too close to MQN"
 rect ndiff $nand_left [nbottom MNN2] $step_x $ntop
 rect ndiff $step_x [nbottom MQN] $nand_right $ntop
 rect pdiff $nand_left $pbottom $step_x [ptop MNP2]
@@ -270,13 +272,11 @@ gate_pad mf1 $high_y
 # M of the E inverter, right of the gate to clear the E strap
 pad [expr {$gate(me) + 0.025}] $gap_y
 
-# E of MFN2 and MNN2 below the rows. The MNN2 pad is long in x, so that its
-# cut stays 0.19 um from the wider MQN diffusion.
-need {[fits [expr {$gate(mn2) + 0.16 + 0.19}] $step_x]} "the E contact of MNN2 is too close to MQN"
+# E of MFN2 and MNN2 below the rows
 column mf2 [expr {$e_y - 0.08}] $latch_nbottom
 gate_pad mf2 $e_y
-column mn2 [expr {$e_y - 0.05}] [nbottom MNN2]
-gate_pad mn2 $e_y x
+column mn2 [expr {$e_y - 0.08}] [nbottom MNN2]
+gate_pad mn2 $e_y
 
 # CLK of MTP and MC above the p row, and from MC to the NAND under the CN
 # strap
@@ -388,11 +388,15 @@ strip ng_p $gap_y $p_cut(ng)
 set x [expr {$gate(mq) - 0.01}]
 rect locali $x [expr {$gap_y - 0.08}] [expr {$x + 0.17}] [expr {$gap_y + 0.25}]
 
-# GCLK widened right for track x = 5.29, 0.17 um clear of the NG pad
-set x     [expr {$contact(gclk) - 0.08}]
-set right 5.395
-rect locali $x $n_cut(gclk) $right $n_top(gclk)
-rect locali $x $p_cut(gclk) $right $p_top(gclk)
+# GCLK widened right for track x = 5.29, 0.17 um clear of the NG pad. Its
+# pads reach tracks y = 0.85 and 2.89 beyond the cuts of the narrow output
+# devices, which keeps four crossings.
+set x      [expr {$contact(gclk) - 0.08}]
+set right  5.395
+set bottom [expr {min($n_cut(gclk), 0.765)}]
+set top    [expr {max($p_top(gclk), 2.975)}]
+rect locali $x $bottom $right $n_top(gclk)
+rect locali $x $p_cut(gclk) $right $top
 rect locali [expr {$right - 0.17}] $n_top(gclk) $right $p_cut(gclk)
 
 # ---------------------------------------------------------------------------

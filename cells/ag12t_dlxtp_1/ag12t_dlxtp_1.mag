@@ -16,8 +16,8 @@ rect 270 228 300 312
 rect 356 228 386 312
 rect 442 228 472 312
 rect 558 228 588 312
-rect 804 112 834 312
-rect 902 72 932 312
+rect 804 182 834 312
+rect 902 152 932 312
 << pmoshvt >>
 rect 80 434 110 518
 rect 166 434 196 518
@@ -25,7 +25,7 @@ rect 270 434 300 518
 rect 356 434 386 518
 rect 558 434 588 518
 rect 804 434 834 518
-rect 902 434 932 674
+rect 902 434 932 594
 << ndiff >>
 rect 27 287 80 312
 rect 27 253 35 287
@@ -52,49 +52,37 @@ rect 588 287 641 312
 rect 588 253 599 287
 rect 633 253 641 287
 rect 588 228 641 253
-rect 751 297 804 312
-rect 751 263 759 297
-rect 793 263 804 297
-rect 751 229 804 263
-rect 751 195 759 229
-rect 793 195 804 229
-rect 751 161 804 195
-rect 751 127 759 161
-rect 793 127 804 161
-rect 751 112 804 127
-rect 834 277 902 312
-rect 834 243 857 277
-rect 891 243 902 277
-rect 834 209 902 243
-rect 834 175 857 209
-rect 891 175 902 209
-rect 834 141 902 175
-rect 834 112 857 141
-rect 849 107 857 112
-rect 891 107 902 141
-rect 849 72 902 107
-rect 932 277 985 312
-rect 932 243 943 277
-rect 977 243 985 277
-rect 932 209 985 243
-rect 932 175 943 209
-rect 977 175 985 209
-rect 932 141 985 175
-rect 932 107 943 141
-rect 977 107 985 141
-rect 932 72 985 107
+rect 751 298 804 312
+rect 751 264 759 298
+rect 793 264 804 298
+rect 751 230 804 264
+rect 751 196 759 230
+rect 793 196 804 230
+rect 751 182 804 196
+rect 834 283 902 312
+rect 834 249 857 283
+rect 891 249 902 283
+rect 834 215 902 249
+rect 834 182 857 215
+rect 849 181 857 182
+rect 891 181 902 215
+rect 849 152 902 181
+rect 932 283 985 312
+rect 932 249 943 283
+rect 977 249 985 283
+rect 932 215 985 249
+rect 932 181 943 215
+rect 977 181 985 215
+rect 932 152 985 181
 << pdiff >>
 rect 493 777 543 789
 rect 493 743 501 777
 rect 535 743 543 777
 rect 493 518 543 743
-rect 849 639 902 674
-rect 849 605 857 639
-rect 891 605 902 639
-rect 849 571 902 605
-rect 849 537 857 571
-rect 891 537 902 571
-rect 849 518 902 537
+rect 849 565 902 594
+rect 849 531 857 565
+rect 891 531 902 565
+rect 849 518 902 531
 rect 27 493 80 518
 rect 27 459 35 493
 rect 69 459 80 493
@@ -121,20 +109,17 @@ rect 751 493 804 518
 rect 751 459 759 493
 rect 793 459 804 493
 rect 751 434 804 459
-rect 834 503 902 518
-rect 834 469 857 503
-rect 891 469 902 503
-rect 834 434 902 469
-rect 932 639 985 674
-rect 932 605 943 639
-rect 977 605 985 639
-rect 932 571 985 605
-rect 932 537 943 571
-rect 977 537 985 571
-rect 932 503 985 537
-rect 932 469 943 503
-rect 977 469 985 503
-rect 932 434 985 469
+rect 834 497 902 518
+rect 834 463 857 497
+rect 891 463 902 497
+rect 834 434 902 463
+rect 932 565 985 594
+rect 932 531 943 565
+rect 977 531 985 565
+rect 932 497 985 531
+rect 932 463 943 497
+rect 977 463 985 497
+rect 932 434 985 463
 << ndiffc >>
 rect 35 253 69 287
 rect 121 253 155 287
@@ -142,29 +127,24 @@ rect 225 253 259 287
 rect 311 253 345 287
 rect 483 253 517 287
 rect 599 253 633 287
-rect 759 263 793 297
-rect 759 195 793 229
-rect 759 127 793 161
-rect 857 243 891 277
-rect 857 175 891 209
-rect 857 107 891 141
-rect 943 243 977 277
-rect 943 175 977 209
-rect 943 107 977 141
+rect 759 264 793 298
+rect 759 196 793 230
+rect 857 249 891 283
+rect 857 181 891 215
+rect 943 249 977 283
+rect 943 181 977 215
 << pdiffc >>
 rect 501 743 535 777
-rect 857 605 891 639
-rect 857 537 891 571
+rect 857 531 891 565
 rect 35 459 69 493
 rect 121 459 155 493
 rect 311 459 345 493
 rect 397 459 431 493
 rect 599 459 633 493
 rect 759 459 793 493
-rect 857 469 891 503
-rect 943 605 977 639
-rect 943 537 977 571
-rect 943 469 977 503
+rect 857 463 891 497
+rect 943 531 977 565
+rect 943 463 977 497
 << poly >>
 rect 180 661 234 677
 rect 180 627 190 661
@@ -187,7 +167,7 @@ rect 790 753 800 755
 rect 790 723 932 753
 rect 790 721 800 723
 rect 746 705 800 721
-rect 902 674 932 723
+rect 902 594 932 723
 rect 558 518 588 544
 rect 804 518 834 544
 rect 80 357 110 434
@@ -218,12 +198,12 @@ rect 344 140 398 156
 rect 442 160 472 228
 rect 558 202 588 228
 rect 442 144 595 160
+rect 804 156 834 182
 rect 442 130 551 144
 rect 541 110 551 130
 rect 585 110 595 144
+rect 902 126 932 152
 rect 541 94 595 110
-rect 804 86 834 112
-rect 902 46 932 72
 << polycont >>
 rect 190 627 224 661
 rect 47 565 81 599
@@ -257,7 +237,6 @@ rect 790 721 806 755
 rect 190 661 224 677
 rect 224 627 633 658
 rect 765 629 799 721
-rect 857 639 891 799
 rect 190 624 633 627
 rect 190 611 224 624
 rect 121 443 155 459
@@ -274,7 +253,7 @@ rect 311 384 345 459
 rect 397 493 431 543
 rect 397 443 431 459
 rect 599 493 633 624
-rect 857 571 891 605
+rect 857 565 891 799
 rect 531 387 565 403
 rect 311 353 531 384
 rect 311 350 565 353
@@ -287,31 +266,26 @@ rect 388 156 404 190
 rect 483 17 517 253
 rect 599 287 633 459
 rect 599 160 633 253
-rect 551 144 633 160
-rect 585 110 633 144
 rect 759 493 799 509
 rect 793 459 799 493
-rect 759 297 799 459
-rect 857 503 891 537
-rect 857 453 891 469
-rect 943 639 977 655
-rect 943 577 977 605
-rect 943 503 977 537
-rect 793 263 799 297
-rect 759 229 799 263
-rect 793 195 799 229
-rect 759 161 799 195
-rect 793 127 799 161
-rect 759 111 799 127
-rect 857 277 891 293
-rect 857 209 891 243
-rect 857 141 891 175
+rect 759 298 799 459
+rect 857 497 891 531
+rect 857 447 891 463
+rect 943 577 977 581
+rect 943 497 977 531
+rect 793 264 799 298
+rect 759 230 799 264
+rect 793 196 799 230
+rect 759 180 799 196
+rect 857 283 891 299
+rect 857 215 891 249
+rect 551 144 633 160
+rect 585 110 633 144
 rect 551 94 633 110
-rect 857 17 891 107
-rect 943 277 977 469
-rect 943 209 977 243
-rect 943 141 977 175
-rect 943 91 977 107
+rect 857 17 891 181
+rect 943 283 977 463
+rect 943 215 977 249
+rect 943 165 977 181
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -337,8 +311,8 @@ rect 765 799 799 833
 rect 857 799 891 833
 rect 949 799 983 833
 rect 397 543 431 577
-rect 943 571 977 577
-rect 943 543 977 571
+rect 943 565 977 577
+rect 943 543 977 565
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -395,7 +369,7 @@ rlabel locali 765 629 799 755 0 D
 port 1 nsew signal input
 rlabel locali 29 549 81 663 0 GATE
 port 2 nsew signal input
-rlabel locali 759 111 799 509 0 Q
+rlabel locali 759 180 799 509 0 Q
 port 3 nsew signal output
 rlabel metal1 0 -48 1012 48 0 VGND
 port 4 nsew ground bidirectional abutment
