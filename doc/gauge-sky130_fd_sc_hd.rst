@@ -20,16 +20,16 @@ section 3.
 
 The run is described in the following table.
 
-============  ==============================================================================================
+============  ================================
 item          value
-============  ==============================================================================================
-commit        7e4ce33be24e with uncommitted changes to bin/gauge-kit-report and template/sky130_fd_sc_hd.tcl
-run finished  2026-12-19 23:32 UTC
+============  ================================
+commit        bedc76be6444
+run finished  2026-12-19 23:36 UTC
 cells         437
 checks        grid lef abut wells access
-wall time     130.2 s, Magic start-up included
+wall time     125.3 s, Magic start-up included
 last line     ``GAUGE FINDINGS 753``
-============  ==============================================================================================
+============  ================================
 
 The run was made by the following command.
 
