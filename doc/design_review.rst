@@ -129,9 +129,11 @@ The findings on the plan are listed in the following table.
      - Access crossings on metal1 tracks at 0.17/0.34 um do not repeat with the 0.46 um
        site or under a mirror.
      - The vertical access tracks lie on the site grid at 0.23/0.46 um.
-     - ``template/ag12t.tcl`` (``access_x``). The input pad of ag12t_inv_1 covers the
-       crossings (0.23, 1.53) and (0.23, 1.87), and its output covers x = 1.15 from
-       y = 0.51 upward. The ``access`` check, not built yet, will judge it.
+     - ``template/ag12t.tcl`` (``access_x``) and ``gauge/access.tcl``, which counts the
+       usable crossings of every pin into ``access.tsv``. ``tests/gauge_access.test``
+       keeps the count of a cell mirrored about its vertical axis. The fault
+       ``pin_track_blocked`` is caught as ``access/no_access``. On the committed cells
+       only ag12t_dlclkp_1 GATE has a single crossing, reported as fragile.
    * - D13
      - medium
      - With ``layout`` pointing at built GDS, a damaged .mag in a fault's copy is judged on
@@ -154,7 +156,8 @@ The findings on the plan are listed in the following table.
        and a missing MACRO is the finding ``lef/macro_missing``.
      - ``make test`` runs ``pending-check`` after ``signoff run``. A cell with no MACRO
        gives ``lef/macro_missing`` and the run goes on (``tests/gauge_lef.test``,
-       ``tests/gauge_driver.test``). The kit run is not built yet.
+       ``tests/gauge_driver.test``). ``make gauge-kit`` runs in ``make test`` under a
+       240 s bound and writes ``doc/gauge-sky130_fd_sc_hd.rst``.
 
 3. Cases raised on the plan and the specification
 =================================================
