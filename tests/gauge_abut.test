@@ -7,7 +7,8 @@ namespace import ::tcltest::*
 
 set repo    [file dirname [file dirname [file normalize [info script]]]]
 set cases   [file join $repo tests cases gauge abut]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gauge_abut.[pid]]
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+set scratch [scratch_folder gauge_abut]
 file delete -force $scratch
 file mkdir $scratch
 

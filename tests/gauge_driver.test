@@ -9,7 +9,8 @@ configure {*}$argv
 set repo     [file dirname [file dirname [file normalize [info script]]]]
 set cases    [file join $repo tests cases gauge driver]
 set launcher [file join $repo bin aglet-gauge]
-set scratch  [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gauge_driver.[pid]]
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+set scratch [scratch_folder gauge_driver]
 file delete -force $scratch
 file mkdir $scratch
 cd $repo

@@ -8,7 +8,8 @@ namespace import ::tcltest::*
 set repo     [file dirname [file dirname [file normalize [info script]]]]
 set cases    [file join $repo tests cases gauge lef_check]
 set fixtures [file join $repo tests fixtures gauge]
-set scratch  [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gauge_lef.[pid]]
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+set scratch [scratch_folder gauge_lef]
 file delete -force $scratch
 file mkdir $scratch
 

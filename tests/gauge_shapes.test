@@ -7,7 +7,8 @@ namespace import ::tcltest::*
 
 set repo    [file dirname [file dirname [file normalize [info script]]]]
 set cases   [file join $repo tests cases gauge shapes]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gauge_shapes.[pid]]
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+set scratch [scratch_folder gauge_shapes]
 file delete -force $scratch
 file mkdir $scratch
 

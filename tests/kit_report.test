@@ -9,7 +9,8 @@ configure {*}$argv
 set repo    [file dirname [file dirname [file normalize [info script]]]]
 set cases   [file join $repo tests cases gauge kit_report]
 set writer  [file join $repo bin gauge-kit-report]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] kit_report.[pid]]
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+set scratch [scratch_folder kit_report]
 file delete -force $scratch
 file mkdir $scratch
 

@@ -9,7 +9,8 @@ configure {*}$argv
 set repo     [file dirname [file dirname [file normalize [info script]]]]
 set cases    [file join $repo tests cases pending]
 set fixtures [file join $repo tests fixtures pending]
-set scratch  [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pending_check.[pid]]
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+set scratch [scratch_folder pending_check]
 file mkdir $scratch
 
 # ---------------------------------------------------------------------------

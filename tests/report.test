@@ -7,7 +7,8 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set repo    [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gauge_report.[pid]]
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+set scratch [scratch_folder gauge_report]
 file delete -force $scratch
 file mkdir $scratch
 

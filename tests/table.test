@@ -9,7 +9,8 @@ configure {*}$argv
 set repo     [file dirname [file dirname [file normalize [info script]]]]
 set cases    [file join $repo tests cases gauge table]
 set template [file join $repo template ag12t.tcl]
-set scratch  [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] table_test.[pid]]
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+set scratch [scratch_folder table_test]
 file mkdir $scratch
 
 source [file join $repo gauge units.tcl]
