@@ -136,14 +136,14 @@ XMQP  Q M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 + ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
 
 * wiring
-CW1   D     Q     {kwire*0.01117f}
-CW2   D     VGND  {kwire*0.02498f}
-CW3   D     VNB   {kwire*0.10447f}
-CW4   D     VPB   {kwire*0.17359f}
-CW5   D     VPWR  {kwire*0.12331f}
-CW6   D     DN    {kwire*0.04401f}
-CW7   D     M     {kwire*0.03473f}
-CW8   D     MB    {kwire*0.0056f}
+CW1   D     Q     {kwire*0.01086f}
+CW2   D     VGND  {kwire*0.01694f}
+CW3   D     VNB   {kwire*0.11268f}
+CW4   D     VPB   {kwire*0.21289f}
+CW5   D     VPWR  {kwire*0.12516f}
+CW6   D     DN    {kwire*0.03723f}
+CW7   D     M     {kwire*0.03472f}
+CW8   D     MB    {kwire*0.00964f}
 CW9   GATE  VGND  {kwire*0.01531f}
 CW10  GATE  VNB   {kwire*0.20904f}
 CW11  GATE  VPB   {kwire*0.1548f}
@@ -152,42 +152,42 @@ CW13  GATE  DN    {kwire*0.03746f}
 CW14  GATE  GN    {kwire*0.11615f}
 CW15  GATE  M     {kwire*0.01547f}
 CW16  GATE  MB    {kwire*0.05628f}
-CW17  Q     VGND  {kwire*0.07574f}
-CW18  Q     VNB   {kwire*0.01839f}
+CW17  Q     VGND  {kwire*0.04842f}
+CW18  Q     VNB   {kwire*0.01588f}
 CW19  Q     VPB   {kwire*0.01287f}
-CW20  Q     VPWR  {kwire*0.01893f}
-CW21  Q     DN    {kwire*0.03362f}
-CW22  Q     M     {kwire*0.03516f}
-CW23  Q     MB    {kwire*0.0685f}
-CW24  VGND  DN    {kwire*0.14682f}
+CW20  Q     VPWR  {kwire*0.02055f}
+CW21  Q     DN    {kwire*0.03132f}
+CW22  Q     M     {kwire*0.03166f}
+CW23  Q     MB    {kwire*0.05634f}
+CW24  VGND  DN    {kwire*0.114f}
 CW25  VGND  GN    {kwire*0.14219f}
 CW26  VGND  KN    {kwire*0.00509f}
-CW27  VGND  M     {kwire*0.06612f}
-CW28  VGND  MB    {kwire*0.12998f}
-CW29  VNB   DN    {kwire*0.13802f}
+CW27  VGND  M     {kwire*0.06022f}
+CW28  VGND  MB    {kwire*0.13699f}
+CW29  VNB   DN    {kwire*0.11531f}
 CW30  VNB   GN    {kwire*0.16521f}
-CW31  VNB   M     {kwire*0.19903f}
-CW32  VNB   MB    {kwire*0.19329f}
-CW33  VPB   DN    {kwire*0.0937f}
+CW31  VNB   M     {kwire*0.19901f}
+CW32  VNB   MB    {kwire*0.1927f}
+CW33  VPB   DN    {kwire*0.09346f}
 CW34  VPB   GN    {kwire*0.05257f}
 CW35  VPB   M     {kwire*0.16564f}
-CW36  VPB   MB    {kwire*0.20958f}
-CW37  VPWR  DN    {kwire*0.26726f}
+CW36  VPB   MB    {kwire*0.20931f}
+CW37  VPWR  DN    {kwire*0.23877f}
 CW38  VPWR  GN    {kwire*0.04214f}
 CW39  VPWR  KP    {kwire*0.00234f}
-CW40  VPWR  M     {kwire*0.01472f}
-CW41  VPWR  MB    {kwire*0.16841f}
+CW40  VPWR  M     {kwire*0.0149f}
+CW41  VPWR  MB    {kwire*0.16833f}
 CW42  DN    GN    {kwire*0.07586f}
 CW43  DN    KN    {kwire*0.0012f}
 CW44  DN    KP    {kwire*0.00723f}
-CW45  DN    M     {kwire*0.1682f}
-CW46  DN    MB    {kwire*0.1454f}
+CW45  DN    M     {kwire*0.16762f}
+CW46  DN    MB    {kwire*0.14525f}
 CW47  GN    KN    {kwire*0.00111f}
 CW48  GN    M     {kwire*0.06353f}
 CW49  GN    MB    {kwire*0.04447f}
 CW50  KN    M     {kwire*0.0059f}
 CW51  KP    MB    {kwire*0.00122f}
-CW52  M     MB    {kwire*0.12524f}
+CW52  M     MB    {kwire*0.12535f}
 .ends
 
 * ---------------------------------------------------------------------------

@@ -82,7 +82,7 @@ ag12t_dlxtp_1 and ag12t_dlclkp_1 drawn points, schematic and extraction against 
 * to the same names.
 
 .subckt ag12t_dlxtp_1_sweep D GATE Q VGND VNB VPB VPWR
-+ params: wclk=0.42 wdata=1.20 wn_out=1.00 wp_out=0.42 wkeep=0.42 sdm=0.14 sdkn=0.14 sdkp=0.185
++ params: wclk=0.42 wdata=0.80 wn_out=0.65 wp_out=0.42 wkeep=0.42 sdm=0.14 sdkn=0.14 sdkp=0.185
 XMGN  GN GATE VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
 XMGP  GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
@@ -113,14 +113,14 @@ XMQP  Q M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 + ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
 
 * wiring
-CW1   D     Q     {kwire*0.01117f}
-CW2   D     VGND  {kwire*0.02498f}
-CW3   D     VNB   {kwire*0.10447f}
-CW4   D     VPB   {kwire*0.17359f}
-CW5   D     VPWR  {kwire*0.12331f}
-CW6   D     DN    {kwire*0.04401f}
-CW7   D     M     {kwire*0.03473f}
-CW8   D     MB    {kwire*0.0056f}
+CW1   D     Q     {kwire*0.01086f}
+CW2   D     VGND  {kwire*0.01694f}
+CW3   D     VNB   {kwire*0.11268f}
+CW4   D     VPB   {kwire*0.21289f}
+CW5   D     VPWR  {kwire*0.12516f}
+CW6   D     DN    {kwire*0.03723f}
+CW7   D     M     {kwire*0.03472f}
+CW8   D     MB    {kwire*0.00964f}
 CW9   GATE  VGND  {kwire*0.01531f}
 CW10  GATE  VNB   {kwire*0.20904f}
 CW11  GATE  VPB   {kwire*0.1548f}
@@ -129,46 +129,46 @@ CW13  GATE  DN    {kwire*0.03746f}
 CW14  GATE  GN    {kwire*0.11615f}
 CW15  GATE  M     {kwire*0.01547f}
 CW16  GATE  MB    {kwire*0.05628f}
-CW17  Q     VGND  {kwire*0.07574f}
-CW18  Q     VNB   {kwire*0.01839f}
+CW17  Q     VGND  {kwire*0.04842f}
+CW18  Q     VNB   {kwire*0.01588f}
 CW19  Q     VPB   {kwire*0.01287f}
-CW20  Q     VPWR  {kwire*0.01893f}
-CW21  Q     DN    {kwire*0.03362f}
-CW22  Q     M     {kwire*0.03516f}
-CW23  Q     MB    {kwire*0.0685f}
-CW24  VGND  DN    {kwire*0.14682f}
+CW20  Q     VPWR  {kwire*0.02055f}
+CW21  Q     DN    {kwire*0.03132f}
+CW22  Q     M     {kwire*0.03166f}
+CW23  Q     MB    {kwire*0.05634f}
+CW24  VGND  DN    {kwire*0.114f}
 CW25  VGND  GN    {kwire*0.14219f}
 CW26  VGND  KN    {kwire*0.00509f}
-CW27  VGND  M     {kwire*0.06612f}
-CW28  VGND  MB    {kwire*0.12998f}
-CW29  VNB   DN    {kwire*0.13802f}
+CW27  VGND  M     {kwire*0.06022f}
+CW28  VGND  MB    {kwire*0.13699f}
+CW29  VNB   DN    {kwire*0.11531f}
 CW30  VNB   GN    {kwire*0.16521f}
-CW31  VNB   M     {kwire*0.19903f}
-CW32  VNB   MB    {kwire*0.19329f}
-CW33  VPB   DN    {kwire*0.0937f}
+CW31  VNB   M     {kwire*0.19901f}
+CW32  VNB   MB    {kwire*0.1927f}
+CW33  VPB   DN    {kwire*0.09346f}
 CW34  VPB   GN    {kwire*0.05257f}
 CW35  VPB   M     {kwire*0.16564f}
-CW36  VPB   MB    {kwire*0.20958f}
-CW37  VPWR  DN    {kwire*0.26726f}
+CW36  VPB   MB    {kwire*0.20931f}
+CW37  VPWR  DN    {kwire*0.23877f}
 CW38  VPWR  GN    {kwire*0.04214f}
 CW39  VPWR  KP    {kwire*0.00234f}
-CW40  VPWR  M     {kwire*0.01472f}
-CW41  VPWR  MB    {kwire*0.16841f}
+CW40  VPWR  M     {kwire*0.0149f}
+CW41  VPWR  MB    {kwire*0.16833f}
 CW42  DN    GN    {kwire*0.07586f}
 CW43  DN    KN    {kwire*0.0012f}
 CW44  DN    KP    {kwire*0.00723f}
-CW45  DN    M     {kwire*0.1682f}
-CW46  DN    MB    {kwire*0.1454f}
+CW45  DN    M     {kwire*0.16762f}
+CW46  DN    MB    {kwire*0.14525f}
 CW47  GN    KN    {kwire*0.00111f}
 CW48  GN    M     {kwire*0.06353f}
 CW49  GN    MB    {kwire*0.04447f}
 CW50  KN    M     {kwire*0.0059f}
 CW51  KP    MB    {kwire*0.00122f}
-CW52  M     MB    {kwire*0.12524f}
+CW52  M     MB    {kwire*0.12535f}
 .ends
 
 .subckt ag12t_dlclkp_1_sweep CLK GATE GCLK VGND VNB VPB VPWR
-+ params: wclk=0.42 wnand=0.90 wn_out=1.00 wp_out=1.00 wkeep=0.42 sdgn=0.14 sdm=0.285 sdk=0.105 sdnand=0.15
++ params: wclk=0.42 wnand=0.75 wn_out=0.50 wp_out=0.70 wkeep=0.42 sdgn=0.14 sdm=0.285 sdk=0.105 sdnand=0.15
 XMCN  CN CLK VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
 XMCP  CN CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
@@ -208,65 +208,64 @@ XMQP  GCLK NG VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 
 * wiring
 CW1   CLK   GATE  {kwire*0.09832f}
-CW2   CLK   VGND  {kwire*0.02893f}
-CW3   CLK   VNB   {kwire*0.24721f}
-CW4   CLK   VPB   {kwire*0.2817f}
-CW5   CLK   VPWR  {kwire*0.08038f}
+CW2   CLK   VGND  {kwire*0.02839f}
+CW3   CLK   VNB   {kwire*0.24508f}
+CW4   CLK   VPB   {kwire*0.27893f}
+CW5   CLK   VPWR  {kwire*0.07846f}
 CW6   CLK   CN    {kwire*0.22658f}
-CW7   CLK   E     {kwire*0.09233f}
+CW7   CLK   E     {kwire*0.0903f}
 CW8   CLK   GN    {kwire*0.05668f}
 CW9   CLK   M     {kwire*0.02771f}
-CW10  CLK   NG    {kwire*0.04668f}
+CW10  CLK   NG    {kwire*0.04547f}
 CW11  GATE  VGND  {kwire*0.01392f}
 CW12  GATE  VNB   {kwire*0.0498f}
 CW13  GATE  VPB   {kwire*0.03684f}
 CW14  GATE  VPWR  {kwire*0.01191f}
 CW15  GATE  CN    {kwire*0.0414f}
 CW16  GATE  GN    {kwire*0.02539f}
-CW17  GCLK  VGND  {kwire*0.09335f}
-CW18  GCLK  VNB   {kwire*0.10724f}
-CW19  GCLK  VPB   {kwire*0.02103f}
-CW20  GCLK  VPWR  {kwire*0.08364f}
-CW21  GCLK  E     {kwire*0.00292f}
-CW22  GCLK  NG    {kwire*0.07106f}
-CW23  GCLK  NK    {kwire*0.00104f}
-CW24  VGND  CN    {kwire*0.08448f}
-CW25  VGND  E     {kwire*0.59966f}
-CW26  VGND  GN    {kwire*0.03397f}
-CW27  VGND  KN    {kwire*0.00497f}
-CW28  VGND  M     {kwire*0.04674f}
-CW29  VGND  NG    {kwire*0.06992f}
-CW30  VGND  NK    {kwire*0.01303f}
-CW31  VNB   CN    {kwire*0.13239f}
-CW32  VNB   E     {kwire*0.45438f}
-CW33  VNB   GN    {kwire*0.01103f}
-CW34  VNB   M     {kwire*0.08852f}
-CW35  VNB   NG    {kwire*0.09753f}
-CW36  VPB   CN    {kwire*0.19105f}
-CW37  VPB   E     {kwire*0.08187f}
-CW38  VPB   GN    {kwire*0.00829f}
-CW39  VPB   M     {kwire*0.06179f}
-CW40  VPB   NG    {kwire*0.07175f}
-CW41  VPWR  CN    {kwire*0.2557f}
-CW42  VPWR  E     {kwire*0.05665f}
-CW43  VPWR  GN    {kwire*0.0312f}
-CW44  VPWR  KP    {kwire*0.00406f}
-CW45  VPWR  M     {kwire*0.04552f}
-CW46  VPWR  NG    {kwire*0.1469f}
-CW47  VPWR  NK    {kwire*0.00116f}
-CW48  CN    E     {kwire*0.1064f}
-CW49  CN    GN    {kwire*0.05742f}
-CW50  CN    M     {kwire*0.02592f}
-CW51  CN    NG    {kwire*0.06137f}
-CW52  E     GN    {kwire*0.00229f}
-CW53  E     KN    {kwire*0.00168f}
-CW54  E     M     {kwire*0.15024f}
-CW55  E     NG    {kwire*0.08602f}
-CW56  E     NK    {kwire*0.0055f}
-CW57  GN    M     {kwire*0.1165f}
-CW58  KN    M     {kwire*0.00445f}
-CW59  KP    M     {kwire*0.0044f}
-CW60  NG    NK    {kwire*0.01193f}
+CW17  GCLK  VGND  {kwire*0.06753f}
+CW18  GCLK  VNB   {kwire*0.10185f}
+CW19  GCLK  VPB   {kwire*0.02211f}
+CW20  GCLK  VPWR  {kwire*0.06128f}
+CW21  GCLK  E     {kwire*0.00151f}
+CW22  GCLK  NG    {kwire*0.06383f}
+CW23  VGND  CN    {kwire*0.08482f}
+CW24  VGND  E     {kwire*0.60337f}
+CW25  VGND  GN    {kwire*0.03397f}
+CW26  VGND  KN    {kwire*0.00497f}
+CW27  VGND  M     {kwire*0.04674f}
+CW28  VGND  NG    {kwire*0.06269f}
+CW29  VGND  NK    {kwire*0.01203f}
+CW30  VNB   CN    {kwire*0.13219f}
+CW31  VNB   E     {kwire*0.47567f}
+CW32  VNB   GN    {kwire*0.01103f}
+CW33  VNB   M     {kwire*0.08852f}
+CW34  VNB   NG    {kwire*0.10258f}
+CW35  VPB   CN    {kwire*0.19162f}
+CW36  VPB   E     {kwire*0.08095f}
+CW37  VPB   GN    {kwire*0.00829f}
+CW38  VPB   M     {kwire*0.06179f}
+CW39  VPB   NG    {kwire*0.07223f}
+CW40  VPWR  CN    {kwire*0.25995f}
+CW41  VPWR  E     {kwire*0.05574f}
+CW42  VPWR  GN    {kwire*0.0312f}
+CW43  VPWR  KP    {kwire*0.00406f}
+CW44  VPWR  M     {kwire*0.04552f}
+CW45  VPWR  NG    {kwire*0.14444f}
+CW46  VPWR  NK    {kwire*0.001f}
+CW47  CN    E     {kwire*0.1065f}
+CW48  CN    GN    {kwire*0.05742f}
+CW49  CN    M     {kwire*0.02592f}
+CW50  CN    NG    {kwire*0.05594f}
+CW51  E     GN    {kwire*0.00229f}
+CW52  E     KN    {kwire*0.00168f}
+CW53  E     M     {kwire*0.15024f}
+CW54  E     NG    {kwire*0.07943f}
+CW55  E     NK    {kwire*0.00419f}
+CW56  GN    M     {kwire*0.1165f}
+CW57  KN    M     {kwire*0.00445f}
+CW58  KP    M     {kwire*0.0044f}
+CW59  NG    NK    {kwire*0.01072f}
 .ends
 
 * ---------------------------------------------------------------------------

@@ -334,26 +334,27 @@ Its 18 devices form a CLK inverter, a GATE inverter, a transmission gate that is
 while CLK is low, the E inverter, a clocked feedback inverter, a NAND of CLK and E, and an
 output inverter, so GCLK is CLK AND E. The topology is fixed by the schematics in
 ``cells/``, and only the widths are chosen here. ag12t_dlxtp_1 is drawn in 11 sites
-(5.06 x 4.08 um) and ag12t_dlclkp_1 in 12 sites (5.52 x 4.08 um).
+(5.06 x 4.08 um, 20.64 um2) and ag12t_dlclkp_1 in 12 sites (5.52 x 4.08 um, 22.52 um2).
 
 Every device is a single finger of sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8_hvt
 with L = 0.15 um. Widths run from 0.42 um up to 1.2 um for an nfet and 1.6 um for a
 pfet. A point is eligible when the cell works at ss_100C_1v60 and each of its delays,
 edge by edge, is at most 1.2 times that of the kit's cell in the same bench and run, at
 tt_025C_1v80 and at ss_100C_1v60. Among eligible points the least energy per cycle at
-tt_025C_1v80 is chosen, and a tie goes to the smaller total device width.
+tt_025C_1v80 is chosen, and a tie goes to the smaller total device width. The margin of
+a point is 1.2 less its worst ratio over both corners and every edge.
 
 The swept widths and the devices that carry them are given in the following table, with
-the widths of the drawn cells. A swept width applies to the nfet and the pfet alike.
+the widths of the drawn cells in um. A swept width applies to the nfet and the pfet alike.
 
 ==========  ===========================  =====  =================================  =====
 width       ag12t_dlxtp_1                drawn  ag12t_dlclkp_1                     drawn
 ==========  ===========================  =====  =================================  =====
 wclk        XMGN, XMGP, XMTN, XMTP       0.42   XMCN, XMCP, XMTN, XMTP             0.42
-wdata       XMDN, XMDP                   1.20
-wnand                                           XMNN1, XMNN2, XMNP1, XMNP2         0.90
-wn_out      XMQN                         1.00   XMQN                               1.00
-wp_out      XMQP                         0.42   XMQP                               1.00
+wdata       XMDN, XMDP                   0.80
+wnand                                           XMNN1, XMNN2, XMNP1, XMNP2         0.75
+wn_out      XMQN                         0.65   XMQN                               0.50
+wp_out      XMQP                         0.42   XMQP                               0.70
 wkeep       XMSN, XMSP, XMFN1, XMFN2,    0.42   XMDN, XMDP, XMEN, XMEP, XMFN1,     0.42
             XMFP1, XMFP2                        XMFN2, XMFP1, XMFP2
 ==========  ===========================  =====  =================================  =====
@@ -368,47 +369,62 @@ not counted. The kit's cell runs in a copy of the bench inside the same simulati
 its subcircuit is read from the kit's ``sky130_fd_sc_hd.spice`` at run time.
 
 The swept cell carries the junctions and the wiring of the drawn cell. A diffusion end
-with a contact reaches 0.26 um beyond the gate. A terminal on a diffusion shared by two
-gates takes half the drawn gap between them and a single gate edge. This applies to M,
-KN and KP of ag12t_dlxtp_1, and to GN, M, KN, KP, NK and the pfet side of NG of
-ag12t_dlclkp_1. The wiring capacitors are copied from the extraction of the drawn cells,
-less those between two supply or bias nets, and are the same at every point of the
-sweep. They are 52 capacitors of 4.30 fF in all for ag12t_dlxtp_1 and 60 of 4.97 fF for
-ag12t_dlclkp_1. The kit's schematic carries neither junctions nor wiring, so the
-comparison is conservative for the ag12t cells.
+with a contact reaches 0.26 um beyond the gate, against 0.265 um in the extraction. A
+terminal on a diffusion shared by two gates takes half the drawn gap between them and a
+single gate edge. The half gaps are read from the areas of the extracted devices, and
+the present drawings keep those of the previous ones. They are given in the following
+table in um.
 
-The wiring on each switching net of ag12t_dlxtp_1, in the first drawing and in the
-present one, is given in the following table in fF. A capacitor between two nets is
-counted in both, so the nets add up to more than the total.
+==============  ===============================================  ==========
+cell            terminal                                         half gap
+==============  ===============================================  ==========
+ag12t_dlxtp_1   M (``sdm``), KN (``sdkn``)                       0.14
+ag12t_dlxtp_1   KP (``sdkp``)                                    0.185
+ag12t_dlclkp_1  GN (``sdgn``)                                    0.14
+ag12t_dlclkp_1  M (``sdm``)                                      0.285
+ag12t_dlclkp_1  KN and KP (``sdk``)                              0.105
+ag12t_dlclkp_1  NK and the pfet side of NG (``sdnand``)          0.15
+==============  ===============================================  ==========
 
-=======  ==============  ===========
-net      first drawing   redrawn
-=======  ==============  ===========
-GATE     1.479           0.677
-GN       1.470           0.703
-D        0.761           0.522
-DN       0.615           1.159
-M        2.375           0.894
-MB       1.593           1.148
-Q        0.512           0.274
-total    6.297           4.303
-=======  ==============  ===========
+The wiring capacitors are copied from the extraction of the drawn cells, less those
+between two supply or bias nets, and are the same at every point of the sweep. They are
+52 capacitors of 4.21 fF in all for ag12t_dlxtp_1 and 59 of 4.91 fF for ag12t_dlclkp_1.
+The kit's schematic carries neither junctions nor wiring, so the comparison is
+conservative for the ag12t cells.
 
-The same figures for ag12t_dlclkp_1 are given in the following table.
+The wiring on each switching net of ag12t_dlxtp_1 is given in the following table in fF,
+for the previous drawing (wdata = 1.20 um, wn_out = 1.00 um) and the present one. A
+capacitor between two nets is counted in both, so the nets add up to more than the total.
 
-=======  ==============  ===========
-net      first drawing   redrawn
-=======  ==============  ===========
-CLK      2.755           1.187
-CN       1.702           1.183
-GATE     0.881           0.278
-GN       0.607           0.343
-M        1.276           0.572
-E        1.982           1.640
-NG       1.093           0.663
-GCLK     0.507           0.380
-total    7.607           4.973
-=======  ==============  ===========
+=======  ================  ===============
+net      previous drawing  present drawing
+=======  ================  ===============
+GATE     0.677             0.677
+GN       0.703             0.703
+D        0.522             0.560
+DN       1.159             1.065
+M        0.894             0.884
+MB       1.148             1.146
+Q        0.274             0.228
+total    4.303             4.211
+=======  ================  ===============
+
+The same figures for ag12t_dlclkp_1 are given in the following table. Its previous
+drawing had wnand = 0.90 um and wn_out = wp_out = 1.00 um.
+
+=======  ================  ===============
+net      previous drawing  present drawing
+=======  ================  ===============
+CLK      1.187             1.176
+CN       1.183             1.182
+GATE     0.278             0.278
+GN       0.343             0.343
+M        0.572             0.572
+E        1.640             1.652
+NG       0.663             0.637
+GCLK     0.380             0.318
+total    4.973             4.908
+=======  ================  ===============
 
 The bench conditions are given in the following table.
 
@@ -441,68 +457,106 @@ The figures are defined as follows.
   gated cycles follow the fall. The kit's cell must pass the same check, or the run
   fails.
 
+Device bypass moves the figures by about 0.1 %, and steps of at most 10 ps move a delay
+by less than 1 % against steps of 1 ps, so the sweep does not tell apart two points whose
+energies differ by less than 0.1 %. Near the least points, the runs of sections 10.2 and
+11.2 with 1 ps steps and bypass off raised every energy by 0.04 to 0.16 fJ (at most
+0.24 %) and lowered every margin by up to 0.004. The order of the points by energy was
+kept, but one point of ag12t_dlclkp_1 with a margin of 0.000 in the sweep fell past the
+bound.
+
 10. ag12t_dlxtp_1
 -----------------
 
 10.1 Sweep
 ^^^^^^^^^^
 
-The sweep covers wclk 0.42 and 0.55, wdata 0.42, 0.80, 1.00 and 1.20, wn_out 0.84, 1.00
-and 1.20, and wp_out 0.42 and 0.60 um, 48 points in all. Every point works at both
-corners, with Q never further than 0.6 % of the supply from its rail. The 36 points with
-wdata of 0.80 um or more meet the delay bound, and none of the others does.
+The sweep covers wdata from 0.70 to 1.00 um in steps of 0.05 um and wn_out at 0.42, 0.50,
+0.55, 0.60, 0.65, 0.70, 0.75 and 0.84 um, with wclk and wp_out at 0.42 um, 56 points in
+all. An earlier sweep on a coarser grid, with the wiring of an earlier drawing, found
+that a wider clock path costs about 2.9 fJ a cycle and that a wider output pfet raises
+the worst ratio, so both stay at the least width. Every point works at both corners,
+with Q never further than 0.5 % of the supply from its rail, and 35 points meet the
+delay bound.
 
-The falling edge from D sets the bound. Q falls when M is pulled up by the D inverter's
-pfet through the transmission gate, so tdf needs a wide D inverter. The worst ratio of
-the two corners at wclk = 0.42 um and wp_out = 0.42 um is given in the following table,
-with the energy per cycle at tt_025C_1v80 in fJ in parentheses.
+The falling edge from D sets the worst ratio at every point, and ss_100C_1v60 is always
+the stricter corner. Q falls when M is pulled up by the D inverter's pfet through the
+transmission gate and the output nfet then discharges Q, so tdf needs both wdata and
+wn_out. The worst ratio of the two corners is given in the following table, with the
+energy per cycle at tt_025C_1v80 in fJ in parentheses. An asterisk marks an eligible
+point.
 
-===============  ===============  ===============  ===============
-wdata \\ wn_out  0.84             1.00             1.20
-===============  ===============  ===============  ===============
-0.42             1.636 (36.28)    1.627 (36.57)    1.612 (36.95)
-0.80             1.148 (37.66)    1.137 (37.96)    1.122 (38.34)
-1.00             1.064 (38.33)    1.053 (38.63)    1.038 (39.01)
-1.20             1.011 (39.00)    0.999 (39.30)    0.984 (39.68)
-===============  ===============  ===============  ===============
+=======  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
+wdata    wn_out 0.42     0.50            0.55            0.60            0.65            0.70            0.75            0.84
+=======  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
+0.70     1.377 (36.42)   1.310 (36.58)   1.280 (36.68)   1.255 (36.77)   1.238 (36.87)   1.225 (36.96)   1.215 (37.06)   1.202 (37.23)
+0.75     1.340 (36.60)   1.273 (36.76)   1.244 (36.86)   1.219 (36.95)   1.202 (37.05)   1.189 (37.14)*  1.179 (37.23)*  1.167 (37.40)*
+0.80     1.308 (36.77)   1.242 (36.92)   1.213 (37.02)   1.189 (37.12)*  1.172 (37.21)*  1.159 (37.30)*  1.149 (37.40)*  1.137 (37.57)*
+0.85     1.282 (36.94)   1.216 (37.09)   1.188 (37.19)*  1.164 (37.29)*  1.147 (37.38)*  1.134 (37.47)*  1.124 (37.57)*  1.112 (37.74)*
+0.90     1.259 (37.11)   1.194 (37.26)*  1.166 (37.36)*  1.142 (37.46)*  1.125 (37.55)*  1.112 (37.64)*  1.103 (37.73)*  1.090 (37.90)*
+0.95     1.239 (37.27)   1.175 (37.43)*  1.146 (37.53)*  1.123 (37.62)*  1.106 (37.72)*  1.094 (37.80)*  1.084 (37.91)*  1.072 (38.07)*
+1.00     1.221 (37.44)   1.158 (37.60)*  1.130 (37.69)*  1.107 (37.79)*  1.090 (37.88)*  1.077 (37.98)*  1.068 (38.07)*  1.056 (38.24)*
+=======  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
 
-A wider clock path (wclk = 0.55 um) lowers the worst ratio by 0.045 to 0.083 and costs
-2.9 fJ a cycle, because GATE and GN switch every cycle. Its cheapest eligible point
-needs 40.58 fJ. A wider output pfet (wp_out = 0.60 um) makes Q rise about 40 ps sooner
-at tt_025C_1v80 and costs 0.25 to 0.27 fJ, but it loads M and raises the worst ratio by 0.011 to
-0.049.
+Near the bound, a step of 0.05 um in wdata costs about 0.17 fJ and lowers the worst ratio
+by 0.025 to 0.030, and a step in wn_out costs about 0.09 fJ and lowers it by 0.017 to
+0.024. The cheapest eligible points therefore lie along a diagonal of the table.
 
 10.2 Chosen point and drawn point
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The chosen point is wclk = 0.42, wdata = 0.80, wn_out = 0.84 and wp_out = 0.42 um, which
-is 37.66 fJ a cycle. Its falling edge from D at ss_100C_1v60 sets the worst ratio
-(1.148). The cell is drawn at wdata = 1.20 um and wn_out = 1.00 um, the point that the
-sweep chose with the wiring of the first drawing. The drawn point is eligible with a
-worst ratio of 0.999 (tdf at ss_100C_1v60) and draws 1.64 fJ (4.3 %) more than the chosen
-point. The two points and the kit's cell are compared in the following table. The area
-applies to the drawn cell.
+The chosen point is wclk = 0.42, wdata = 0.80, wn_out = 0.60 and wp_out = 0.42 um, at
+37.116 fJ a cycle. Its worst ratio is 1.189 (tdf at ss_100C_1v60), a margin of 0.011.
+The point at wdata = 0.75 um and wn_out = 0.70 um is 0.022 fJ (0.06 %) dearer with the
+same margin.
+
+The cell is drawn at wdata = 0.80 um and wn_out = 0.65 um. This point was taken from the
+same grid run with the wiring of the previous drawing. In that run the least point was
+wdata = 0.85 um and wn_out = 0.55 um at 37.283 fJ with a margin of 0.002, and the drawn
+point took 37.305 fJ. It was drawn because it lay within the 0.1 % bypass tolerance
+(0.06 % above the least point) and had a margin of 0.017.
+
+With the wiring of the present drawing, the drawn point is eligible with a worst ratio of
+1.172 (tdf at ss_100C_1v60), a margin of 0.028, and draws 37.212 fJ. This is 0.096 fJ
+(0.26 %) above the new least point, which is more than the bypass tolerance. The least
+point moved because the present drawing has less wiring on DN and Q. This speeds tdf at
+ss_100C_1v60 by about 3 ps and brings the point at wdata = 0.80 um and wn_out = 0.60 um
+from a worst ratio of 1.201 to 1.189.
+The layout has not been changed to follow it.
+
+The twelve points with wdata from 0.75 to 0.85 um and wn_out from 0.55 to 0.70 um were
+run again at both corners with steps of at most 1 ps and bypass off. That run picks the
+same point, at 37.166 fJ with a margin of 0.008, and places the drawn point 0.095 fJ
+(0.26 %) above it with a margin of 0.025. The gap is therefore not an effect of bypass or
+of the time step. The margin of the chosen point is within the 1 % by which the sweep's
+time step can move a delay, while that of the drawn point is not.
+
+The two points and the kit's cell are compared in the following table. The area applies
+to the drawn cell.
 
 =============================  ================  ================  =========================
 figure                         chosen point      drawn point       sky130_fd_sc_hd__dlxtp_1
 =============================  ================  ================  =========================
-wdata, wn_out (um)             0.80, 0.84        1.20, 1.00
+wdata, wn_out (um)             0.80, 0.60        0.80, 0.65
 area (um2)                                       20.64             15.01 (5.52 x 2.72)
-tt tgr, tgf (ps)               213.59, 163.39    214.04, 147.32    237.03, 178.83
-tt tdr, tdf (ps)               223.44, 186.59    222.10, 160.75    260.20, 165.92
-ss tgr, tgf (ps)               351.32, 282.26    350.96, 256.26    376.32, 296.92
-ss tdr, tdf (ps)               367.75, 312.82    365.65, 272.15    404.66, 272.48
-worst ratio, tt and ss         1.125, 1.148      0.969, 0.999      1.000, 1.000
-tt slew at GATE, D (ps)        41.02, 38.44      41.17, 49.06      23.98, 24.89
-tt energy per cycle (fJ)       37.66             39.30             34.97
-tt from VPWR, vdrv (fJ)        23.38, 14.29      24.14, 15.16      26.36, 8.62
-ss energy per cycle (fJ)       30.04             31.40             27.47
-tt energy, no wiring (fJ)                        30.69
+tt tgr, tgf (ps)               204.14, 173.24    205.97, 170.06    237.03, 178.83
+tt tdr, tdf (ps)               214.07, 195.00    215.80, 191.77    260.21, 165.91
+ss tgr, tgf (ps)               334.90, 295.53    338.08, 290.94    376.32, 296.92
+ss tdr, tdf (ps)               351.23, 324.04    354.36, 319.40    404.68, 272.49
+worst ratio, tt and ss         1.175, 1.189      1.156, 1.172      1.000, 1.000
+margin                         0.011             0.028
+tt slew at GATE, D (ps)        41.20, 38.86      41.17, 38.86      23.98, 24.89
+tt energy per cycle (fJ)       37.116            37.212            34.971
+tt from VPWR, vdrv (fJ)        22.807, 14.309    22.902, 14.309    26.357, 8.615
+ss energy per cycle (fJ)       29.608            29.684            27.467
+tt energy, no wiring (fJ)                        28.660
 =============================  ================  ================  =========================
 
-The last row comes from the bench of section 13.3 with the wiring capacitors removed
-(``kwire`` = 0). The wiring of the drawn cell accounts for 8.6 fJ of the 39.30 fJ, most
-of it on GATE and GN.
+The last row comes from the sweep deck at the drawn point with the wiring capacitors
+removed (``kwire`` = 0). The wiring of the drawn cell accounts for 8.55 fJ of the
+37.21 fJ, about half of it on GATE and GN, which switch every cycle. The D and GATE
+inputs also load the drivers more than the kit's cell does, so ``vdrv`` supplies 1.66
+times the energy that it supplies to the kit's cell.
 
 11. ag12t_dlclkp_1
 ------------------
@@ -510,65 +564,84 @@ of it on GATE and GN.
 11.1 Sweep
 ^^^^^^^^^^
 
-The sweep covers wclk 0.42 and 0.55, wnand 0.90, 1.05 and 1.20, wn_out 0.84 and 1.00, and
-wp_out 0.80, 1.00 and 1.20 um, 36 points in all. Every point works at both corners, and
-GCLK stays within 0.1 % of the supply from its rails. Every point meets the delay bound.
+The sweep covers wnand from 0.70 to 0.85 um and wp_out from 0.65 to 0.80 um, each in
+steps of 0.05 um, and wn_out at 0.42, 0.45, 0.50 and 0.55 um, with wclk at 0.42 um, 64
+points in all. Every point works at both corners, and GCLK stays within 0.1 % of the
+supply from its rails. Of the 64 points, 20 meet the delay bound.
 
-GCLK rises through the NAND's two series nfets and the output pfet, and it falls through
-the NAND's CLK pfet and the output nfet. A wider NAND speeds both edges but loads CLK,
-whose edge takes 72 ps at tt_025C_1v80 against 37 ps for the kit's cell. The worst ratio
-of the two corners at wclk = 0.42 um is given in the following table, with the energy per
-cycle with GATE high at tt_025C_1v80 in fJ in parentheses.
+GCLK rises when NG is pulled down through the NAND's two series nfets and the output pfet
+pulls GCLK up. It falls when NG is pulled up through the NAND's CLK pfet and the output
+nfet pulls GCLK down. The worst ratio is set by tcf at ss_100C_1v60 at 44 points and by
+tcr at tt_025C_1v80 at the other 20. A wider output pfet speeds tcr but loads NG, which
+slows tcf, and each pair of wnand and wn_out therefore has a best wp_out. The worst ratio
+of the two corners is given in the following table, with the energy per cycle with GATE
+high at tt_025C_1v80 in fJ in parentheses. An asterisk marks an eligible point.
 
-======  =====  ===============  ===============  ===============
-wn_out  wnand  wp_out 0.80      wp_out 1.00      wp_out 1.20
-======  =====  ===============  ===============  ===============
-0.84    0.90   1.153 (71.83)    1.055 (73.02)    1.090 (74.16)
-0.84    1.05   1.129 (73.95)    1.019 (75.18)    1.038 (76.35)
-0.84    1.20   1.109 (76.03)    0.998 (77.27)    0.998 (78.47)
-1.00    0.90   1.182 (73.08)    1.071 (74.28)    1.069 (75.41)
-1.00    1.05   1.156 (75.21)    1.044 (76.43)    1.016 (77.61)
-1.00    1.20   1.135 (77.28)    1.022 (78.51)    0.974 (79.72)
-======  =====  ===============  ===============  ===============
+=====  ======  ==============  ==============  ==============  ==============
+wnand  wn_out  wp_out 0.65     0.70            0.75            0.80
+=====  ======  ==============  ==============  ==============  ==============
+0.70   0.42    1.279 (64.27)   1.293 (64.59)   1.307 (64.91)   1.320 (65.20)
+0.70   0.45    1.245 (64.51)   1.258 (64.84)   1.272 (65.15)   1.285 (65.45)
+0.70   0.50    1.251 (64.94)   1.214 (65.25)   1.226 (65.56)   1.239 (65.88)
+0.70   0.55    1.264 (65.36)   1.214 (65.68)   1.192 (65.97)*  1.205 (66.27)
+0.75   0.42    1.252 (64.97)   1.265 (65.30)   1.278 (65.62)   1.291 (65.92)
+0.75   0.45    1.224 (65.24)   1.230 (65.55)   1.243 (65.86)   1.255 (66.17)
+0.75   0.50    1.236 (65.65)   1.188 (65.97)*  1.197 (66.29)*  1.209 (66.60)
+0.75   0.55    1.249 (66.09)   1.200 (66.40)*  1.163 (66.70)*  1.174 (67.00)*
+0.80   0.42    1.230 (65.69)   1.242 (66.02)   1.255 (66.34)   1.267 (66.64)
+0.80   0.45    1.213 (65.96)   1.207 (66.26)   1.219 (66.57)   1.231 (66.90)
+0.80   0.50    1.225 (66.38)   1.176 (66.69)*  1.173 (67.00)*  1.185 (67.32)*
+0.80   0.55    1.237 (66.81)   1.187 (67.11)*  1.145 (67.43)*  1.150 (67.73)*
+0.85   0.42    1.211 (66.40)   1.223 (66.72)   1.235 (67.03)   1.247 (67.34)
+0.85   0.45    1.203 (66.65)   1.188 (66.97)*  1.199 (67.28)*  1.211 (67.60)
+0.85   0.50    1.215 (67.08)   1.166 (67.40)*  1.153 (67.71)*  1.164 (68.03)*
+0.85   0.55    1.227 (67.51)   1.177 (67.82)*  1.135 (68.14)*  1.129 (68.44)*
+=====  ======  ==============  ==============  ==============  ==============
 
-A wider clock path (wclk = 0.55 um) costs 2.4 to 2.5 fJ and raises the worst ratio by
-0.010 to 0.016. The energy with GATE low runs from 29.19 to 33.74 fJ and is set almost
-entirely by wnand and wclk.
+The edge at CLK takes 66 to 70 ps at tt_025C_1v80 against 37 ps for the kit's cell,
+because CLK drives the clock inverter, the pass gate, the feedback and the NAND. The
+energy with GATE low runs from 27.80 to 28.83 fJ.
 
 11.2 Chosen point and drawn point
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The chosen point is wclk = 0.42, wnand = 0.90, wn_out = 0.84 and wp_out = 0.80 um, which
-is 71.83 fJ a cycle with GATE high. CLK rising at tt_025C_1v80 sets its worst ratio
-(1.153). Each of its widths is the least of its sweep. The cell is drawn at
-wn_out = wp_out = 1.00 um, the point that the sweep chose with the wiring of the first
-drawing. The drawn point is eligible with a worst ratio of 1.071 (tcr at tt_025C_1v80)
-and draws 2.45 fJ (3.4 %) more than the chosen point with GATE high. With GATE low the
-two points differ by 0.01 fJ. The two points and the kit's cell are compared in the
-following table. The area applies to the drawn cell.
+The chosen point is wclk = 0.42, wnand = 0.75, wn_out = 0.50 and wp_out = 0.70 um, at
+65.966 fJ a cycle with GATE high. CLK rising at tt_025C_1v80 sets its worst ratio
+(1.188), a margin of 0.012. The cell is drawn at this point, which was also the least
+point with the wiring of the previous drawing (66.308 fJ, margin 0.003).
+
+The next point, wnand = 0.70, wn_out = 0.55 and wp_out = 0.75 um, is only 0.007 fJ
+(0.01 %) dearer with a margin of 0.008, which the sweep does not resolve. The eight points
+with wnand 0.70 and 0.75 um, wn_out 0.50 and 0.55 um and wp_out 0.70 and 0.75 um were run
+again at both corners with steps of at most 1 ps and bypass off. That run picks the drawn
+point as well, at 66.112 fJ with a margin of 0.009, and places the next point 0.013 fJ
+above it with a margin of 0.007.
+
+The drawn point, the next point and the kit's cell are compared in the following table.
+The area applies to the drawn cell.
 
 =============================  ================  ================  =========================
-figure                         chosen point      drawn point       sky130_fd_sc_hd__dlclkp_1
+figure                         drawn point       next point        sky130_fd_sc_hd__dlclkp_1
 =============================  ================  ================  =========================
-wn_out, wp_out (um)            0.84, 0.80        1.00, 1.00
-area (um2)                                       22.52             17.52 (6.44 x 2.72)
-tt tcr, tcf (ps)               134.51, 94.67     125.00, 96.32     116.71, 94.50
-ss tcr, tcf (ps)               203.65, 145.14    189.71, 147.47    185.31, 142.38
-worst ratio, tt and ss         1.153, 1.099      1.071, 1.036      1.000, 1.000
-tt slew at CLK, GATE (ps)      71.78, 26.35      71.79, 26.35      36.83, 24.36
-tt energy, GATE high (fJ)      71.83             74.28             58.57
-tt from VPWR, vdrv (fJ)        50.41, 21.42      52.86, 21.42      47.15, 11.41
-tt energy, GATE low (fJ)       29.22             29.23             24.30
-ss energy, GATE high (fJ)      57.23             59.18             45.86
-ss energy, GATE low (fJ)       23.48             23.49             19.04
-tt energy, no wiring (fJ)                        61.62, 20.07
+wnand, wn_out, wp_out (um)     0.75, 0.50, 0.70  0.70, 0.55, 0.75
+area (um2)                     22.52                               17.52 (6.44 x 2.72)
+tt tcr, tcf (ps)               138.61, 107.71    136.89, 109.38    116.71, 94.50
+ss tcr, tcf (ps)               210.31, 168.71    207.88, 169.73    185.31, 142.38
+worst ratio, tt and ss         1.188, 1.185      1.173, 1.192      1.000, 1.000
+margin                         0.012             0.008
+tt slew at CLK, GATE (ps)      67.53, 26.35      66.24, 26.35      36.83, 24.36
+tt energy, GATE high (fJ)      65.966            65.973            58.563
+tt from VPWR, vdrv (fJ)        45.858, 20.108    46.292, 19.682    47.150, 11.413
+tt energy, GATE low (fJ)       28.141            27.853            24.301
+ss energy, GATE high (fJ)      52.610            52.614            45.864
+ss energy, GATE low (fJ)       22.669            22.400            19.040
+tt energy, no wiring (fJ)      53.765, 19.108
 =============================  ================  ================  =========================
 
-The last row gives both energies from the bench of section 13.3 with the wiring
-capacitors removed. The wiring of the drawn cell accounts for 12.7 fJ with GATE high and
-9.2 fJ with GATE low, mostly on CLK and CN. CLK also loads the driver with the clock
-inverter, the pass gate, the feedback and the NAND, so ``vdrv`` supplies 1.9 times the
-energy that it supplies to the kit's cell.
+The last row gives both energies from the sweep deck at the drawn point with the wiring
+capacitors removed. The wiring of the drawn cell accounts for 12.20 fJ with GATE high and
+9.03 fJ with GATE low, mostly on CLK and CN. The load of CLK also makes ``vdrv`` supply
+1.76 times the energy that it supplies to the kit's cell.
 
 12. Latch and clock gate run
 ----------------------------
@@ -580,14 +653,22 @@ side, one thread each.
 ===============  =================================================================
 item             value
 ===============  =================================================================
+extraction       ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1 ag12t_dlclkp_1``
 command          ``tclsh bench/sizing.tcl ag12t_dlxtp_1 ag12t_dlclkp_1``
 simulator        ngspice-45
 run folders      ``build/sizing/dlxtp_1/<corner>``, ``build/sizing/dlclkp_1/<corner>``
-date             2026-12-19, tables written at 22:55 UTC (ag12t_dlxtp_1) and 22:56 UTC
+date             2026-12-19, tables written at 23:40 UTC (ag12t_dlxtp_1) and 23:43 UTC
                  (ag12t_dlclkp_1)
-wall time        119 s (ag12t_dlxtp_1), 91 s (ag12t_dlclkp_1), on 2 cores
+wall time        186 s (ag12t_dlxtp_1), 213 s (ag12t_dlclkp_1), on 2 cores
 sweep tables     ``doc/sizing_dlxtp_1.csv``, ``doc/sizing_dlclkp_1.csv``
 ===============  =================================================================
+
+The further runs of sections 10.2, 11.2 and 13 were made on the same date with the same
+simulator, one thread each and at most two at a time. They use copies of the sweep decks
+with the grid, the ``tran`` line, the bypass option or ``kwire`` changed, a single-edge
+bench that holds the swept subcircuit of each deck, and a copy of
+``bench/latch_extracted.sp`` with the corner lines of ss_100C_1v60. These decks are not
+committed.
 
 13. Latch and clock gate checks
 -------------------------------
@@ -599,10 +680,10 @@ The energy per cycle at tt_025C_1v80 of each drawn point is estimated as the sum
 a C V^2 over the switching nodes, where a is the number of rises per cycle. Gate and
 overlap terms use the model values of section 6.1. Junctions use the area, isolated
 sidewall and gate-edge sidewall terms of the model, each averaged over a 0 to 1.8 V
-swing, on the drain and source areas and perimeters of the bench. The wiring capacitors
-are taken from the bench. A capacitor between the input and output of an inverter is
-counted twice, and every other capacitor once at each end. Short-circuit current is left
-out.
+swing, on the drain and source areas and perimeters of the bench, half gaps included.
+The wiring capacitors are taken from the bench. A capacitor between the input and
+output of an inverter is counted twice, and every other capacitor once at each end. The
+inner nodes of the feedback stacks and short-circuit current are left out.
 
 The junction values used are given in the following table.
 
@@ -616,19 +697,19 @@ gate edge, ``cjswgs`` (fF/um)      0.238         0.248
 =================================  ============  ==============
 
 The node terms of ag12t_dlxtp_1 at its drawn point are given in the following table.
-GATE and D include the overlap of the kit driver, and Q includes the 4 fF load and the
-receiver (2.67 fF).
+GATE and D include the overlap of the kit driver (0.46 fF), and Q includes the 4 fF load
+and the receiver (2.67 fF).
 
 =======  ========  ========  ==========
 node     C (fF)    a         E (fJ)
 =======  ========  ========  ==========
-GATE     3.90      1         12.62
-GN       2.75      1         8.92
-D        4.99      0.25      4.04
-DN       3.59      0.25      2.91
-M        5.67      0.25      4.60
+GATE     3.90      1         12.63
+GN       2.75      1         8.93
+D        3.70      0.25      3.00
+DN       2.89      0.25      2.34
+M        5.03      0.25      4.07
 MB       3.21      0.25      2.60
-Q        8.20      0.25      6.64
+Q        7.82      0.25      6.34
 =======  ========  ========  ==========
 
 The node terms of ag12t_dlclkp_1 at its drawn point with GATE high are given in the
@@ -637,10 +718,10 @@ following table. The latch nodes do not switch while GATE is held.
 =======  ========  ========  ==========
 node     C (fF)    a         E (fJ)
 =======  ========  ========  ==========
-CLK      7.54      1         24.41
-CN       3.34      1         10.83
-NG       5.66      1         18.34
-GCLK     8.66      1         28.05
+CLK      7.03      1         22.78
+CN       3.34      1         10.84
+NG       4.02      1         13.02
+GCLK     7.96      1         25.78
 =======  ========  ========  ==========
 
 The estimates and the simulation are compared in the following table. The terms of the
@@ -649,15 +730,15 @@ input pins are drawn from ``vdrv`` and the rest from VPWR.
 =======================  ===========  ================  ==========
 figure                   hand (fJ)    simulated (fJ)    ratio
 =======================  ===========  ================  ==========
-dlxtp_1 from ``vdrv``    16.67        15.16             1.10
-dlxtp_1 from VPWR        25.66        24.14             1.06
-dlxtp_1 total            42.33        39.30             1.08
-dlclkp_1 from ``vdrv``   24.41        21.42             1.14
-dlclkp_1 from VPWR       57.21        52.86             1.08
-dlclkp_1 total           81.63        74.28             1.10
+dlxtp_1 from ``vdrv``    15.63        14.31             1.09
+dlxtp_1 from VPWR        24.27        22.90             1.06
+dlxtp_1 total            39.90        37.21             1.07
+dlclkp_1 from ``vdrv``   22.78        20.11             1.13
+dlclkp_1 from VPWR       49.64        45.86             1.08
+dlclkp_1 total           72.41        65.97             1.10
 =======================  ===========  ================  ==========
 
-The estimates lie 6 to 14 % above the simulation. An error of 2 in the window, the
+The estimates lie 6 to 13 % above the simulation. An error of 2 in the window, the
 cycle count or a supply would show as a ratio near 0.5 or 2.
 
 13.2 Delay
@@ -668,7 +749,8 @@ It holds the swept subcircuit with the same drivers, load, junctions and wiring,
 with steps of at most 1 ps and no bypass, and finds the 50 % crossings by linear
 interpolation of the written waveforms instead of an ngspice measure. For
 ag12t_dlxtp_1, GATE is held high and D falls once (tdf). For ag12t_dlclkp_1, GATE is
-held high and CLK rises once (tcr).
+held high and CLK rises once (tcr). These are the edges that set the bound at
+tt_025C_1v80.
 
 The second simulation and the sweep are compared in the following table. The last
 column shows the ratio that a swapped edge would give.
@@ -676,11 +758,11 @@ column shows the ratio that a swapped edge would give.
 ==========  ===========  ===============  ========  ==================
 delay       sweep (ps)   second (ps)      ratio     against other edge
 ==========  ===========  ===============  ========  ==================
-tdf         160.75       160.62           0.999     0.723 (tdr)
-tcr         125.00       124.96           1.000     1.297 (tcf)
+tdf         191.77       191.52           0.999     0.887 (tdr)
+tcr         138.61       138.52           0.999     1.286 (tcf)
 ==========  ===========  ===============  ========  ==================
 
-Both delays agree within 0.1 %, well inside the distance to the other edge and to a
+Both delays agree within 0.2 %, well inside the distance to the other edge and to a
 factor of 2.
 
 13.3 Extracted cells
@@ -699,14 +781,14 @@ is the ratio of the extracted cell to the kit's cell.
 ==========================  ============  ============  ============  ==========
 figure                      schematic     extracted     kit           ext / kit
 ==========================  ============  ============  ============  ==========
-tgr (ps)                    214.04        214.20        237.03        0.904
-tgf (ps)                    147.32        147.38        178.83        0.824
-tdr (ps)                    222.10        222.28        260.20        0.854
-tdf (ps)                    160.75        160.94        165.92        0.970
-slew at GATE, D (ps)        41.17, 49.06  41.17, 49.07  23.98, 24.89
-energy per cycle (fJ)       39.298        39.341        34.973        1.125
-from VPWR (fJ)              24.136        24.177        26.358
-from ``vdrv`` (fJ)          15.162        15.163        8.615
+tgr (ps)                    205.97        206.08        237.03        0.869
+tgf (ps)                    170.06        170.12        178.83        0.951
+tdr (ps)                    215.80        215.97        260.20        0.830
+tdf (ps)                    191.77        191.99        165.91        1.157
+slew at GATE, D (ps)        41.17, 38.86  41.16, 38.85  23.98, 24.89
+energy per cycle (fJ)       37.211        37.249        34.971        1.065
+from VPWR (fJ)              22.902        22.939        26.355
+from ``vdrv`` (fJ)          14.309        14.310        8.615
 ==========================  ============  ============  ============  ==========
 
 The three netlists of ag12t_dlclkp_1 are compared in the following table.
@@ -714,22 +796,25 @@ The three netlists of ag12t_dlclkp_1 are compared in the following table.
 ==========================  ============  ============  ============  ==========
 figure                      schematic     extracted     kit           ext / kit
 ==========================  ============  ============  ============  ==========
-tcr (ps)                    125.00        125.11        116.68        1.072
-tcf (ps)                    96.32         96.41         94.50         1.020
-slew at CLK, GATE (ps)      71.79, 26.35  71.79, 26.35  36.82, 24.37
-energy, GATE high (fJ)      74.282        74.340        58.560        1.269
-from VPWR (fJ)              52.861        52.919        47.148
-from ``vdrv`` (fJ)          21.421        21.421        11.412
-energy, GATE low (fJ)       29.232        29.256        24.301        1.204
+tcr (ps)                    138.61        138.71        116.68        1.189
+tcf (ps)                    107.71        107.80        94.50         1.141
+slew at CLK, GATE (ps)      67.53, 26.35  67.54, 26.35  36.82, 24.36
+energy, GATE high (fJ)      65.963        66.021        58.558        1.127
+from VPWR (fJ)              45.855        45.913        47.146
+from ``vdrv`` (fJ)          20.108        20.108        11.412
+energy, GATE low (fJ)       28.133        28.198        24.299        1.160
 ==========================  ============  ============  ============  ==========
 
 Every bench works, with the outputs within 0.5 % of the supply from their rails. The
-schematic figures repeat those of the sweep at the drawn points. The extracted cells are
-at most 0.12 % slower than the schematic on any edge and draw at most 0.11 % more
-energy, so the decks agree with the drawn cells. Every delay of the extracted cells is
-within the bound, the worst being tcr of ag12t_dlclkp_1 at 1.072. The bound applies to
-delays only. The energy ratios above 1.2 of ag12t_dlclkp_1 come from the wiring and the
-clock input load of section 11.2.
+schematic figures repeat those of the sweep at the drawn points within 0.01 ps and
+0.01 fJ. The extracted cells are at most 0.12 % slower than the schematic on any edge and
+draw at most 0.23 % more energy, so the decks agree with the drawn cells. Every delay of
+the extracted cells is within the bound at tt_025C_1v80, the worst being tcr of
+ag12t_dlclkp_1 at 1.189.
+
+A copy of the bench with the corner lines set to ss_100C_1v60 gives a worst ratio of
+1.174 for ag12t_dlxtp_1 (tdf) and 1.186 for ag12t_dlclkp_1 (tcf) on the extracted cells,
+again at most 0.12 % slower than the schematic.
 
 The run is given in the following table.
 
@@ -742,26 +827,29 @@ netlists         ``build/extracted/ag12t_dlxtp_1.spice``,
 command          ``OMP_NUM_THREADS=1 ngspice -b bench/latch_extracted.sp``, from the
                  project root
 simulator        ngspice-45, one thread
-date             2026-12-19, 23:04 UTC
+date             2026-12-19, 23:44 UTC
 ===============  ==========================================================
 
 14. Limits of the latch and clock gate sweeps
 ---------------------------------------------
 
 The junctions and wiring of the decks are those of the cells as drawn, and they stay the
-same at every point of the sweep. The chosen points were not drawn or extracted, so
-their figures hold only as far as their wiring matches that of the drawn widths. The
-extracted bench runs at tt_025C_1v80 only. At ss_100C_1v60 the drawn points are judged
-on the schematic, which reaches 0.999 (ag12t_dlxtp_1) and 1.036 (ag12t_dlclkp_1).
+same at every point of the sweep. The chosen point of ag12t_dlxtp_1 was not drawn or
+extracted, so its figures hold only as far as its wiring matches that of the drawn
+widths. The committed extracted bench runs at tt_025C_1v80 only.
 
-The grid is coarse, and both chosen points lie at its lower edge. Every width of the
-chosen ag12t_dlclkp_1 is the least that its sweep holds, and wclk, wn_out and wp_out of
-the chosen ag12t_dlxtp_1 likewise, so narrower points with less energy may be eligible.
-wdata of ag12t_dlxtp_1 gives the D inverter's nfet and pfet the same width, although only
-the pfet sets tdf.
+Both drawn cells sit close to the bound. The margins of 0.028 (ag12t_dlxtp_1) and 0.012
+(ag12t_dlclkp_1) fall to 0.025 and 0.009 with 1 ps steps, and the extraction takes about
+0.001 more from each. Added wiring on the nets that set tdf or tcr and tcf will narrow
+them further.
+
+The chosen points lie inside the grid in wdata, wnand, wn_out and wp_out. wclk of both
+cells and wp_out of ag12t_dlxtp_1 are held at 0.42 um, the least width. wdata of
+ag12t_dlxtp_1 gives the D inverter's nfet and pfet the same width, although only the
+pfet sets tdf.
 
 The kit's cells are simulated from their schematics, without junctions or wiring.
-Without wiring, the drawn ag12t_dlxtp_1 draws 12 % less energy than the kit's cell, and
-the drawn ag12t_dlclkp_1 draws 5 % more with GATE high and 17 % less with GATE low. Most
+Without wiring, the drawn ag12t_dlxtp_1 draws 18 % less energy than the kit's cell, and
+the drawn ag12t_dlclkp_1 draws 8 % less with GATE high and 21 % less with GATE low. Most
 of the difference in sections 10.2 and 11.2 is therefore the wiring of the 12-track
 layouts.
