@@ -16,7 +16,7 @@ rect 270 228 300 312
 rect 356 228 386 312
 rect 442 228 472 312
 rect 558 228 588 312
-rect 804 182 834 312
+rect 804 192 834 312
 rect 902 152 932 312
 << pmoshvt >>
 rect 80 434 110 518
@@ -52,19 +52,16 @@ rect 588 287 641 312
 rect 588 253 599 287
 rect 633 253 641 287
 rect 588 228 641 253
-rect 751 298 804 312
-rect 751 264 759 298
-rect 793 264 804 298
-rect 751 230 804 264
-rect 751 196 759 230
-rect 793 196 804 230
-rect 751 182 804 196
+rect 751 269 804 312
+rect 751 235 759 269
+rect 793 235 804 269
+rect 751 192 804 235
 rect 834 283 902 312
 rect 834 249 857 283
 rect 891 249 902 283
 rect 834 215 902 249
-rect 834 182 857 215
-rect 849 181 857 182
+rect 834 192 857 215
+rect 849 181 857 192
 rect 891 181 902 215
 rect 849 152 902 181
 rect 932 283 985 312
@@ -127,8 +124,7 @@ rect 225 253 259 287
 rect 311 253 345 287
 rect 483 253 517 287
 rect 599 253 633 287
-rect 759 264 793 298
-rect 759 196 793 230
+rect 759 235 793 269
 rect 857 249 891 283
 rect 857 181 891 215
 rect 943 249 977 283
@@ -197,8 +193,8 @@ rect 388 156 398 190
 rect 344 140 398 156
 rect 442 160 472 228
 rect 558 202 588 228
+rect 804 166 834 192
 rect 442 144 595 160
-rect 804 156 834 182
 rect 442 130 551 144
 rect 541 110 551 130
 rect 585 110 595 144
@@ -268,20 +264,18 @@ rect 599 287 633 459
 rect 599 160 633 253
 rect 759 493 799 509
 rect 793 459 799 493
-rect 759 298 799 459
+rect 759 269 799 459
 rect 857 497 891 531
 rect 857 447 891 463
 rect 943 577 977 581
 rect 943 497 977 531
-rect 793 264 799 298
-rect 759 230 799 264
-rect 793 196 799 230
-rect 759 180 799 196
+rect 793 235 799 269
+rect 759 219 799 235
 rect 857 283 891 299
-rect 857 215 891 249
 rect 551 144 633 160
 rect 585 110 633 144
 rect 551 94 633 110
+rect 857 215 891 249
 rect 857 17 891 181
 rect 943 283 977 463
 rect 943 215 977 249
@@ -369,7 +363,7 @@ rlabel locali 765 629 799 755 0 D
 port 1 nsew signal input
 rlabel locali 29 549 81 663 0 GATE
 port 2 nsew signal input
-rlabel locali 759 180 799 509 0 Q
+rlabel locali 759 219 799 509 0 Q
 port 3 nsew signal output
 rlabel metal1 0 -48 1012 48 0 VGND
 port 4 nsew ground bidirectional abutment

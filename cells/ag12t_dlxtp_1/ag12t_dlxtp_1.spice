@@ -27,7 +27,7 @@ XMFP1 M  GATE KP VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMFP2 KP MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * Output inverter
-XMQN  Q M VGND VNB sky130_fd_pr__nfet_01v8     w=0.65 l=0.15
+XMQN  Q M VGND VNB sky130_fd_pr__nfet_01v8     w=0.60 l=0.15
 XMQP  Q M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 .ends ag12t_dlxtp_1

@@ -17,7 +17,7 @@ set w(MSN)  0.42
 set w(MSP)  0.42
 set w(MDN)  0.80
 set w(MDP)  0.80
-set w(MQN)  0.65
+set w(MQN)  0.60
 set w(MQP)  0.42
 
 # Every nfet hangs from ntop and every pfet stands on pbottom, so that the
