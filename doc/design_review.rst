@@ -200,19 +200,23 @@ the plan.
 =======
 
 The step bounds of D4 were measured with ``bash .ci/run`` on a fresh clone of commit
-``fa22c1a``, held to two cores with ``taskset -c 0,1`` and run with an empty HOME on
-2026-12-19. The figures are given in the following table.
+``4f783fe``, held to two cores with ``taskset -c 0,1`` and run with an empty HOME on
+2026-12-19, while a sizing sweep shared the machine. The figures are given in the
+following table.
 
 ================  ==========  ===========  ===========
 step              bound (s)   wall (s)     peak (MB)
 ================  ==========  ===========  ===========
-tests             120         4.2          7
-mag               180         1.2          67
-views             180         1.1          67
-signoff           1200        9.4          400
-pending-check     60          0.1          7
-whole run         3000        16.2
+tests             120         36.7         89
+mag               180         2.5          67
+views             180         2.1          67
+gauge             60          0.8          67
+gauge-kit         240         122.6        313
+signoff           1200        23.1         398
+pending-check     60          0.2          7
+whole run         3000        188.1
 ================  ==========  ===========  ===========
 
-The run ended in ``SIGNOFF OPEN`` with every failing item on an open row, and
-``PENDING-CHECK PASS 117 rows``.
+The run ended in ``GAUGE PASS`` on ag12t, ``GAUGE FINDINGS 753`` on the kit's 437 cells,
+``SIGNOFF OPEN`` with every failing item on an open row and all eight damaged copies
+caught, and ``PENDING-CHECK PASS 92 rows``.
