@@ -82,7 +82,7 @@ ag12t_dlxtp_1 and ag12t_dlclkp_1 drawn points, schematic and extraction against 
 * to the same names.
 
 .subckt ag12t_dlxtp_1_sweep D GATE Q VGND VNB VPB VPWR
-+ params: wclk=0.42 wdata=0.80 wn_out=0.65 wp_out=0.42 wkeep=0.42 sdm=0.14 sdkn=0.14 sdkp=0.185
++ params: wclk=0.42 wdata=0.80 wn_out=0.60 wp_out=0.42 wkeep=0.42 sdm=0.14 sdkn=0.14 sdkp=0.185
 XMGN  GN GATE VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
 XMGP  GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
@@ -113,9 +113,9 @@ XMQP  Q M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 + ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
 
 * wiring
-CW1   D     Q     {kwire*0.01086f}
+CW1   D     Q     {kwire*0.01085f}
 CW2   D     VGND  {kwire*0.01694f}
-CW3   D     VNB   {kwire*0.11268f}
+CW3   D     VNB   {kwire*0.11269f}
 CW4   D     VPB   {kwire*0.21289f}
 CW5   D     VPWR  {kwire*0.12516f}
 CW6   D     DN    {kwire*0.03723f}
@@ -129,22 +129,22 @@ CW13  GATE  DN    {kwire*0.03746f}
 CW14  GATE  GN    {kwire*0.11615f}
 CW15  GATE  M     {kwire*0.01547f}
 CW16  GATE  MB    {kwire*0.05628f}
-CW17  Q     VGND  {kwire*0.04842f}
-CW18  Q     VNB   {kwire*0.01588f}
+CW17  Q     VGND  {kwire*0.03583f}
+CW18  Q     VNB   {kwire*0.01373f}
 CW19  Q     VPB   {kwire*0.01287f}
 CW20  Q     VPWR  {kwire*0.02055f}
-CW21  Q     DN    {kwire*0.03132f}
-CW22  Q     M     {kwire*0.03166f}
-CW23  Q     MB    {kwire*0.05634f}
-CW24  VGND  DN    {kwire*0.114f}
+CW21  Q     DN    {kwire*0.03131f}
+CW22  Q     M     {kwire*0.02935f}
+CW23  Q     MB    {kwire*0.05033f}
+CW24  VGND  DN    {kwire*0.11397f}
 CW25  VGND  GN    {kwire*0.14219f}
 CW26  VGND  KN    {kwire*0.00509f}
-CW27  VGND  M     {kwire*0.06022f}
-CW28  VGND  MB    {kwire*0.13699f}
-CW29  VNB   DN    {kwire*0.11531f}
+CW27  VGND  M     {kwire*0.05946f}
+CW28  VGND  MB    {kwire*0.14118f}
+CW29  VNB   DN    {kwire*0.1155f}
 CW30  VNB   GN    {kwire*0.16521f}
-CW31  VNB   M     {kwire*0.19901f}
-CW32  VNB   MB    {kwire*0.1927f}
+CW31  VNB   M     {kwire*0.19911f}
+CW32  VNB   MB    {kwire*0.19319f}
 CW33  VPB   DN    {kwire*0.09346f}
 CW34  VPB   GN    {kwire*0.05257f}
 CW35  VPB   M     {kwire*0.16564f}
@@ -152,19 +152,19 @@ CW36  VPB   MB    {kwire*0.20931f}
 CW37  VPWR  DN    {kwire*0.23877f}
 CW38  VPWR  GN    {kwire*0.04214f}
 CW39  VPWR  KP    {kwire*0.00234f}
-CW40  VPWR  M     {kwire*0.0149f}
+CW40  VPWR  M     {kwire*0.01489f}
 CW41  VPWR  MB    {kwire*0.16833f}
 CW42  DN    GN    {kwire*0.07586f}
 CW43  DN    KN    {kwire*0.0012f}
 CW44  DN    KP    {kwire*0.00723f}
-CW45  DN    M     {kwire*0.16762f}
-CW46  DN    MB    {kwire*0.14525f}
+CW45  DN    M     {kwire*0.16766f}
+CW46  DN    MB    {kwire*0.14524f}
 CW47  GN    KN    {kwire*0.00111f}
 CW48  GN    M     {kwire*0.06353f}
 CW49  GN    MB    {kwire*0.04447f}
 CW50  KN    M     {kwire*0.0059f}
 CW51  KP    MB    {kwire*0.00122f}
-CW52  M     MB    {kwire*0.12535f}
+CW52  M     MB    {kwire*0.12556f}
 .ends
 
 .subckt ag12t_dlclkp_1_sweep CLK GATE GCLK VGND VNB VPB VPWR

@@ -353,7 +353,7 @@ width       ag12t_dlxtp_1                drawn  ag12t_dlclkp_1                  
 wclk        XMGN, XMGP, XMTN, XMTP       0.42   XMCN, XMCP, XMTN, XMTP             0.42
 wdata       XMDN, XMDP                   0.80
 wnand                                           XMNN1, XMNN2, XMNP1, XMNP2         0.75
-wn_out      XMQN                         0.65   XMQN                               0.50
+wn_out      XMQN                         0.60   XMQN                               0.50
 wp_out      XMQP                         0.42   XMQP                               0.70
 wkeep       XMSN, XMSP, XMFN1, XMFN2,    0.42   XMDN, XMDP, XMEN, XMEP, XMFN1,     0.42
             XMFP1, XMFP2                        XMFN2, XMFP1, XMFP2
@@ -388,25 +388,25 @@ ag12t_dlclkp_1  NK and the pfet side of NG (``sdnand``)          0.15
 
 The wiring capacitors are copied from the extraction of the drawn cells, less those
 between two supply or bias nets, and are the same at every point of the sweep. They are
-52 capacitors of 4.21 fF in all for ag12t_dlxtp_1 and 59 of 4.91 fF for ag12t_dlclkp_1.
+52 capacitors of 4.19 fF in all for ag12t_dlxtp_1 and 59 of 4.91 fF for ag12t_dlclkp_1.
 The kit's schematic carries neither junctions nor wiring, so the comparison is
 conservative for the ag12t cells.
 
 The wiring on each switching net of ag12t_dlxtp_1 is given in the following table in fF,
-for the previous drawing (wdata = 1.20 um, wn_out = 1.00 um) and the present one. A
-capacitor between two nets is counted in both, so the nets add up to more than the total.
+for the previous drawing (wn_out = 0.65 um) and the present one. A capacitor between two
+nets is counted in both, so the nets add up to more than the total.
 
 =======  ================  ===============
 net      previous drawing  present drawing
 =======  ================  ===============
 GATE     0.677             0.677
 GN       0.703             0.703
-D        0.522             0.560
-DN       1.159             1.065
-M        0.894             0.884
-MB       1.148             1.146
-Q        0.274             0.228
-total    4.303             4.211
+D        0.560             0.560
+DN       1.065             1.065
+M        0.884             0.881
+MB       1.146             1.145
+Q        0.228             0.205
+total    4.211             4.192
 =======  ================  ===============
 
 The same figures for ag12t_dlclkp_1 are given in the following table. Its previous
@@ -489,13 +489,13 @@ point.
 =======  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
 wdata    wn_out 0.42     0.50            0.55            0.60            0.65            0.70            0.75            0.84
 =======  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
-0.70     1.377 (36.42)   1.310 (36.58)   1.280 (36.68)   1.255 (36.77)   1.238 (36.87)   1.225 (36.96)   1.215 (37.06)   1.202 (37.23)
-0.75     1.340 (36.60)   1.273 (36.76)   1.244 (36.86)   1.219 (36.95)   1.202 (37.05)   1.189 (37.14)*  1.179 (37.23)*  1.167 (37.40)*
-0.80     1.308 (36.77)   1.242 (36.92)   1.213 (37.02)   1.189 (37.12)*  1.172 (37.21)*  1.159 (37.30)*  1.149 (37.40)*  1.137 (37.57)*
-0.85     1.282 (36.94)   1.216 (37.09)   1.188 (37.19)*  1.164 (37.29)*  1.147 (37.38)*  1.134 (37.47)*  1.124 (37.57)*  1.112 (37.74)*
-0.90     1.259 (37.11)   1.194 (37.26)*  1.166 (37.36)*  1.142 (37.46)*  1.125 (37.55)*  1.112 (37.64)*  1.103 (37.73)*  1.090 (37.90)*
-0.95     1.239 (37.27)   1.175 (37.43)*  1.146 (37.53)*  1.123 (37.62)*  1.106 (37.72)*  1.094 (37.80)*  1.084 (37.91)*  1.072 (38.07)*
-1.00     1.221 (37.44)   1.158 (37.60)*  1.130 (37.69)*  1.107 (37.79)*  1.090 (37.88)*  1.077 (37.98)*  1.068 (38.07)*  1.056 (38.24)*
+0.70     1.376 (36.41)   1.308 (36.57)   1.278 (36.66)   1.254 (36.76)   1.236 (36.85)   1.223 (36.95)   1.214 (37.04)   1.201 (37.21)
+0.75     1.338 (36.58)   1.272 (36.74)   1.242 (36.84)   1.218 (36.94)   1.201 (37.03)   1.188 (37.12)*  1.178 (37.22)*  1.166 (37.39)*
+0.80     1.307 (36.75)   1.241 (36.91)   1.212 (37.01)   1.188 (37.10)*  1.171 (37.20)*  1.158 (37.29)*  1.148 (37.38)*  1.136 (37.55)*
+0.85     1.280 (36.92)   1.215 (37.08)   1.186 (37.18)*  1.163 (37.27)*  1.146 (37.36)*  1.133 (37.46)*  1.123 (37.55)*  1.111 (37.72)*
+0.90     1.257 (37.09)   1.193 (37.25)*  1.164 (37.34)*  1.141 (37.44)*  1.124 (37.53)*  1.111 (37.63)*  1.102 (37.72)*  1.089 (37.89)*
+0.95     1.237 (37.26)   1.173 (37.42)*  1.145 (37.51)*  1.122 (37.60)*  1.105 (37.70)*  1.093 (37.79)*  1.083 (37.89)*  1.071 (38.06)*
+1.00     1.220 (37.42)   1.157 (37.58)*  1.129 (37.68)*  1.105 (37.77)*  1.089 (37.87)*  1.076 (37.96)*  1.067 (38.06)*  1.054 (38.22)*
 =======  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
 
 Near the bound, a step of 0.05 um in wdata costs about 0.17 fJ and lowers the worst ratio
@@ -506,55 +506,49 @@ by 0.025 to 0.030, and a step in wn_out costs about 0.09 fJ and lowers it by 0.0
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The chosen point is wclk = 0.42, wdata = 0.80, wn_out = 0.60 and wp_out = 0.42 um, at
-37.116 fJ a cycle. Its worst ratio is 1.189 (tdf at ss_100C_1v60), a margin of 0.011.
-The point at wdata = 0.75 um and wn_out = 0.70 um is 0.022 fJ (0.06 %) dearer with the
-same margin.
+37.100 fJ a cycle. Its worst ratio is 1.188 (tdf at ss_100C_1v60), a margin of 0.012.
+The cell is drawn at this point.
 
-The cell is drawn at wdata = 0.80 um and wn_out = 0.65 um. This point was taken from the
-same grid run with the wiring of the previous drawing. In that run the least point was
-wdata = 0.85 um and wn_out = 0.55 um at 37.283 fJ with a margin of 0.002, and the drawn
-point took 37.305 fJ. It was drawn because it lay within the 0.1 % bypass tolerance
-(0.06 % above the least point) and had a margin of 0.017.
+The previous drawing had wn_out = 0.65 um, a point taken from a run with the wiring of
+the drawing before it. With the wiring of its own extraction, the sweep chose
+wn_out = 0.60 um instead, and the cell was redrawn there. The redraw takes 0.023 fF of
+wiring from Q and less than 0.005 fF from each other net. Against the sweep with the
+previous wiring, every worst ratio falls by at most 0.002 and every energy by 0.010 to
+0.019 fJ, and the same 35 points are eligible. The previous widths now take 37.195 fJ,
+0.095 fJ (0.26 %) more than the drawn point, with a margin of 0.029.
 
-With the wiring of the present drawing, the drawn point is eligible with a worst ratio of
-1.172 (tdf at ss_100C_1v60), a margin of 0.028, and draws 37.212 fJ. This is 0.096 fJ
-(0.26 %) above the new least point, which is more than the bypass tolerance. The least
-point moved because the present drawing has less wiring on DN and Q. This speeds tdf at
-ss_100C_1v60 by about 3 ps and brings the point at wdata = 0.80 um and wn_out = 0.60 um
-from a worst ratio of 1.201 to 1.189.
-The layout has not been changed to follow it.
+The next point, wdata = 0.75 um and wn_out = 0.70 um, is only 0.022 fJ (0.06 %) dearer
+with the same margin at the precision of the table, which the sweep does not resolve. The
+twelve points with wdata from 0.75 to 0.85 um and wn_out from 0.55 to 0.70 um were run
+again at both corners with steps of at most 1 ps and bypass off. That run picks the
+drawn point as well, at 37.152 fJ with a margin of 0.009, and places the next point
+0.014 fJ (0.04 %) above it with a margin of 0.009. The margin of the drawn point is
+about the 1 % by which the sweep's time step can move a delay.
 
-The twelve points with wdata from 0.75 to 0.85 um and wn_out from 0.55 to 0.70 um were
-run again at both corners with steps of at most 1 ps and bypass off. That run picks the
-same point, at 37.166 fJ with a margin of 0.008, and places the drawn point 0.095 fJ
-(0.26 %) above it with a margin of 0.025. The gap is therefore not an effect of bypass or
-of the time step. The margin of the chosen point is within the 1 % by which the sweep's
-time step can move a delay, while that of the drawn point is not.
-
-The two points and the kit's cell are compared in the following table. The area applies
-to the drawn cell.
+The drawn point, the next point and the kit's cell are compared in the following table.
+The area applies to the drawn cell.
 
 =============================  ================  ================  =========================
-figure                         chosen point      drawn point       sky130_fd_sc_hd__dlxtp_1
+figure                         drawn point       next point        sky130_fd_sc_hd__dlxtp_1
 =============================  ================  ================  =========================
-wdata, wn_out (um)             0.80, 0.60        0.80, 0.65
-area (um2)                                       20.64             15.01 (5.52 x 2.72)
-tt tgr, tgf (ps)               204.14, 173.24    205.97, 170.06    237.03, 178.83
-tt tdr, tdf (ps)               214.07, 195.00    215.80, 191.77    260.21, 165.91
-ss tgr, tgf (ps)               334.90, 295.53    338.08, 290.94    376.32, 296.92
-ss tdr, tdf (ps)               351.23, 324.04    354.36, 319.40    404.68, 272.49
-worst ratio, tt and ss         1.175, 1.189      1.156, 1.172      1.000, 1.000
-margin                         0.011             0.028
-tt slew at GATE, D (ps)        41.20, 38.86      41.17, 38.86      23.98, 24.89
-tt energy per cycle (fJ)       37.116            37.212            34.971
-tt from VPWR, vdrv (fJ)        22.807, 14.309    22.902, 14.309    26.357, 8.615
-ss energy per cycle (fJ)       29.608            29.684            27.467
-tt energy, no wiring (fJ)                        28.660
+wdata, wn_out (um)             0.80, 0.60        0.75, 0.70
+area (um2)                     20.64                               15.01 (5.52 x 2.72)
+tt tgr, tgf (ps)               203.82, 173.04    208.51, 170.10    237.03, 178.83
+tt tdr, tdf (ps)               213.75, 194.79    218.60, 193.72    260.21, 165.92
+ss tgr, tgf (ps)               334.38, 295.18    343.00, 291.91    376.32, 296.92
+ss tdr, tdf (ps)               350.71, 323.69    359.69, 323.64    404.65, 272.49
+worst ratio, tt and ss         1.174, 1.188      1.168, 1.188      1.000, 1.000
+margin                         0.012             0.012
+tt slew at GATE, D (ps)        41.21, 38.86      41.07, 37.16      23.98, 24.89
+tt energy per cycle (fJ)       37.100            37.122            34.972
+tt from VPWR, vdrv (fJ)        22.791, 14.309    22.923, 14.199    26.357, 8.615
+ss energy per cycle (fJ)       29.600            29.611            27.469
+tt energy, no wiring (fJ)      28.570
 =============================  ================  ================  =========================
 
 The last row comes from the sweep deck at the drawn point with the wiring capacitors
-removed (``kwire`` = 0). The wiring of the drawn cell accounts for 8.55 fJ of the
-37.21 fJ, about half of it on GATE and GN, which switch every cycle. The D and GATE
+removed (``kwire`` = 0). The wiring of the drawn cell accounts for 8.53 fJ of the
+37.10 fJ, about half of it on GATE and GN, which switch every cycle. The D and GATE
 inputs also load the drivers more than the kit's cell does, so ``vdrv`` supplies 1.66
 times the energy that it supplies to the kit's cell.
 
@@ -646,29 +640,28 @@ capacitors removed. The wiring of the drawn cell accounts for 12.20 fJ with GATE
 12. Latch and clock gate run
 ----------------------------
 
-The figures of sections 10 and 11 come from the run given in the following table. The
+The figures of sections 10 and 11 come from the runs given in the following table. The
 script is the one that sweeps ag12t_inv_1, and the two corners of a cell run side by
 side, one thread each.
 
-===============  =================================================================
-item             value
-===============  =================================================================
-extraction       ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1 ag12t_dlclkp_1``
-command          ``tclsh bench/sizing.tcl ag12t_dlxtp_1 ag12t_dlclkp_1``
-simulator        ngspice-45
-run folders      ``build/sizing/dlxtp_1/<corner>``, ``build/sizing/dlclkp_1/<corner>``
-date             2026-12-19, tables written at 23:40 UTC (ag12t_dlxtp_1) and 23:43 UTC
-                 (ag12t_dlclkp_1)
-wall time        186 s (ag12t_dlxtp_1), 213 s (ag12t_dlclkp_1), on 2 cores
-sweep tables     ``doc/sizing_dlxtp_1.csv``, ``doc/sizing_dlclkp_1.csv``
-===============  =================================================================
+=============  =======================================================  =======================================================
+item           ag12t_dlxtp_1                                            ag12t_dlclkp_1
+=============  =======================================================  =======================================================
+extraction     ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1``     ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1 ag12t_dlclkp_1``
+command        ``tclsh bench/sizing.tcl ag12t_dlxtp_1``                 ``tclsh bench/sizing.tcl ag12t_dlxtp_1 ag12t_dlclkp_1``
+simulator      ngspice-45                                               ngspice-45
+run folders    ``build/sizing/dlxtp_1/<corner>``                        ``build/sizing/dlclkp_1/<corner>``
+sweep table    ``doc/sizing_dlxtp_1.csv``                               ``doc/sizing_dlclkp_1.csv``
+written        2026-12-20, 00:02 UTC                                    2026-12-19, 23:43 UTC
+wall time      164 s on 2 cores                                         213 s on 2 cores
+=============  =======================================================  =======================================================
 
-The further runs of sections 10.2, 11.2 and 13 were made on the same date with the same
-simulator, one thread each and at most two at a time. They use copies of the sweep decks
-with the grid, the ``tran`` line, the bypass option or ``kwire`` changed, a single-edge
-bench that holds the swept subcircuit of each deck, and a copy of
-``bench/latch_extracted.sp`` with the corner lines of ss_100C_1v60. These decks are not
-committed.
+The further runs of sections 10.2, 11.2 and 13 were made with the same simulator, one
+thread each and at most two at a time, on the day of the sweep of each cell. They use
+copies of the sweep decks with the grid, the ``tran`` line, the bypass option or
+``kwire`` changed, a single-edge bench that holds the swept subcircuit of each deck, and
+a copy of ``bench/latch_extracted.sp`` with the corner lines of ss_100C_1v60. These decks
+are not committed.
 
 13. Latch and clock gate checks
 -------------------------------
@@ -707,9 +700,9 @@ GATE     3.90      1         12.63
 GN       2.75      1         8.93
 D        3.70      0.25      3.00
 DN       2.89      0.25      2.34
-M        5.03      0.25      4.07
+M        4.93      0.25      3.99
 MB       3.21      0.25      2.60
-Q        7.82      0.25      6.34
+Q        7.75      0.25      6.28
 =======  ========  ========  ==========
 
 The node terms of ag12t_dlclkp_1 at its drawn point with GATE high are given in the
@@ -731,8 +724,8 @@ input pins are drawn from ``vdrv`` and the rest from VPWR.
 figure                   hand (fJ)    simulated (fJ)    ratio
 =======================  ===========  ================  ==========
 dlxtp_1 from ``vdrv``    15.63        14.31             1.09
-dlxtp_1 from VPWR        24.27        22.90             1.06
-dlxtp_1 total            39.90        37.21             1.07
+dlxtp_1 from VPWR        24.13        22.79             1.06
+dlxtp_1 total            39.76        37.10             1.07
 dlclkp_1 from ``vdrv``   22.78        20.11             1.13
 dlclkp_1 from VPWR       49.64        45.86             1.08
 dlclkp_1 total           72.41        65.97             1.10
@@ -758,7 +751,7 @@ column shows the ratio that a swapped edge would give.
 ==========  ===========  ===============  ========  ==================
 delay       sweep (ps)   second (ps)      ratio     against other edge
 ==========  ===========  ===============  ========  ==================
-tdf         191.77       191.52           0.999     0.887 (tdr)
+tdf         194.79       194.52           0.999     0.910 (tdr)
 tcr         138.61       138.52           0.999     1.286 (tcf)
 ==========  ===========  ===============  ========  ==================
 
@@ -781,14 +774,14 @@ is the ratio of the extracted cell to the kit's cell.
 ==========================  ============  ============  ============  ==========
 figure                      schematic     extracted     kit           ext / kit
 ==========================  ============  ============  ============  ==========
-tgr (ps)                    205.97        206.08        237.03        0.869
-tgf (ps)                    170.06        170.12        178.83        0.951
-tdr (ps)                    215.80        215.97        260.20        0.830
-tdf (ps)                    191.77        191.99        165.91        1.157
-slew at GATE, D (ps)        41.17, 38.86  41.16, 38.85  23.98, 24.89
-energy per cycle (fJ)       37.211        37.249        34.971        1.065
-from VPWR (fJ)              22.902        22.939        26.355
-from ``vdrv`` (fJ)          14.309        14.310        8.615
+tgr (ps)                    203.82        203.93        237.03        0.860
+tgf (ps)                    173.04        173.09        178.83        0.968
+tdr (ps)                    213.75        213.91        260.21        0.822
+tdf (ps)                    194.79        195.01        165.92        1.175
+slew at GATE, D (ps)        41.21, 38.86  41.20, 38.86  23.98, 24.89
+energy per cycle (fJ)       37.103        37.141        34.972        1.062
+from VPWR (fJ)              22.794        22.831        26.357
+from ``vdrv`` (fJ)          14.310        14.310        8.615
 ==========================  ============  ============  ============  ==========
 
 The three netlists of ag12t_dlclkp_1 are compared in the following table.
@@ -813,35 +806,39 @@ the extracted cells is within the bound at tt_025C_1v80, the worst being tcr of
 ag12t_dlclkp_1 at 1.189.
 
 A copy of the bench with the corner lines set to ss_100C_1v60 gives a worst ratio of
-1.174 for ag12t_dlxtp_1 (tdf) and 1.186 for ag12t_dlclkp_1 (tcf) on the extracted cells,
+1.189 for ag12t_dlxtp_1 (tdf) and 1.186 for ag12t_dlclkp_1 (tcf) on the extracted cells,
 again at most 0.12 % slower than the schematic.
 
-The run is given in the following table.
+The runs are given in the following table. Both are made with
+``OMP_NUM_THREADS=1 ngspice -b bench/latch_extracted.sp`` from the project root, with
+ngspice-45 on one thread.
 
-===============  ==========================================================
-item             value
-===============  ==========================================================
-extraction       ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1 ag12t_dlclkp_1``
-netlists         ``build/extracted/ag12t_dlxtp_1.spice``,
-                 ``build/extracted/ag12t_dlclkp_1.spice``
-command          ``OMP_NUM_THREADS=1 ngspice -b bench/latch_extracted.sp``, from the
-                 project root
-simulator        ngspice-45, one thread
-date             2026-12-19, 23:44 UTC
-===============  ==========================================================
+=============  =======================================================  =======================================================
+item           ag12t_dlxtp_1                                            ag12t_dlclkp_1
+=============  =======================================================  =======================================================
+extraction     ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1``     ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1 ag12t_dlclkp_1``
+netlist        ``build/extracted/ag12t_dlxtp_1.spice``                  ``build/extracted/ag12t_dlclkp_1.spice``
+date           2026-12-20, 00:03 UTC                                    2026-12-19, 23:44 UTC
+=============  =======================================================  =======================================================
+
+The figures of ag12t_dlclkp_1 come from the run made before the width and wiring of
+ag12t_dlxtp_1 were changed in the bench. The present bench repeats them within 0.01 ps
+and 0.05 fJ, the largest change being the schematic with GATE low at 28.176 fJ. Because
+the two cells share the time steps of one simulation, a change to one cell moves the
+bypassed figures of the other. With bypass off, both versions of the bench give the
+figures of ag12t_dlclkp_1 within 0.001 fJ of each other.
 
 14. Limits of the latch and clock gate sweeps
 ---------------------------------------------
 
 The junctions and wiring of the decks are those of the cells as drawn, and they stay the
-same at every point of the sweep. The chosen point of ag12t_dlxtp_1 was not drawn or
-extracted, so its figures hold only as far as its wiring matches that of the drawn
-widths. The committed extracted bench runs at tt_025C_1v80 only.
+same at every point of the sweep. Both cells are drawn at their chosen points, and the
+figures of every other point hold only as far as its wiring would match that of the
+drawn widths. The committed extracted bench runs at tt_025C_1v80 only.
 
-Both drawn cells sit close to the bound. The margins of 0.028 (ag12t_dlxtp_1) and 0.012
-(ag12t_dlclkp_1) fall to 0.025 and 0.009 with 1 ps steps, and the extraction takes about
-0.001 more from each. Added wiring on the nets that set tdf or tcr and tcf will narrow
-them further.
+Both drawn cells sit close to the bound. Each has a margin of 0.012 in the sweep, which
+falls to 0.009 with 1 ps steps, and the extraction takes about 0.001 more. Added wiring
+on the nets that set tdf or tcr and tcf will narrow the margins further.
 
 The chosen points lie inside the grid in wdata, wnand, wn_out and wp_out. wclk of both
 cells and wp_out of ag12t_dlxtp_1 are held at 0.42 um, the least width. wdata of

@@ -144,7 +144,7 @@ test latch-1.9 {extracted bench holds the swept subcircuits of both decks} -body
 } -result {82 1 97 1}
 
 test latch-1.10 {changed wiring in a sweep deck differs from the bench} -body {
-    set deck [string map {{kwire*0.01086f} {kwire*0.02172f}} [tree_text bench/dlxtp_sizing.sp]]
+    set deck [string map {{kwire*0.01085f} {kwire*0.02170f}} [tree_text bench/dlxtp_sizing.sp]]
     expr {[sweep_body [tree_text bench/latch_extracted.sp] ag12t_dlxtp_1 latch_extracted.sp]
         eq [sweep_body $deck ag12t_dlxtp_1 dlxtp_sizing.sp]}
 } -result 0
