@@ -51,7 +51,8 @@ Two commands do all the work:
 
 ```
 make gauge       # the gauge on every ag12t cell and its committed LEF
-make test        # unit tests, rebuild, gauge, signoff run and the check of the open items
+make test        # unit tests, rebuild, gauge on ag12t and on the kit, signoff run,
+                 # and the check of the open items
 ```
 
 `.ci/run` installs what it uses and calls `make test`. `make signoff` rebuilds the layouts
@@ -99,13 +100,14 @@ The make targets are listed below. Built files go under `build/`, which is never
 | target          | result                                                              |
 |-----------------|---------------------------------------------------------------------|
 | `gauge`         | the gauge on ag12t, run folder `build/gauge/ag12t`                  |
+| `gauge-kit`     | the gauge on the kit's hd cells, writes `doc/gauge-sky130_fd_sc_hd.rst` |
 | `mag`           | `build/mag/<cell>.mag` from each generator                          |
 | `mag-update`    | copies the built layouts over the committed ones                    |
 | `views`         | GDS, LEF, extraction and netlist of each cell in `build/`           |
 | `lef`           | copies the built LEF over the committed one                         |
 | `signoff`       | `signoff run signoff/ag12t.toml`                                    |
 | `pending-check` | confirms the reason of every open row after a signoff run           |
-| `sizing`        | the sizing sweep of `doc/sizing.rst`                                |
+| `sizing`        | the sizing sweeps of `doc/sizing.rst` (about 8 minutes)             |
 | `tests`         | the Tcl unit tests alone                                            |
 
 `make test` never copies a built view over a committed one. `signoff run` compares the
