@@ -97,18 +97,18 @@ in `doc/gauge.rst`.
 
 The make targets are listed below. Built files go under `build/`, which is never committed.
 
-| target          | result                                                              |
-|-----------------|---------------------------------------------------------------------|
-| `gauge`         | the gauge on ag12t, run folder `build/gauge/ag12t`                  |
+| target          | result                                                                  |
+|-----------------|-------------------------------------------------------------------------|
+| `gauge`         | the gauge on ag12t, run folder `build/gauge/ag12t`                      |
 | `gauge-kit`     | the gauge on the kit's hd cells, writes `doc/gauge-sky130_fd_sc_hd.rst` |
-| `mag`           | `build/mag/<cell>.mag` from each generator                          |
-| `mag-update`    | copies the built layouts over the committed ones                    |
-| `views`         | GDS, LEF, extraction and netlist of each cell in `build/`           |
-| `lef`           | copies the built LEF over the committed one                         |
-| `signoff`       | `signoff run signoff/ag12t.toml`                                    |
-| `pending-check` | confirms the reason of every open row after a signoff run           |
-| `sizing`        | the sizing sweeps of `doc/sizing.rst` (about 8 minutes)             |
-| `tests`         | the Tcl unit tests alone                                            |
+| `mag`           | `build/mag/<cell>.mag` from each generator                              |
+| `mag-update`    | copies the built layouts over the committed ones                        |
+| `views`         | GDS, LEF, extraction and netlist of each cell in `build/`               |
+| `lef`           | copies the built LEF over the committed one                             |
+| `signoff`       | `signoff run signoff/ag12t.toml`                                        |
+| `pending-check` | confirms the reason of every open row after a signoff run               |
+| `sizing`        | the sizing sweeps of `doc/sizing.rst` (about 8 minutes)                 |
+| `tests`         | the Tcl unit tests alone                                                |
 
 `make test` never copies a built view over a committed one. `signoff run` compares the
 committed layouts and LEF with the ones just built (`[[rebuilt]]`), so a commit whose LEF
