@@ -33,8 +33,7 @@ namespace eval gauge::check::abut {
         top    S  topMirror
     }
 
-    variable aliases [dict create]
-    variable others  [dict create]
+    variable others [dict create]
 
     # Names of the first other joins given with a grouped finding
     variable othersNamed 3
@@ -48,13 +47,6 @@ proc gauge::check::abut::Fail {message} {
 # Units
 # ---------------------------------------------------------------------------
 
-proc gauge::check::abut::Gcd {a b} {
-    while {$b != 0} {
-        lassign [list $b [expr {$a % $b}]] a b
-    }
-    return $a
-}
-
 # Finest unit that every cell's unit is a whole multiple of, as a scale,
 # and the factor of each cell
 proc gauge::check::abut::CommonScale {cells} {
@@ -62,9 +54,9 @@ proc gauge::check::abut::CommonScale {cells} {
     set denominator 1
     foreach cell $cells {
         lassign [gauge::CheckScale [dict get $cell scale]] n d
-        set top [Gcd [expr {$numerator * $d}] [expr {$n * $denominator}]]
+        set top [gauge::gcd [expr {$numerator * $d}] [expr {$n * $denominator}]]
         set denominator [expr {$denominator * $d}]
-        set divisor [Gcd $top $denominator]
+        set divisor [gauge::gcd $top $denominator]
         set numerator   [expr {$top / $divisor}]
         set denominator [expr {$denominator / $divisor}]
     }
@@ -109,42 +101,12 @@ proc gauge::check::abut::Span {axis spans settings} {
 # ---------------------------------------------------------------------------
 
 proc gauge::check::abut::Validate {template cell} {
-    foreach key {edge_keepout rail_layer rail_width li_rail_width site_width
-                 implant_enclosure implant_width hvtp_enclosure} {
-        if {![dict exists $template $key]} {
-            Fail "template has no $key"
-        }
+    gauge::table::require $template {
+        edge_keepout rail_layer rail_width li_rail_width site_width
+        implant_enclosure implant_width hvtp_enclosure
     }
-    if {![dict exists $cell name]} {
-        Fail "a cell record has no name"
-    }
-    set name [dict get $cell name]
-    foreach key {scale boundary rects labels properties techfile} {
-        if {![dict exists $cell $key]} {
-            Fail "cell record $name has no $key"
-        }
-    }
-    if {[catch {gauge::CheckScale [dict get $cell scale]} message]} {
-        Fail "$name: $message"
-    }
-    if {[catch {gauge::rects::check [list [dict get $cell boundary]]} message]} {
-        Fail "$name: boundary is garbled ($message)"
-    }
-    if {[catch {dict size [dict get $cell rects]}] || [catch {dict size [dict get $cell properties]}]} {
-        Fail "$name: rects or properties are not a dict"
-    }
-    dict for {type rects} [dict get $cell rects] {
-        if {[catch {gauge::rects::check $rects} message]} {
-            Fail "$name: $type is garbled ($message)"
-        }
-    }
-    foreach label [dict get $cell labels] {
-        foreach key {text layer rect port use} {
-            if {[catch {dict exists $label $key} found] || !$found} {
-                Fail "$name: a label has no $key"
-            }
-        }
-    }
+    gauge::shapes::validate $cell {scale boundary rects labels properties techfile} \
+        {text layer rect port use}
 }
 
 # LEF class, else the LEFclass property; a row cell is CORE in either
@@ -180,78 +142,10 @@ proc gauge::check::abut::ClassOf {cell lef} {
 # Types of a layer
 # ---------------------------------------------------------------------------
 
-proc gauge::check::abut::Aliases {techfile} {
-    variable aliases
-    if {[dict exists $aliases $techfile]} {
-        return [dict get $aliases $techfile]
-    }
-    if {[catch {
-        set channel [open $techfile r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        Fail "tech file $techfile cannot be read: $message"
-    }
-    set found [dict create]
-    set section ""
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
-            continue
-        }
-        if {$section eq ""} {
-            set section [lindex $words 0]
-        } elseif {$words eq "end"} {
-            set section ""
-        } elseif {$section eq "aliases" && [llength $words] >= 2} {
-            dict set found [lindex $words 0] [split [lindex $words 1] ,]
-        }
-    }
-    dict set aliases $techfile $found
-    return $found
-}
-
-# Types a tech alias or a type name stands for. A leading * adds the
-# contacts that carry the type, as Magic reads it.
-proc gauge::check::abut::Expand {techfile token {depth 0}} {
-    if {$depth > 16} {
-        Fail "tech file $techfile: alias $token refers to itself"
-    }
-    set tech  [gauge::shapes::Tech $techfile]
-    set names [dict get $tech names]
-    set table [Aliases $techfile]
-
-    if {[string index $token 0] eq "*"} {
-        set base [string range $token 1 end]
-        if {![dict exists $names $base]} {
-            Fail "tech file $techfile has no type $base (in $token)"
-        }
-        set base [dict get $names $base]
-        set types [list $base]
-        dict for {contact residues} [dict get $tech contacts] {
-            if {$base in $residues} {
-                lappend types $contact
-            }
-        }
-        return $types
-    }
-    if {[dict exists $table $token]} {
-        set types {}
-        foreach item [dict get $table $token] {
-            lappend types {*}[Expand $techfile $item [expr {$depth + 1}]]
-        }
-        return [lsort -unique $types]
-    }
-    if {[dict exists $names $token]} {
-        return [list [dict get $names $token]]
-    }
-    Fail "tech file $techfile has no type or alias $token"
-}
-
 # Every type that carries the layer, contacts and devices included
 proc gauge::check::abut::Carriers {techfile layer} {
     set layers [gauge::shapes::layers $techfile]
-    set names  [dict get [gauge::shapes::Tech $techfile] names]
+    set names  [dict get [gauge::shapes::technology $techfile] names]
     if {![dict exists $names $layer]} {
         Fail "tech file $techfile has no type $layer"
     }
@@ -266,8 +160,8 @@ proc gauge::check::abut::Carriers {techfile layer} {
 }
 
 proc gauge::check::abut::KeepoutTypes {techfile key} {
-    if {[dict exists [Aliases $techfile] $key]} {
-        return [Expand $techfile $key]
+    if {[dict exists [gauge::shapes::aliases $techfile] $key]} {
+        return [gauge::shapes::expand $techfile [list $key]]
     }
     return [Carriers $techfile $key]
 }
@@ -291,16 +185,6 @@ proc gauge::check::abut::Prepare {cell factor} {
     return [dict create name [dict get $cell name] cell $cell factor $factor rects $rects \
         width [expr {($bx2 - $bx1) * $factor}] height [expr {($by2 - $by1) * $factor}] \
         x0 [expr {$bx1 * $factor}] y0 [expr {$by1 * $factor}]]
-}
-
-proc gauge::check::abut::TypeRects {prepared types} {
-    set found {}
-    foreach type $types {
-        if {[dict exists $prepared rects $type]} {
-            lappend found {*}[dict get $prepared rects $type]
-        }
-    }
-    return $found
 }
 
 proc gauge::check::abut::Grow {rects by} {
@@ -338,7 +222,7 @@ proc gauge::check::abut::ImplantRects {prepared settings implant} {
     set factor [dict get $prepared factor]
 
     set rects [lmap rect [Hints $cell MASKHINTS_[string toupper $implant]] {Move $rect $factor $bx1 $by1}]
-    set grown [TypeRects $prepared [dict get $settings implantTypes $implant]]
+    set grown [gauge::shapes::gather $prepared [dict get $settings implantTypes $implant]]
     set key [dict get $implants $implant enclosure]
     lappend rects {*}[Grow $grown [dict get $settings $key]]
     return $rects
@@ -475,7 +359,7 @@ proc gauge::check::abut::Profiles {prepared settings} {
     set near {}
     foreach {key keepout} [dict get $settings keepouts] {
         set rects {}
-        foreach rect [TypeRects $prepared [dict get $settings keepoutTypes $key]] {
+        foreach rect [gauge::shapes::gather $prepared [dict get $settings keepoutTypes $key]] {
             lassign $rect x1 y1 x2 y2
             if {$x1 < $reach || $x2 > $width - $reach || $y1 < $reach || $y2 > $height - $reach} {
                 lappend rects $rect
@@ -490,9 +374,9 @@ proc gauge::check::abut::Profiles {prepared settings} {
         lappend near $key $keepout $rects
     }
     set shared [list \
-        nwell [TypeRects $prepared [dict get $settings nwellTypes]] \
-        rail  [TypeRects $prepared [dict get $settings railTypes]] \
-        li    [TypeRects $prepared [dict get $settings liTypes]]]
+        nwell [gauge::shapes::gather $prepared [dict get $settings nwellTypes]] \
+        rail  [gauge::shapes::gather $prepared [dict get $settings railTypes]] \
+        li    [gauge::shapes::gather $prepared [dict get $settings liTypes]]]
     set implantRects {}
     foreach implant [dict get $settings implantNames] {
         lappend implantRects $implant [ImplantRects $prepared $settings $implant]
@@ -942,11 +826,7 @@ proc gauge::check::abut::Settings {template cells} {
     # Implants
     dict set settings implantNames [dict keys $implants]
     dict for {implant entry} $implants {
-        set types {}
-        foreach token [dict get $entry sources] {
-            lappend types {*}[Expand $techfile $token]
-        }
-        dict set settings implantTypes $implant [lsort -unique $types]
+        dict set settings implantTypes $implant [gauge::shapes::expand $techfile [dict get $entry sources]]
     }
     foreach key {implant_enclosure hvtp_enclosure} {
         dict set settings $key [Units $settings $key]

@@ -70,28 +70,10 @@ proc gauge::check::access::Double {rects} {
 proc gauge::check::access::Validate {template cell} {
     variable padLayer
 
-    foreach key {pin_layer access_x access_y via_size via_li_enclosure via_m1_enclosure m1_spacing} {
-        if {![dict exists $template $key]} {
-            Fail "template has no $key"
-        }
+    gauge::table::require $template {
+        pin_layer access_x access_y via_size via_li_enclosure via_m1_enclosure m1_spacing
     }
-    if {![dict exists $cell name]} {
-        Fail "a cell record has no name"
-    }
-    set name [dict get $cell name]
-    foreach key {scale boundary rects labels techfile path} {
-        if {![dict exists $cell $key]} {
-            Fail "cell record $name has no $key"
-        }
-    }
-    if {[catch {gauge::rects::check [list [dict get $cell boundary]]} message]} {
-        Fail "$name: boundary is garbled ($message)"
-    }
-    dict for {type rects} [dict get $cell rects] {
-        if {[catch {gauge::rects::check $rects} message]} {
-            Fail "$name: $type is garbled ($message)"
-        }
-    }
+    gauge::shapes::validate $cell {scale boundary rects labels techfile path}
 
     # A pin is reached through a contact from its layer to the pads
     set pinLayer [dict get $template pin_layer]
@@ -191,7 +173,7 @@ proc gauge::check::access::PadMetal {cell} {
     variable padLayer
     variable padPlane
 
-    set tech   [gauge::shapes::Tech [dict get $cell techfile]]
+    set tech   [gauge::shapes::technology [dict get $cell techfile]]
     set layers [dict get $tech layers]
     set planes [dict get $tech planes]
     set rects {}

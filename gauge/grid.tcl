@@ -16,13 +16,6 @@ proc gauge::check::grid::Fail {message} {
     return -code error -errorcode {GAUGE INPUT} $message
 }
 
-proc gauge::check::grid::Gcd {a b} {
-    while {$b != 0} {
-        lassign [list $b [expr {$a % $b}]] a b
-    }
-    return $a
-}
-
 # ---------------------------------------------------------------------------
 # Units of one cell
 # ---------------------------------------------------------------------------
@@ -50,7 +43,7 @@ proc gauge::check::grid::GridStep {grid scale} {
         lassign $scale numerator denominator
         set top    [expr {$mantissa * 1000 * $denominator}]
         set bottom [expr {10**$places * $numerator}]
-        return [expr {$top / [Gcd $top $bottom]}]
+        return [expr {$top / [gauge::gcd $top $bottom]}]
     }
 }
 
@@ -68,30 +61,13 @@ proc gauge::check::grid::Report {rule cell x y detail} {
 # ---------------------------------------------------------------------------
 
 proc gauge::check::grid::Validate {template cell} {
-    foreach key {grid height site_width rail_layer rail_width pin_layer} {
-        if {![dict exists $template $key]} {
-            Fail "template has no $key"
-        }
-    }
-    if {![dict exists $cell name]} {
-        Fail "a cell record has no name"
-    }
+    gauge::table::require $template {grid height site_width rail_layer rail_width pin_layer}
+    gauge::shapes::validate $cell {scale boundary rects labels techfile} {rect layer port use}
     set name [dict get $cell name]
-    foreach key {scale boundary rects labels techfile} {
-        if {![dict exists $cell $key]} {
-            Fail "cell record $name has no $key"
-        }
-    }
-    if {[catch {gauge::rects::check [list [dict get $cell boundary]]} message]} {
-        Fail "$name: boundary is garbled ($message)"
-    }
 
     # A prBoundary that the tech does not know is the only type without layers
     set layers [gauge::shapes::layers [dict get $cell techfile]]
-    dict for {type rects} [dict get $cell rects] {
-        if {[catch {gauge::rects::check $rects} message]} {
-            Fail "$name: $type is garbled ($message)"
-        }
+    foreach type [dict keys [dict get $cell rects]] {
         if {![dict exists $layers $type] && $type ne "prBoundary"} {
             Fail "$name: type $type has no layers in [dict get $cell techfile]"
         }
@@ -107,18 +83,12 @@ proc gauge::check::grid::Validate {template cell} {
             if {$x1 > $x2 || $y1 > $y2} {
                 error "corners out of order"
             }
-            dict get $label layer
-            dict get $label port
-            dict get $label use
         } message]} {
             Fail "$name: a label is garbled ($message)"
         }
     }
 
     # Template lengths in this cell's units
-    if {[catch {gauge::CheckScale [dict get $cell scale]} message]} {
-        Fail "$name: $message"
-    }
     GridStep [dict get $template grid] [dict get $cell scale]
     foreach key {site_width height} {
         if {[Units $template $key $cell] <= 0} {

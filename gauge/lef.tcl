@@ -99,34 +99,6 @@ proc gauge::check::lef::Nonzero {decimal} {
 # Input
 # ---------------------------------------------------------------------------
 
-proc gauge::check::lef::Validate {cell} {
-    foreach key {name path scale boundary rects labels techfile} {
-        if {![dict exists $cell $key]} {
-            set name [expr {[dict exists $cell name] ? [dict get $cell name] : ""}]
-            Fail "cell record $name has no $key"
-        }
-    }
-    set name [dict get $cell name]
-    if {[catch {gauge::CheckScale [dict get $cell scale]} message]} {
-        Fail "$name: $message"
-    }
-    if {[catch {gauge::rects::check [list [dict get $cell boundary]]} message]} {
-        Fail "$name: boundary is garbled ($message)"
-    }
-    dict for {type rects} [dict get $cell rects] {
-        if {[catch {gauge::rects::check $rects} message]} {
-            Fail "$name: $type is garbled ($message)"
-        }
-    }
-    foreach label [dict get $cell labels] {
-        foreach key {text layer rect port class use} {
-            if {![dict exists $label $key]} {
-                Fail "$name: a label has no $key"
-            }
-        }
-    }
-}
-
 proc gauge::check::lef::ValidateMacro {name macro} {
     foreach key {foreign origin size site pins obs} {
         if {![dict exists $macro $key]} {
@@ -418,21 +390,6 @@ proc gauge::check::lef::Root {parentName node} {
     return $node
 }
 
-# Area labels need overlap, point and line labels only contact
-proc gauge::check::lef::Under {labelRect rects} {
-    lassign $labelRect lx1 ly1 lx2 ly2
-    set area [expr {$lx2 > $lx1 && $ly2 > $ly1}]
-    foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        set overlapX [expr {min($lx2, $x2) - max($lx1, $x1)}]
-        set overlapY [expr {min($ly2, $y2) - max($ly1, $y1)}]
-        if {$area ? ($overlapX > 0 && $overlapY > 0) : ($overlapX >= 0 && $overlapY >= 0)} {
-            return 1
-        }
-    }
-    return 0
-}
-
 # Rects of the set that share area with the rect
 proc gauge::check::lef::Overlapping {rect rects} {
     lassign $rect x1 y1 x2 y2
@@ -518,7 +475,8 @@ proc gauge::check::lef::Connect {cell layers} {
         set node 0
         foreach shapes $nodes {
             foreach layer $onLayers {
-                if {[dict exists $shapes $layer] && [Under [dict get $label rect] [dict get $shapes $layer]]} {
+                if {[dict exists $shapes $layer]
+                        && [gauge::shapes::under [dict get $label rect] [dict get $shapes $layer]]} {
                     lappend found [Root parent $node]
                     break
                 }
@@ -667,7 +625,8 @@ proc gauge::check::lef::Pins {cell macro layers} {
                 set onLayers [TypeLayers $layers [dict get $label layer]]
                 foreach shape $shapes {
                     lassign $shape lef magic rect judged
-                    if {$judged && $magic in $onLayers && [Under [dict get $label rect] [list $rect]]} {
+                    if {$judged && $magic in $onLayers
+                            && [gauge::shapes::under [dict get $label rect] [list $rect]]} {
                         lassign [dict get $label rect] x y
                         Report pin_label $cell $x $y "label $text of another port lies inside\
                             PIN $pin shape [Box $rect $cell] on $lef"
@@ -740,9 +699,7 @@ proc gauge::check::lef::run {context} {
         Fail "the LEF given to the lef check has no macros entry"
     }
     set template [dict get $context template]
-    if {![dict exists $template site_name]} {
-        Fail "template has no site_name"
-    }
+    gauge::table::require $template site_name
     set site [dict get $template site_name]
     set files "the LEF"
     if {[dict exists $lef files]} {
@@ -750,7 +707,8 @@ proc gauge::check::lef::run {context} {
     }
 
     foreach cell [dict get $context cells] {
-        Validate $cell
+        gauge::shapes::validate $cell {path scale boundary rects labels techfile} \
+            {text layer rect port class use}
         set name [dict get $cell name]
         if {![dict exists $lef macros $name]} {
             lassign [dict get $cell boundary] x y

@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 
 namespace eval gauge::shapes {
-    namespace export read parse layers nets scratch
+    namespace export read parse layers nets scratch technology aliases expand \
+        contents under validate gather
 
     variable folder ""
     variable serial 0
@@ -29,7 +30,7 @@ proc gauge::shapes::Magic {args} {
     return [uplevel #0 $args]
 }
 
-proc gauge::shapes::ReadText {path what} {
+proc gauge::shapes::contents {path what} {
     if {![file isfile $path]} {
         Fail "$path: no such $what"
     }
@@ -112,13 +113,13 @@ proc gauge::shapes::Folder {} {
 # Tech file
 # ---------------------------------------------------------------------------
 
-proc gauge::shapes::Tech {techfile} {
+proc gauge::shapes::technology {techfile} {
     variable techs
     set techfile [file normalize $techfile]
     if {[dict exists $techs $techfile]} {
         return [dict get $techs $techfile]
     }
-    set text [ReadText $techfile "tech file"]
+    set text [contents $techfile "tech file"]
 
     # Top-level sections
     set sections [dict create]
@@ -248,14 +249,79 @@ proc gauge::shapes::Tech {techfile} {
         }
     }
 
+    # The aliases section is split only when a check asks for it, so that a
+    # garbled alias stops only the checks that use aliases
+    set aliasLines {}
+    if {[dict exists $sections aliases]} {
+        set aliasLines [dict get $sections aliases]
+    }
+
     set tech [dict create path $techfile names $names planes $planes \
-        contacts $contacts devices $devices layers $layers kinds $kinds lambda $lambda]
+        contacts $contacts devices $devices layers $layers kinds $kinds lambda $lambda \
+        aliasLines $aliasLines]
     dict set techs $techfile $tech
     return $tech
 }
 
 proc gauge::shapes::layers {techfile} {
-    return [dict get [Tech $techfile] layers]
+    return [dict get [technology $techfile] layers]
+}
+
+proc gauge::shapes::aliases {techfile} {
+    variable techs
+    set tech [technology $techfile]
+    if {[dict exists $tech aliases]} {
+        return [dict get $tech aliases]
+    }
+    set found [dict create]
+    foreach entry [dict get $tech aliasLines] {
+        lassign $entry number words
+        if {[llength $words] != 2} {
+            Fail "[dict get $tech path] line $number: an alias is a name and a list of types"
+        }
+        dict set found [lindex $words 0] [split [lindex $words 1] ,]
+    }
+    dict set techs [dict get $tech path] aliases $found
+    return $found
+}
+
+# Types named by aliases, type names and starred types. A star adds the
+# contacts that carry the type, as Magic reads it.
+proc gauge::shapes::expand {techfile items} {
+    set tech     [technology $techfile]
+    set names    [dict get $tech names]
+    set contacts [dict get $tech contacts]
+    set table    [aliases $techfile]
+
+    set types {}
+    set seen {}
+    while {[llength $items]} {
+        set items [lassign $items item]
+        if {$item in $seen} {
+            continue
+        }
+        lappend seen $item
+        set starred [expr {[string index $item 0] eq "*"}]
+        set name [string range $item $starred end]
+
+        if {!$starred && [dict exists $table $name]} {
+            lappend items {*}[dict get $table $name]
+            continue
+        }
+        if {![dict exists $names $name]} {
+            Fail "tech file $techfile has no type or alias $item"
+        }
+        set type [dict get $names $name]
+        lappend types $type
+        if {$starred} {
+            dict for {contact residues} $contacts {
+                if {$type in $residues} {
+                    lappend types $contact
+                }
+            }
+        }
+    }
+    return [lsort -unique $types]
 }
 
 # ---------------------------------------------------------------------------
@@ -455,14 +521,14 @@ proc gauge::shapes::read {path} {
         Fail "$path: not a .mag file"
     }
     set name [file rootname [file tail $path]]
-    set source [parse [ReadText $path ".mag file"] $path]
+    set source [parse [contents $path ".mag file"] $path]
 
     # Types must be known to the tech Magic runs
     set techName [Magic tech name]
     if {[dict get $source tech] ni [list "" $techName]} {
         Fail "$path: drawn in [dict get $source tech], while Magic runs $techName"
     }
-    set tech [Tech [Magic tech filename]]
+    set tech [technology [Magic tech filename]]
     set names [dict get $tech names]
     set looseBoundary [expr {![dict exists $names prBoundary]}]
     foreach type [dict keys [dict get $source rects]] {
@@ -504,7 +570,7 @@ proc gauge::shapes::read {path} {
             set declared [Magic tech lambda]
             set magnified [file join $folder magnified $name.mag]
             file mkdir [file dirname $magnified]
-            set text [ReadText $path ".mag file"]
+            set text [contents $path ".mag file"]
             if {![regsub -line {^magscale\s+\d+\s+\d+\s*$} $text "magscale $declared" text]} {
                 Fail "$path: no magscale line to replace"
             }
@@ -537,7 +603,7 @@ proc gauge::shapes::read {path} {
     if {![file isfile $saved]} {
         Fail "$path: Magic did not save its copy $saved"
     }
-    if {[catch {parse [ReadText $saved "copy"] $saved} copy]} {
+    if {[catch {parse [contents $saved "copy"] $saved} copy]} {
         Fail "$path: Magic's copy cannot be read: $copy"
     }
 
@@ -647,6 +713,63 @@ proc gauge::shapes::Forget {before} {
     }
 }
 
+# Checks a record before a check reads it. Scale, boundary and rects are
+# always needed, the other keys are those the check names.
+proc gauge::shapes::validate {cell keys {labelKeys {}}} {
+    if {![dict exists $cell name]} {
+        Fail "a cell record has no name"
+    }
+    set name [dict get $cell name]
+    set keys [concat $keys {scale boundary rects}]
+    foreach key $keys {
+        if {![dict exists $cell $key]} {
+            Fail "cell record $name has no $key"
+        }
+    }
+
+    if {[catch {gauge::CheckScale [dict get $cell scale]} message]} {
+        Fail "$name: $message"
+    }
+    if {[catch {gauge::rects::check [list [dict get $cell boundary]]} message]} {
+        Fail "$name: boundary is garbled ($message)"
+    }
+    foreach key {rects properties} {
+        if {$key in $keys && [catch {dict size [dict get $cell $key]}]} {
+            Fail "$name: $key is not a dict"
+        }
+    }
+    dict for {type rects} [dict get $cell rects] {
+        if {[catch {gauge::rects::check $rects} message]} {
+            Fail "$name: $type is garbled ($message)"
+        }
+    }
+
+    if {![llength $labelKeys]} {
+        return
+    }
+    if {![dict exists $cell labels]} {
+        Fail "cell record $name has no labels"
+    }
+    foreach label [dict get $cell labels] {
+        foreach key $labelKeys {
+            if {[catch {dict exists $label $key} found] || !$found} {
+                Fail "$name: a label has no $key"
+            }
+        }
+    }
+}
+
+# Rects of the given types, for any dict with a rects key
+proc gauge::shapes::gather {record types} {
+    set found {}
+    foreach type $types {
+        if {[dict exists $record rects $type]} {
+            lappend found {*}[dict get $record rects $type]
+        }
+    }
+    return $found
+}
+
 # ---------------------------------------------------------------------------
 # Nets
 # ---------------------------------------------------------------------------
@@ -656,7 +779,7 @@ proc gauge::shapes::nets {cell {techfile ""}} {
     if {$techfile eq ""} {
         set techfile [dict get $cell techfile]
     }
-    set tech [Tech $techfile]
+    set tech [technology $techfile]
     set layers [dict get $tech layers]
     set kinds [dict get $tech kinds]
     set path [dict get $cell path]
@@ -786,7 +909,7 @@ proc gauge::shapes::nets {cell {techfile ""}} {
                 }
                 for {set node 0} {$node < [llength $nodes]} {incr node} {
                     lassign [lindex $nodes $node] nodeLayer group
-                    if {$nodeLayer eq $target && [Under [dict get $label rect] $group]} {
+                    if {$nodeLayer eq $target && [under [dict get $label rect] $group]} {
                         lappend found [dict get $pieceOf $node]
                     }
                 }
@@ -799,7 +922,7 @@ proc gauge::shapes::nets {cell {techfile ""}} {
 }
 
 # An area label needs overlap, a point or line label only contact
-proc gauge::shapes::Under {labelRect rects} {
+proc gauge::shapes::under {labelRect rects} {
     lassign $labelRect lx1 ly1 lx2 ly2
     set area [expr {$lx2 > $lx1 && $ly2 > $ly1}]
     foreach rect $rects {

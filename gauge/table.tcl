@@ -349,6 +349,15 @@ proc ::gauge::table::Check {key spec value place kit} {
 # Loader
 # ---------------------------------------------------------------------------
 
+# Checks may be handed a template that never came through load
+proc ::gauge::table::require {template keys} {
+    foreach key $keys {
+        if {![dict exists $template $key]} {
+            Fail "template has no $key"
+        }
+    }
+}
+
 proc ::gauge::table::load {path {techfile ""}} {
     variable schema
 

@@ -55,6 +55,15 @@ proc ::gauge::CheckScale {scale} {
     return [lmap part $scale {string trimleft $part 0}]
 }
 
+proc ::gauge::gcd {a b} {
+    set a [expr {abs($a)}]
+    set b [expr {abs($b)}]
+    while {$b != 0} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
 # ---------------------------------------------------------------------------
 # Conversions
 # ---------------------------------------------------------------------------

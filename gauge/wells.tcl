@@ -30,20 +30,10 @@ namespace eval gauge::check::wells {
     # Side-by-side orientations, FN mirrored about the vertical axis
     variable flips {N FN}
 
-    variable aliases [dict create]
 }
 
 proc gauge::check::wells::Fail {message} {
     return -code error -errorcode {GAUGE INPUT} $message
-}
-
-proc gauge::check::wells::Gcd {a b} {
-    set a [expr {abs($a)}]
-    set b [expr {abs($b)}]
-    while {$b != 0} {
-        lassign [list $b [expr {$a % $b}]] a b
-    }
-    return $a
 }
 
 # ---------------------------------------------------------------------------
@@ -95,9 +85,9 @@ proc gauge::check::wells::Common {scales} {
         }
         lassign $scale numerator denominator
         lassign $common commonNumerator commonDenominator
-        set top    [Gcd [expr {$numerator * $commonDenominator}] [expr {$commonNumerator * $denominator}]]
+        set top    [gauge::gcd [expr {$numerator * $commonDenominator}] [expr {$commonNumerator * $denominator}]]
         set bottom [expr {$denominator * $commonDenominator}]
-        set divisor [Gcd $top $bottom]
+        set divisor [gauge::gcd $top $bottom]
         set common [list [expr {$top / $divisor}] [expr {$bottom / $divisor}]]
     }
     return $common
@@ -111,124 +101,12 @@ proc gauge::check::wells::Factor {scale common} {
 }
 
 # ---------------------------------------------------------------------------
-# Kit types
-# ---------------------------------------------------------------------------
-
-proc gauge::check::wells::Aliases {techfile} {
-    variable aliases
-    if {[dict exists $aliases $techfile]} {
-        return [dict get $aliases $techfile]
-    }
-    set text [gauge::shapes::ReadText $techfile "tech file"]
-
-    set found [dict create]
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
-            continue
-        }
-        if {!$inside} {
-            set inside [expr {$words eq "aliases"}]
-            continue
-        }
-        if {$words eq "end"} {
-            break
-        }
-        if {[llength $words] != 2} {
-            Fail "$techfile line $number: an alias is a name and a list of types"
-        }
-        dict set found [lindex $words 0] [split [lindex $words 1] ,]
-    }
-    dict set aliases $techfile $found
-    return $found
-}
-
-# Magic types named by kit aliases, type names and starred types
-proc gauge::check::wells::Expand {techfile items} {
-    set tech     [gauge::shapes::Tech $techfile]
-    set names    [dict get $tech names]
-    set contacts [dict get $tech contacts]
-    set aliases  [Aliases $techfile]
-
-    set types {}
-    set seen {}
-    while {[llength $items]} {
-        set items [lassign $items item]
-        if {$item in $seen} {
-            continue
-        }
-        lappend seen $item
-        set starred [expr {[string index $item 0] eq "*"}]
-        set name [string range $item $starred end]
-
-        if {!$starred && [dict exists $aliases $name]} {
-            lappend items {*}[dict get $aliases $name]
-            continue
-        }
-        if {![dict exists $names $name]} {
-            Fail "$techfile: $item is neither a type nor an alias"
-        }
-        set type [dict get $names $name]
-        lappend types $type
-        if {$starred} {
-            dict for {contact residues} $contacts {
-                if {$type in $residues} {
-                    lappend types $contact
-                }
-            }
-        }
-    }
-    return [lsort -unique $types]
-}
-
-proc gauge::check::wells::Gather {cell types} {
-    set rects {}
-    foreach type $types {
-        if {[dict exists $cell rects $type]} {
-            lappend rects {*}[dict get $cell rects $type]
-        }
-    }
-    return $rects
-}
-
-# ---------------------------------------------------------------------------
 # Input
 # ---------------------------------------------------------------------------
 
-proc gauge::check::wells::Validate {cell} {
-    if {![dict exists $cell name]} {
-        Fail "a cell record has no name"
-    }
-    set name [dict get $cell name]
-    foreach key {scale boundary rects properties techfile} {
-        if {![dict exists $cell $key]} {
-            Fail "cell record $name has no $key"
-        }
-    }
-    if {[catch {gauge::CheckScale [dict get $cell scale]} message]} {
-        Fail "$name: $message"
-    }
-    if {[catch {gauge::rects::check [list [dict get $cell boundary]]} message]} {
-        Fail "$name: boundary is garbled ($message)"
-    }
-    if {[catch {dict size [dict get $cell rects]}]} {
-        Fail "$name: rects is not a dict of Magic types"
-    }
-    dict for {type rects} [dict get $cell rects] {
-        if {[catch {gauge::rects::check $rects} message]} {
-            Fail "$name: $type is garbled ($message)"
-        }
-    }
-}
-
 proc gauge::check::wells::Limits {template} {
-    foreach key {nwell_bottom nwell_top nwell_overhang tap_cell tap_pitch tap_reach site_width} {
-        if {![dict exists $template $key]} {
-            Fail "template has no $key"
-        }
+    gauge::table::require $template {
+        nwell_bottom nwell_top nwell_overhang tap_cell tap_pitch tap_reach site_width
     }
     if {[gauge::decimal::compare [dict get $template nwell_bottom] [dict get $template nwell_top]] >= 0} {
         Fail "template nwell_bottom [dict get $template nwell_bottom] um is not below\
@@ -340,7 +218,7 @@ proc gauge::check::wells::Sides {cell template} {
     set top      [Units $template nwell_top $scale $name]
     set overhang [Units $template nwell_overhang $scale $name]
 
-    set bands [Bands [Gather $cell [list $well]]]
+    set bands [Bands [gauge::shapes::gather $cell [list $well]]]
     set left  [Profile $bands $bottom $top left $x1]
     set right [Profile $bands $bottom $top right $x2]
     return [dict create left $left right $right bottom $bottom top $top overhang $overhang]
@@ -392,7 +270,7 @@ proc gauge::check::wells::Notches {cell sides} {
     lassign [dict get $cell boundary] x1 y1 x2 y2
 
     set band [list $x1 [dict get $sides bottom] $x2 [dict get $sides top]]
-    set open [gauge::rects::subtract [list $band] [Gather $cell [list $well]]]
+    set open [gauge::rects::subtract [list $band] [gauge::shapes::gather $cell [list $well]]]
     if {![llength $open]} {
         return
     }
@@ -522,10 +400,10 @@ proc gauge::check::wells::Devices {cell} {
     set name     [dict get $cell name]
     set scale    [dict get $cell scale]
     set techfile [dict get $cell techfile]
-    set nwell    [gauge::rects::merge [Gather $cell [list $well]]]
+    set nwell    [gauge::rects::merge [gauge::shapes::gather $cell [list $well]]]
 
     foreach {alias place} $devices {
-        foreach type [Expand $techfile [list $alias]] {
+        foreach type [gauge::shapes::expand $techfile [list $alias]] {
             if {![dict exists $cell rects $type]} {
                 continue
             }
@@ -753,13 +631,16 @@ proc gauge::check::wells::Latchup {cell} {
     set techfile [dict get $cell techfile]
     set layers [dict create]
     dict for {rule spec} $latchup {
-        set diffusion [Gather $cell [Expand $techfile [dict get $spec diffusion]]]
-        set excluded  [Gather $cell [Expand $techfile [dict get $spec exclude]]]
+        foreach key {diffusion exclude taps} {
+            dict set types $key [gauge::shapes::expand $techfile [dict get $spec $key]]
+        }
+        set diffusion [gauge::shapes::gather $cell [dict get $types diffusion]]
+        set excluded  [gauge::shapes::gather $cell [dict get $types exclude]]
         set diffusion [gauge::rects::subtract $diffusion $excluded]
         set pieces [gauge::rects::connected $diffusion]
         dict set layers $rule pieces $pieces
         dict set layers $rule boxes [lmap piece $pieces {gauge::rects::bbox $piece}]
-        dict set layers $rule taps [Gather $cell [Expand $techfile [dict get $spec taps]]]
+        dict set layers $rule taps [gauge::shapes::gather $cell [dict get $types taps]]
     }
     return $layers
 }
@@ -1023,7 +904,7 @@ proc gauge::check::wells::placement {path cells} {
     if {![llength $cells]} {
         Fail "rows file $path: no cells are given to place"
     }
-    set text [gauge::shapes::ReadText $path "rows file"]
+    set text [gauge::shapes::contents $path "rows file"]
     if {[catch {gauge::shapes::parse $text $path} source]} {
         Fail "rows file $source"
     }
@@ -1062,11 +943,11 @@ proc gauge::check::wells::placement {path cells} {
     }
 
     # Units of the file from the kit's lambda
-    lassign [dict get [gauge::shapes::Tech [dict get $first techfile]] lambda] lambdaTop lambdaBottom
+    lassign [dict get [gauge::shapes::technology [dict get $first techfile]] lambda] lambdaTop lambdaBottom
     lassign [dict get $source magscale] multiplier divisor
     set top    [expr {$lambdaTop * $multiplier}]
     set bottom [expr {$lambdaBottom * $divisor}]
-    set divisorCommon [Gcd $top $bottom]
+    set divisorCommon [gauge::gcd $top $bottom]
     set scale [list [expr {$top / $divisorCommon}] [expr {$bottom / $divisorCommon}]]
 
     return [dict create name [file rootname [file tail $path]] path $path scale $scale \
@@ -1150,7 +1031,7 @@ proc gauge::check::wells::run {context} {
     set rowCells {}
     set tap ""
     foreach cell $cells {
-        Validate $cell
+        gauge::shapes::validate $cell {scale boundary rects properties techfile}
         set name [dict get $cell name]
         dict set layers $name [Latchup $cell]
         if {[RowCell $cell $lef]} {

@@ -326,6 +326,12 @@ test gauge_access-6.8 {a garbled rectangle stops the check} -body {
     failure judge_records [list $cell]
 } -result {{GAUGE INPUT} {pad_exact: locali is garbled (rectangle without area: {63 357 29 391})}}
 
+test gauge_access-6.9 {a garbled scale stops the check before the template lengths} -body {
+    set cell [record [case pad_exact]]
+    dict set cell scale {5 x}
+    failure judge_records [list $cell]
+} -result {{GAUGE INPUT} {pad_exact: scale "5 x" is not two positive integers}}
+
 # ---------------------------------------------------------------------------
 # Through the launcher
 # ---------------------------------------------------------------------------

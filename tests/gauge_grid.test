@@ -258,6 +258,18 @@ test gauge_grid-6.8 {a missing .mag never reaches the check} -body {
     failure judge_files [list [case no_such_cell]]
 } -match glob -result {{GAUGE INPUT} {*no_such_cell.mag: no such .mag file}}
 
+test gauge_grid-6.9 {a label without its port field} -body {
+    set cell $plainCell
+    dict set cell labels [list [dict remove [lindex [dict get $cell labels] 0] port]]
+    failure judge_records [list $cell]
+} -result {{GAUGE INPUT} {plain: a label has no port}}
+
+test gauge_grid-6.10 {a label with its corners out of order} -body {
+    set cell $plainCell
+    dict set cell labels [list [dict replace [lindex [dict get $cell labels] 0] rect {10 10 0 0}]]
+    failure judge_records [list $cell]
+} -result {{GAUGE INPUT} {plain: a label is garbled (corners out of order)}}
+
 # ---------------------------------------------------------------------------
 
 file delete -force $scratch

@@ -333,6 +333,29 @@ test gauge_shapes-6.3 {a missing tech file is an error} -body {
     failure gauge::shapes::layers [file join $::scratch nokit.tech]
 } -match glob -result {{GAUGE INPUT} {*nokit.tech: no such tech file}}
 
+test gauge_shapes-6.4 {an alias stands for its types, a starred type takes its contacts} -body {
+    list [gauge::shapes::expand $techfile allpfets] [gauge::shapes::expand $techfile {*mvpdiff psubdiffcont}]
+} -result {{mvpmos mvpmosesd pmos pmoshvt pmoslvt pmosmvt ppu scpmos scpmoshvt} {mvpdiff mvpdiffc psubdiffcont}}
+
+test gauge_shapes-6.5 {a name that is neither a type nor an alias is an error} -body {
+    failure gauge::shapes::expand $techfile {allnfets frob}
+} -match glob -result {{GAUGE INPUT} {tech file *sky130A.tech has no type or alias frob}}
+
+test gauge_shapes-6.6 {an alias line of three words stops the aliases but not the layers} -body {
+    set channel [open $techfile r]
+    set text [read $channel]
+    close $channel
+    set copy [file join $::scratch bad_alias.tech]
+    set channel [open $copy w]
+    puts -nonewline $channel [regsub -line {^(\s*allwellplane\s+nwell)$} $text {\1 pwell}]
+    close $channel
+    list [dict exists [gauge::shapes::layers $copy] nwell] [failure gauge::shapes::aliases $copy]
+} -match glob -result {1 {{GAUGE INPUT} {*bad_alias.tech line *: an alias is a name and a list of types}}}
+
+test gauge_shapes-6.7 {rects of several types, a type that is not drawn adding none} -body {
+    gauge::shapes::gather [dict create rects {metal1 {{0 0 1 1}} poly {{2 2 3 3} {4 4 5 5}}}] {poly frob metal1}
+} -result {{2 2 3 3} {4 4 5 5} {0 0 1 1}}
+
 # ---------------------------------------------------------------------------
 # Nets on sketched cells
 # ---------------------------------------------------------------------------
