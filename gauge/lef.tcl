@@ -38,9 +38,6 @@ namespace eval gauge::check::lef {
         default {{} SIGNAL}
         {}      {{} SIGNAL}
     }
-
-    # Lines of each LEF file, kept for one run
-    variable texts [dict create]
 }
 
 proc gauge::check::lef::Fail {message} {
@@ -118,76 +115,12 @@ proc gauge::check::lef::ValidateMacro {name macro} {
 # FOREIGN statements
 # ---------------------------------------------------------------------------
 
-# The reader keeps the first FOREIGN name only, so every FOREIGN statement
-# of the macro, with its offset and orientation, is read again from the file.
+# Every FOREIGN statement of the macro, as name, x, y and orientation
 proc gauge::check::lef::Foreigns {name macro} {
-    variable texts
-    foreach key {file line} {
-        if {![dict exists $macro $key]} {
-            Fail "MACRO $name has no $key entry, so its FOREIGN offset cannot be read"
-        }
+    if {![dict exists $macro foreigns]} {
+        Fail "MACRO $name has no FOREIGN list from the LEF reader"
     }
-    set path [dict get $macro file]
-    if {![dict exists $texts $path]} {
-        if {[catch {
-            set channel [open $path r]
-            fconfigure $channel -encoding iso8859-1
-            set text [read $channel]
-            close $channel
-        } message]} {
-            Fail "$path: cannot be read again ($message)"
-        }
-        dict set texts $path [split $text \n]
-    }
-
-    # Tokens from the MACRO line to its END
-    set lines [dict get $texts $path]
-    set tokens {}
-    set closed 0
-    for {set number [dict get $macro line]} {$number <= [llength $lines]} {incr number} {
-        set row [lindex $lines $number-1]
-        foreach word [regexp -all -inline {"[^"]*"?|[^\s"]+} $row] {
-            if {[string index $word 0] eq "#"} {
-                break
-            }
-            if {$word eq $name && [lindex $tokens end] eq "END"} {
-                set closed 1
-                break
-            }
-            lappend tokens $word
-        }
-        if {$closed} {
-            break
-        }
-    }
-    if {!$closed || [lrange $tokens 0 1] ne [list MACRO $name]} {
-        Fail "$path:[dict get $macro line]: MACRO $name is not where the reader found it"
-    }
-
-    # FOREIGN name [point [orient]] ;
-    set found {}
-    set count [llength $tokens]
-    for {set index 2} {$index < $count} {incr index} {
-        set before [lindex $tokens $index-1]
-        if {[lindex $tokens $index] ne "FOREIGN" || ($before ne ";" && $index != 2)} {
-            continue
-        }
-        set end [lsearch -exact -start $index $tokens ";"]
-        if {$end < 0} {
-            Fail "$path: FOREIGN of MACRO $name has no ';'"
-        }
-        set words [lsearch -all -inline -not -regexp [lrange $tokens $index+1 $end-1] {^[()]$}]
-        lassign $words foreign x y orient
-        if {$x eq ""} {
-            lassign {0 0} x y
-        }
-        lappend found [list $foreign $x $y $orient]
-        set index $end
-    }
-    if {[lindex $found 0 0] ne [dict get $macro foreign]} {
-        Fail "$path: FOREIGN of MACRO $name reads as \"[lindex $found 0 0]\", not \"[dict get $macro foreign]\" as before"
-    }
-    return $found
+    return [dict get $macro foreigns]
 }
 
 # ---------------------------------------------------------------------------
@@ -683,9 +616,6 @@ proc gauge::check::lef::Obstructions {cell macro layers covered} {
 # ---------------------------------------------------------------------------
 
 proc gauge::check::lef::run {context} {
-    variable texts
-    set texts [dict create]
-
     foreach key {template cells lef} {
         if {![dict exists $context $key]} {
             Fail "lef check: the run context has no $key"

@@ -674,7 +674,7 @@ proc ::gauge::lefread::Macro {name openedAt} {
     variable orients
 
     Push "MACRO $name (line $openedAt)"
-    set macro [dict create class {} foreign "" origin {} size {} symmetry {} \
+    set macro [dict create class {} foreign "" foreigns {} origin {} size {} symmetry {} \
         site "" pins {} obs {} line $openedAt]
 
     while 1 {
@@ -694,15 +694,19 @@ proc ::gauge::lefread::Macro {name openedAt} {
             }
             FOREIGN {
                 set foreign [Word "FOREIGN name"]
+                set point {0 0}
+                set orient ""
                 if {[Peek] eq "(" || [IsNumber [Peek]]} {
-                    Point "FOREIGN point"
+                    set point [Point "FOREIGN point"]
                     if {[Peek] in $orients} {
-                        Next
+                        set orient [Next]
                     }
                 }
                 Close FOREIGN $at
 
-                # A macro may carry several FOREIGN statements and the first is kept
+                # Every FOREIGN is kept with its offset and orientation, and the
+                # first one names the macro's cell
+                dict lappend macro foreigns [list $foreign {*}$point $orient]
                 if {[dict get $macro foreign] eq ""} {
                     dict set macro foreign $foreign
                 }

@@ -265,9 +265,11 @@ test gauge_lef-5.5 {a LEF dict without macros is an error} -body {
     failure gauge::check::lef::run [context [list $inv] {files x.lef}]
 } -result {{GAUGE INPUT} {the LEF given to the lef check has no macros entry}}
 
-test gauge_lef-5.6 {a macro that does not say its file is an error} -body {
-    failure gauge::check::lef::run [context [list $inv] [gauge::lefread::read $invLef]]
-} -result {{GAUGE INPUT} {MACRO ag12t_inv_1 has no file entry, so its FOREIGN offset cannot be read}}
+test gauge_lef-5.6 {a macro without the reader's FOREIGN list is an error} -body {
+    set lef [gauge::lefread::read $invLef]
+    dict unset lef macros ag12t_inv_1 foreigns
+    failure gauge::check::lef::run [context [list $inv] $lef]
+} -result {{GAUGE INPUT} {MACRO ag12t_inv_1 has no FOREIGN list from the LEF reader}}
 
 test gauge_lef-5.7 {a garbled cell record is an error} -body {
     set context [context [list $inv] [gauge::ReadLef [list $invLef]]]
@@ -280,12 +282,6 @@ test gauge_lef-5.8 {a template without site_name is an error} -body {
     dict set context template [dict remove $template site_name]
     failure gauge::check::lef::run $context
 } -result {{GAUGE INPUT} {template has no site_name}}
-
-test gauge_lef-5.9 {a macro whose line no longer holds it is an error} -body {
-    set lef [gauge::ReadLef [list $invLef]]
-    dict set lef macros ag12t_inv_1 line 2
-    failure gauge::check::lef::run [context [list $inv] $lef]
-} -result [list {GAUGE INPUT} "$invLef:2: MACRO ag12t_inv_1 is not where the reader found it"]
 
 # ---------------------------------------------------------------------------
 # Helpers of the check

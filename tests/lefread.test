@@ -89,6 +89,20 @@ proc without_lines {macro} {
 # LEF written by Magic 8.3
 # ---------------------------------------------------------------------------
 
+test lefread-foreign-1 {every FOREIGN is kept with its offset and orientation} -body {
+    set library [gauge::lefread::parse "VERSION 5.8 ;
+MACRO cell_a
+  FOREIGN cell_a ;
+  FOREIGN cell_b 0.005 -0.010 FS ;
+  FOREIGN cell_c ( 1.000 2.000 ) ;
+  SIZE 0.460 BY 4.080 ;
+END cell_a
+END LIBRARY
+" foreign.lef]
+    set macro [dict get $library macros cell_a]
+    list [dict get $macro foreign] [dict get $macro foreigns]
+} -result {cell_a {{cell_a 0 0 {}} {cell_b 0.005 -0.010 FS} {cell_c 1.000 2.000 {}}}}
+
 test lefread-magic-1 {the Magic LEF of inv_1 gives its macro} -body {
     set library [fixture ag12t_inv_1.lef]
     list [dict get $library version] [dict keys [dict get $library macros]] \
