@@ -1,19 +1,25 @@
-ag12t_dlclkp_1 sizing sweep against sky130_fd_sc_hd__dlclkp_1
+ag12t_dlclkp_1 sizing sweep against the extracted sky130_fd_sc_hd__dlclkp_1
 * ---------------------------------------------------------------------------
-* dlclkp_sizing.sp  clock path and output sweep of ag12t_dlclkp_1
+* dlclkp_sizing.sp  clock path and output sweep of ag12t_dlclkp_1 at two loads
 * ---------------------------------------------------------------------------
 *
-* Definitions
+* Definitions, for each load
 *   tcr     CLK rising 50 % to GCLK rising 50 %, cycle 2
 *   tcf     CLK falling 50 % to GCLK falling 50 %, cycle 2
 *   slew_clock
 *           10-90 % transition time at CLK, mean of rise and fall, cycle 2
 *   slew_gate
 *           10-90 % transition time at GATE, mean of its fall and rise
+*   orise   10-90 % rise time of GCLK, cycle 2
+*   ofall   90-10 % fall time of GCLK, cycle 2
+*   cpin    capacitance of CLK with GATE high, the charge that an ideal
+*           source gives on the rising edge and takes back on the falling
+*           edge of cycle 2, over twice the swing, GCLK loaded by cload alone
 *   vhigh   least v(GCLK)/vsup over the windows in which GCLK must be high
 *   vlow    greatest v(GCLK)/vsup over the windows in which GCLK must be low
 *   epwr, edrv, energy
-*           energy per cycle from the cell's VPWR, from vdrv and in all,
+*           energy per cycle from the cell's VPWR, from the drivers'
+*           supply and in all,
 *           GATE held high (cycles 1 and 2)
 *   epwr_low, edrv_low, energy_low
 *           the same with GATE held low (cycles 4 and 5)
@@ -28,6 +34,11 @@ ag12t_dlclkp_1 sizing sweep against sky130_fd_sc_hd__dlclkp_1
 *   cycle 7        GCLK pulses
 * GCLK must sit in its band from tsettle after each CLK edge until the
 * next one. Each energy window starts 1/8 cycle before its first cycle.
+*
+* Load 1 is cload and one receiver, load 4 is cload and four. Drivers and
+* receivers are hdx_inv_1, the kit's inv_1 extracted from its own layout,
+* on both benches. The kit benches are measured on the first point of the
+* sweep.
 
 * ---------------------------------------------------------------------------
 * Corner
@@ -82,6 +93,7 @@ ag12t_dlclkp_1 sizing sweep against sky130_fd_sc_hd__dlclkp_1
 .csparam toff      = {toff}
 .csparam tend      = {tend}
 .csparam ncyc      = {ncyc}
+.csparam tdelay    = {tdelay}
 
 * Widths are in microns because the kit's device subcircuits expect it.
 .option scale=1e-6
@@ -93,14 +105,12 @@ ag12t_dlclkp_1 sizing sweep against sky130_fd_sc_hd__dlclkp_1
 * ---------------------------------------------------------------------------
 * Cells
 * ---------------------------------------------------------------------------
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/kitref/hdx_cells.spice
 
 * Topology of cells/ag12t_dlclkp_1/ag12t_dlclkp_1.spice with swept widths.
 * Junctions and wiring follow the drawn cell (12 sites) at its current
 * widths. The capacitors are those of build/extracted/ag12t_dlclkp_1.spice
 * from signoff extract, less the ones between two supply or bias nets.
-* The kit's schematic carries no junctions or wiring, so the DUT is judged
-* slow.
 .subckt ag12t_dlclkp_1_sweep CLK GATE GCLK VGND VNB VPB VPWR
 XMCN  CN CLK VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
@@ -206,44 +216,77 @@ CW59  NG    NK    {kwire*0.01072f}
 * ---------------------------------------------------------------------------
 * Both sources are inverted by their drivers, so they carry the
 * complement of CLK and GATE.
-VGND     vgnd     0 0
-VCLK     clk_in   0 pulse({vsup} 0 {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
-VGATE    gate_in  0 pwl(0 0
+VGND      vgnd      0 0
+VCLK      clk_in    0 pulse({vsup} 0 {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
+VGATE     gate_in   0 pwl(0 0
 + {tgate_off-tedge/2} 0      {tgate_off+tedge/2} {vsup}
 + {tgate_on-tedge/2}  {vsup} {tgate_on+tedge/2}  0)
-VRX      vrx      0 {vsup}
-VPWR_DUT vpwr_dut 0 {vsup}
-VDRV_DUT vdrv_dut 0 {vsup}
-VPWR_KIT vpwr_kit 0 {vsup}
-VDRV_KIT vdrv_kit 0 {vsup}
+VRX       vrx       0 {vsup}
+VPWR_DUT1 vpwr_dut1 0 {vsup}
+VDRV_DUT1 vdrv_dut1 0 {vsup}
+VPWR_DUT4 vpwr_dut4 0 {vsup}
+VDRV_DUT4 vdrv_dut4 0 {vsup}
+VPWR_KIT1 vpwr_kit1 0 {vsup}
+VDRV_KIT1 vdrv_kit1 0 {vsup}
+VPWR_KIT4 vpwr_kit4 0 {vsup}
+VDRV_KIT4 vdrv_kit4 0 {vsup}
+VPWR_CAP  vpwr_cap  0 {vsup}
+VCAP_DUT  clkcap_dut 0 pulse(0 {vsup} {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
+VCAP_KIT  clkcap_kit 0 pulse(0 {vsup} {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
 
 * ---------------------------------------------------------------------------
-* DUT bench
+* DUT benches
 * ---------------------------------------------------------------------------
-XCDRV_DUT clk_in  vgnd vgnd vdrv_dut vdrv_dut clk_dut  sky130_fd_sc_hd__inv_1
-XGDRV_DUT gate_in vgnd vgnd vdrv_dut vdrv_dut gate_dut sky130_fd_sc_hd__inv_1
-XDUT      clk_dut gate_dut gclk_dut vgnd vgnd vpwr_dut vpwr_dut ag12t_dlclkp_1_sweep
-CL_DUT    gclk_dut 0 {cload}
-XRX_DUT   gclk_dut vgnd vgnd vrx vrx z_dut sky130_fd_sc_hd__inv_1
+XCDRV_DUT1 clk_in  vgnd vgnd vdrv_dut1 vdrv_dut1 clk_dut1  hdx_inv_1
+XGDRV_DUT1 gate_in vgnd vgnd vdrv_dut1 vdrv_dut1 gate_dut1 hdx_inv_1
+XDUT1      clk_dut1 gate_dut1 gclk_dut1 vgnd vgnd vpwr_dut1 vpwr_dut1 ag12t_dlclkp_1_sweep
+CL_DUT1    gclk_dut1 0 {cload}
+XRX_DUT1   gclk_dut1 vgnd vgnd vrx vrx z_dut1 hdx_inv_1
+
+XCDRV_DUT4 clk_in  vgnd vgnd vdrv_dut4 vdrv_dut4 clk_dut4  hdx_inv_1
+XGDRV_DUT4 gate_in vgnd vgnd vdrv_dut4 vdrv_dut4 gate_dut4 hdx_inv_1
+XDUT4      clk_dut4 gate_dut4 gclk_dut4 vgnd vgnd vpwr_dut4 vpwr_dut4 ag12t_dlclkp_1_sweep
+CL_DUT4    gclk_dut4 0 {cload}
+XRXA_DUT4  gclk_dut4 vgnd vgnd vrx vrx za_dut4 hdx_inv_1
+XRXB_DUT4  gclk_dut4 vgnd vgnd vrx vrx zb_dut4 hdx_inv_1
+XRXC_DUT4  gclk_dut4 vgnd vgnd vrx vrx zc_dut4 hdx_inv_1
+XRXD_DUT4  gclk_dut4 vgnd vgnd vrx vrx zd_dut4 hdx_inv_1
+
+XCAP_DUT   clkcap_dut vpwr_cap gclkcap_dut vgnd vgnd vpwr_cap vpwr_cap ag12t_dlclkp_1_sweep
+CL_CAP_DUT gclkcap_dut 0 {cload}
 
 * ---------------------------------------------------------------------------
-* Kit bench
+* Kit benches
 * ---------------------------------------------------------------------------
-XCDRV_KIT clk_in  vgnd vgnd vdrv_kit vdrv_kit clk_kit  sky130_fd_sc_hd__inv_1
-XGDRV_KIT gate_in vgnd vgnd vdrv_kit vdrv_kit gate_kit sky130_fd_sc_hd__inv_1
-XKIT      clk_kit gate_kit vgnd vgnd vpwr_kit vpwr_kit gclk_kit sky130_fd_sc_hd__dlclkp_1
-CL_KIT    gclk_kit 0 {cload}
-XRX_KIT   gclk_kit vgnd vgnd vrx vrx z_kit sky130_fd_sc_hd__inv_1
+* hdx_dlclkp_1 takes the kit's port order: CLK GATE VGND VNB VPB VPWR GCLK
+XCDRV_KIT1 clk_in  vgnd vgnd vdrv_kit1 vdrv_kit1 clk_kit1  hdx_inv_1
+XGDRV_KIT1 gate_in vgnd vgnd vdrv_kit1 vdrv_kit1 gate_kit1 hdx_inv_1
+XKIT1      clk_kit1 gate_kit1 vgnd vgnd vpwr_kit1 vpwr_kit1 gclk_kit1 hdx_dlclkp_1
+CL_KIT1    gclk_kit1 0 {cload}
+XRX_KIT1   gclk_kit1 vgnd vgnd vrx vrx z_kit1 hdx_inv_1
+
+XCDRV_KIT4 clk_in  vgnd vgnd vdrv_kit4 vdrv_kit4 clk_kit4  hdx_inv_1
+XGDRV_KIT4 gate_in vgnd vgnd vdrv_kit4 vdrv_kit4 gate_kit4 hdx_inv_1
+XKIT4      clk_kit4 gate_kit4 vgnd vgnd vpwr_kit4 vpwr_kit4 gclk_kit4 hdx_dlclkp_1
+CL_KIT4    gclk_kit4 0 {cload}
+XRXA_KIT4  gclk_kit4 vgnd vgnd vrx vrx za_kit4 hdx_inv_1
+XRXB_KIT4  gclk_kit4 vgnd vgnd vrx vrx zb_kit4 hdx_inv_1
+XRXC_KIT4  gclk_kit4 vgnd vgnd vrx vrx zc_kit4 hdx_inv_1
+XRXD_KIT4  gclk_kit4 vgnd vgnd vrx vrx zd_kit4 hdx_inv_1
+
+XCAP_KIT   clkcap_kit vpwr_cap vgnd vgnd vpwr_cap vpwr_cap gclkcap_kit hdx_dlclkp_1
+CL_CAP_KIT gclkcap_kit 0 {cload}
 
 * ---------------------------------------------------------------------------
 * Sweep
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-set wclklist   = ( 0.42 )
-set wnandlist  = ( 0.7 0.75 0.8 0.85 )
-set wn_outlist = ( 0.42 0.45 0.5 0.55 )
-set wp_outlist = ( 0.65 0.7 0.75 0.8 )
+set wclklist   = ( 0.42 0.47 )
+set wnandlist  = ( 0.42 0.45 0.5 )
+set wn_outlist = ( 0.55 0.6 0.65 )
+set wp_outlist = ( 0.8 0.85 0.9 )
+let npoint = 0
 foreach wclk $wclklist
   foreach wnand $wnandlist
     foreach wn_out $wn_outlist
@@ -257,187 +300,127 @@ foreach wclk $wclklist
         * Steps of at most 10 ps move the delays by less than 1 % against
         * 1 ps steps and take half the time.
         tran 0.5p $&tend 0 10p
+        let npoint = npoint + 1
+        let crise_from = tdelay + 2*tper - tper/8
+        let crise_to = tdelay + 2*tper + tper/4
+        let cfall_from = crise_from + tper/2
+        let cfall_to = crise_to + tper/2
 
-        * window edges
-        let lo = 0.1*vsup
-        let mid = 0.5*vsup
-        let hi = 0.9*vsup
-        let tcr_from = tzero + 2*tper - tsettle
-        let tcf_from = tzero + 2.5*tper - tsettle
-        let gate_fall_from = tgate_off - tsettle
-        let gate_rise_from = tgate_on - tsettle
-        let ton_end = ton + ncyc*tper
-        let toff_end = toff + ncyc*tper
-
-        * delays and slews
-        let tcr = -1
-        let tcf = -1
-        let clock_rise = -1
-        let clock_fall = -1
-        let gate_rise = -1
-        let gate_fall = -1
-        meas tran tcr TRIG v(clk_dut) VAL=$&mid RISE=1 TD=$&tcr_from TARG v(gclk_dut) VAL=$&mid RISE=1 TD=$&tcr_from
-        meas tran tcf TRIG v(clk_dut) VAL=$&mid FALL=1 TD=$&tcf_from TARG v(gclk_dut) VAL=$&mid FALL=1 TD=$&tcf_from
-        meas tran clock_rise TRIG v(clk_dut) VAL=$&lo RISE=1 TD=$&tcr_from TARG v(clk_dut) VAL=$&hi RISE=1 TD=$&tcr_from
-        meas tran clock_fall TRIG v(clk_dut) VAL=$&hi FALL=1 TD=$&tcf_from TARG v(clk_dut) VAL=$&lo FALL=1 TD=$&tcf_from
-        meas tran gate_rise TRIG v(gate_dut) VAL=$&lo RISE=1 TD=$&gate_rise_from TARG v(gate_dut) VAL=$&hi RISE=1 TD=$&gate_rise_from
-        meas tran gate_fall TRIG v(gate_dut) VAL=$&hi FALL=1 TD=$&gate_fall_from TARG v(gate_dut) VAL=$&lo FALL=1 TD=$&gate_fall_from
-
-        * levels of GCLK cycle by cycle, a failed measure leaving the worst value
-        let vhigh = 1
-        let vlow = 0
-        let cycle = 1
-        while cycle le 7
-          let rise_at = tzero + cycle*tper
-          let fall_at = rise_at + tper/2
-          let low_from = fall_at - tper + tsettle
-          let level = vsup
-          meas tran level MAX v(gclk_dut) FROM=$&low_from TO=$&rise_at
-          if level/vsup gt vlow
-            let vlow = level/vsup
-          end
-          let high_from = rise_at + tsettle
-          if (cycle le 3) | (cycle eq 7)
-            let level = 0
-            meas tran level MIN v(gclk_dut) FROM=$&high_from TO=$&fall_at
-            if level/vsup lt vhigh
-              let vhigh = level/vsup
-            end
+        foreach side 0 1
+          if $side = 0
+            set tag = dut
           else
-            let level = vsup
-            meas tran level MAX v(gclk_dut) FROM=$&high_from TO=$&fall_at
-            if level/vsup gt vlow
-              let vlow = level/vsup
+            set tag = kit
+          end
+          if ($side = 0) | (npoint = 1)
+            foreach load 1 4
+              * window edges
+              let lo = 0.1*vsup
+              let mid = 0.5*vsup
+              let hi = 0.9*vsup
+              let tcr_from = tzero + 2*tper - tsettle
+              let tcf_from = tzero + 2.5*tper - tsettle
+              let gate_fall_from = tgate_off - tsettle
+              let gate_rise_from = tgate_on - tsettle
+              let ton_end = ton + ncyc*tper
+              let toff_end = toff + ncyc*tper
+
+              * delays and slews
+              let tcr = -1
+              let tcf = -1
+              let clock_rise = -1
+              let clock_fall = -1
+              let gate_rise = -1
+              let gate_fall = -1
+              let orise = -1
+              let ofall = -1
+              meas tran tcr TRIG v(clk_$tag$load) VAL=$&mid RISE=1 TD=$&tcr_from TARG v(gclk_$tag$load) VAL=$&mid RISE=1 TD=$&tcr_from
+              meas tran tcf TRIG v(clk_$tag$load) VAL=$&mid FALL=1 TD=$&tcf_from TARG v(gclk_$tag$load) VAL=$&mid FALL=1 TD=$&tcf_from
+              meas tran clock_rise TRIG v(clk_$tag$load) VAL=$&lo RISE=1 TD=$&tcr_from TARG v(clk_$tag$load) VAL=$&hi RISE=1 TD=$&tcr_from
+              meas tran clock_fall TRIG v(clk_$tag$load) VAL=$&hi FALL=1 TD=$&tcf_from TARG v(clk_$tag$load) VAL=$&lo FALL=1 TD=$&tcf_from
+              meas tran gate_rise TRIG v(gate_$tag$load) VAL=$&lo RISE=1 TD=$&gate_rise_from TARG v(gate_$tag$load) VAL=$&hi RISE=1 TD=$&gate_rise_from
+              meas tran orise TRIG v(gclk_$tag$load) VAL=$&lo RISE=1 TD=$&tcr_from TARG v(gclk_$tag$load) VAL=$&hi RISE=1 TD=$&tcr_from
+              meas tran ofall TRIG v(gclk_$tag$load) VAL=$&hi FALL=1 TD=$&tcf_from TARG v(gclk_$tag$load) VAL=$&lo FALL=1 TD=$&tcf_from
+              meas tran gate_fall TRIG v(gate_$tag$load) VAL=$&hi FALL=1 TD=$&gate_fall_from TARG v(gate_$tag$load) VAL=$&lo FALL=1 TD=$&gate_fall_from
+
+              * levels of GCLK cycle by cycle, a failed measure leaving the worst value
+              let vhigh = 1
+              let vlow = 0
+              let cycle = 1
+              while cycle le 7
+                let rise_at = tzero + cycle*tper
+                let fall_at = rise_at + tper/2
+                let low_from = fall_at - tper + tsettle
+                let level = vsup
+                meas tran level MAX v(gclk_$tag$load) FROM=$&low_from TO=$&rise_at
+                if level/vsup gt vlow
+                  let vlow = level/vsup
+                end
+                let high_from = rise_at + tsettle
+                if (cycle le 3) | (cycle eq 7)
+                  let level = 0
+                  meas tran level MIN v(gclk_$tag$load) FROM=$&high_from TO=$&fall_at
+                  if level/vsup lt vhigh
+                    let vhigh = level/vsup
+                  end
+                else
+                  let level = vsup
+                  meas tran level MAX v(gclk_$tag$load) FROM=$&high_from TO=$&fall_at
+                  if level/vsup gt vlow
+                    let vlow = level/vsup
+                  end
+                end
+                let cycle = cycle + 1
+              end
+              let low_from = tzero + 7.5*tper + tsettle
+              let level = vsup
+              meas tran level MAX v(gclk_$tag$load) FROM=$&low_from TO=$&tend
+              if level/vsup gt vlow
+                let vlow = level/vsup
+              end
+
+              * energy
+              let qpwr = 0
+              let qdrv = 0
+              let qpwr_low = 0
+              let qdrv_low = 0
+              meas tran qpwr INTEG i(vpwr_$tag$load) FROM=$&ton TO=$&ton_end
+              meas tran qdrv INTEG i(vdrv_$tag$load) FROM=$&ton TO=$&ton_end
+              meas tran qpwr_low INTEG i(vpwr_$tag$load) FROM=$&toff TO=$&toff_end
+              meas tran qdrv_low INTEG i(vdrv_$tag$load) FROM=$&toff TO=$&toff_end
+              let qrise = 0
+              let qfall = 0
+              meas tran qrise INTEG i(vcap_$tag) FROM=$&crise_from TO=$&crise_to
+              meas tran qfall INTEG i(vcap_$tag) FROM=$&cfall_from TO=$&cfall_to
+
+              * figures
+              let epwr = -qpwr*vsup/ncyc
+              let edrv = -qdrv*vsup/ncyc
+              let energy = epwr + edrv
+              let epwr_low = -qpwr_low*vsup/ncyc
+              let edrv_low = -qdrv_low*vsup/ncyc
+              let energy_low = epwr_low + edrv_low
+              let cpin = (qfall - qrise)/(2*vsup)
+              let slew_clock = (clock_rise + clock_fall)/2
+              if (clock_rise le 0) | (clock_fall le 0)
+                let slew_clock = -1
+              end
+              let slew_gate = (gate_rise + gate_fall)/2
+              if (gate_rise le 0) | (gate_fall le 0)
+                let slew_gate = -1
+              end
+              if $side = 0
+                echo "point load=$load wclk=$wclk wnand=$wnand wn_out=$wn_out wp_out=$wp_out tcr=$&tcr tcf=$&tcf slew_clock=$&slew_clock slew_gate=$&slew_gate orise=$&orise ofall=$&ofall cpin=$&cpin vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy epwr_low=$&epwr_low edrv_low=$&edrv_low energy_low=$&energy_low"
+              else
+                echo "kit load=$load cell=sky130_fd_sc_hd__dlclkp_1 tcr=$&tcr tcf=$&tcf slew_clock=$&slew_clock slew_gate=$&slew_gate orise=$&orise ofall=$&ofall cpin=$&cpin vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy epwr_low=$&epwr_low edrv_low=$&edrv_low energy_low=$&energy_low"
+              end
             end
           end
-          let cycle = cycle + 1
         end
-        let low_from = tzero + 7.5*tper + tsettle
-        let level = vsup
-        meas tran level MAX v(gclk_dut) FROM=$&low_from TO=$&tend
-        if level/vsup gt vlow
-          let vlow = level/vsup
-        end
-
-        * energy
-        let qpwr = 0
-        let qdrv = 0
-        let qpwr_low = 0
-        let qdrv_low = 0
-        meas tran qpwr INTEG i(vpwr_dut) FROM=$&ton TO=$&ton_end
-        meas tran qdrv INTEG i(vdrv_dut) FROM=$&ton TO=$&ton_end
-        meas tran qpwr_low INTEG i(vpwr_dut) FROM=$&toff TO=$&toff_end
-        meas tran qdrv_low INTEG i(vdrv_dut) FROM=$&toff TO=$&toff_end
-
-        * figures
-        let epwr = -qpwr*vsup/ncyc
-        let edrv = -qdrv*vsup/ncyc
-        let energy = epwr + edrv
-        let epwr_low = -qpwr_low*vsup/ncyc
-        let edrv_low = -qdrv_low*vsup/ncyc
-        let energy_low = epwr_low + edrv_low
-        let slew_clock = (clock_rise + clock_fall)/2
-        if (clock_rise le 0) | (clock_fall le 0)
-          let slew_clock = -1
-        end
-        let slew_gate = (gate_rise + gate_fall)/2
-        if (gate_rise le 0) | (gate_fall le 0)
-          let slew_gate = -1
-        end
-        echo "point wclk=$wclk wnand=$wnand wn_out=$wn_out wp_out=$wp_out tcr=$&tcr tcf=$&tcf slew_clock=$&slew_clock slew_gate=$&slew_gate vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy epwr_low=$&epwr_low edrv_low=$&edrv_low energy_low=$&energy_low"
       end
     end
   end
 end
-
-* kit bench, taken from the last run
-* window edges
-let lo = 0.1*vsup
-let mid = 0.5*vsup
-let hi = 0.9*vsup
-let tcr_from = tzero + 2*tper - tsettle
-let tcf_from = tzero + 2.5*tper - tsettle
-let gate_fall_from = tgate_off - tsettle
-let gate_rise_from = tgate_on - tsettle
-let ton_end = ton + ncyc*tper
-let toff_end = toff + ncyc*tper
-
-* delays and slews
-let tcr = -1
-let tcf = -1
-let clock_rise = -1
-let clock_fall = -1
-let gate_rise = -1
-let gate_fall = -1
-meas tran tcr TRIG v(clk_kit) VAL=$&mid RISE=1 TD=$&tcr_from TARG v(gclk_kit) VAL=$&mid RISE=1 TD=$&tcr_from
-meas tran tcf TRIG v(clk_kit) VAL=$&mid FALL=1 TD=$&tcf_from TARG v(gclk_kit) VAL=$&mid FALL=1 TD=$&tcf_from
-meas tran clock_rise TRIG v(clk_kit) VAL=$&lo RISE=1 TD=$&tcr_from TARG v(clk_kit) VAL=$&hi RISE=1 TD=$&tcr_from
-meas tran clock_fall TRIG v(clk_kit) VAL=$&hi FALL=1 TD=$&tcf_from TARG v(clk_kit) VAL=$&lo FALL=1 TD=$&tcf_from
-meas tran gate_rise TRIG v(gate_kit) VAL=$&lo RISE=1 TD=$&gate_rise_from TARG v(gate_kit) VAL=$&hi RISE=1 TD=$&gate_rise_from
-meas tran gate_fall TRIG v(gate_kit) VAL=$&hi FALL=1 TD=$&gate_fall_from TARG v(gate_kit) VAL=$&lo FALL=1 TD=$&gate_fall_from
-
-* levels of GCLK cycle by cycle, a failed measure leaving the worst value
-let vhigh = 1
-let vlow = 0
-let cycle = 1
-while cycle le 7
-  let rise_at = tzero + cycle*tper
-  let fall_at = rise_at + tper/2
-  let low_from = fall_at - tper + tsettle
-  let level = vsup
-  meas tran level MAX v(gclk_kit) FROM=$&low_from TO=$&rise_at
-  if level/vsup gt vlow
-    let vlow = level/vsup
-  end
-  let high_from = rise_at + tsettle
-  if (cycle le 3) | (cycle eq 7)
-    let level = 0
-    meas tran level MIN v(gclk_kit) FROM=$&high_from TO=$&fall_at
-    if level/vsup lt vhigh
-      let vhigh = level/vsup
-    end
-  else
-    let level = vsup
-    meas tran level MAX v(gclk_kit) FROM=$&high_from TO=$&fall_at
-    if level/vsup gt vlow
-      let vlow = level/vsup
-    end
-  end
-  let cycle = cycle + 1
-end
-let low_from = tzero + 7.5*tper + tsettle
-let level = vsup
-meas tran level MAX v(gclk_kit) FROM=$&low_from TO=$&tend
-if level/vsup gt vlow
-  let vlow = level/vsup
-end
-
-* energy
-let qpwr = 0
-let qdrv = 0
-let qpwr_low = 0
-let qdrv_low = 0
-meas tran qpwr INTEG i(vpwr_kit) FROM=$&ton TO=$&ton_end
-meas tran qdrv INTEG i(vdrv_kit) FROM=$&ton TO=$&ton_end
-meas tran qpwr_low INTEG i(vpwr_kit) FROM=$&toff TO=$&toff_end
-meas tran qdrv_low INTEG i(vdrv_kit) FROM=$&toff TO=$&toff_end
-
-* figures
-let epwr = -qpwr*vsup/ncyc
-let edrv = -qdrv*vsup/ncyc
-let energy = epwr + edrv
-let epwr_low = -qpwr_low*vsup/ncyc
-let edrv_low = -qdrv_low*vsup/ncyc
-let energy_low = epwr_low + edrv_low
-let slew_clock = (clock_rise + clock_fall)/2
-if (clock_rise le 0) | (clock_fall le 0)
-  let slew_clock = -1
-end
-let slew_gate = (gate_rise + gate_fall)/2
-if (gate_rise le 0) | (gate_fall le 0)
-  let slew_gate = -1
-end
-echo "kit cell=sky130_fd_sc_hd__dlclkp_1 tcr=$&tcr tcf=$&tcf slew_clock=$&slew_clock slew_gate=$&slew_gate vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy epwr_low=$&epwr_low edrv_low=$&edrv_low energy_low=$&energy_low"
 echo "end"
 quit
 .endc

@@ -1,19 +1,24 @@
-ag12t_dlxtp_1 sizing sweep against sky130_fd_sc_hd__dlxtp_1
+ag12t_dlxtp_1 sizing sweep against the extracted sky130_fd_sc_hd__dlxtp_1
 * ---------------------------------------------------------------------------
-* dlxtp_sizing.sp  clock path and output sweep of ag12t_dlxtp_1
+* dlxtp_sizing.sp  clock path and output sweep of ag12t_dlxtp_1 at two loads
 * ---------------------------------------------------------------------------
 *
-* Definitions
+* Definitions, for each load
 *   tgr     GATE rising 50 % to Q rising 50 %, D set while opaque
 *   tgf     GATE rising 50 % to Q falling 50 %, D set while opaque
 *   tdr     D rising 50 % to Q rising 50 %, latch transparent
 *   tdf     D falling 50 % to Q falling 50 %, latch transparent
 *   slew_gate, slew_data
 *           10-90 % transition time at GATE and at D, mean of rise and fall
+*   orise   10-90 % rise time of Q after the D rise of cycle 5
+*   ofall   90-10 % fall time of Q after the D fall of cycle 3
+*   cpin    capacitance of GATE with D low, the charge that an ideal source
+*           gives on the rising edge and takes back on the falling edge of
+*           cycle 2, over twice the swing, Q loaded by cload alone
 *   vhigh   least v(Q)/vsup over the windows in which Q must be high
 *   vlow    greatest v(Q)/vsup over the windows in which Q must be low
 *   epwr    energy from the cell's VPWR per cycle over the window
-*   edrv    energy from vdrv per cycle, same window
+*   edrv    energy from the drivers' supply per cycle, same window
 *   energy  epwr + edrv
 * A measure that finds no crossing prints -1.
 *
@@ -30,6 +35,11 @@ ag12t_dlxtp_1 sizing sweep against sky130_fd_sc_hd__dlxtp_1
 * cycle 1 and spans the 8 cycles, so it begins and ends in the same state.
 * Q must sit in its band from tsettle after each edge that moves it until
 * the next such edge.
+*
+* Load 1 is cload and one receiver, load 4 is cload and four. Drivers and
+* receivers are hdx_inv_1, the kit's inv_1 extracted from its own layout,
+* on both benches. The kit benches are measured on the first point of the
+* sweep.
 
 * ---------------------------------------------------------------------------
 * Corner
@@ -59,6 +69,7 @@ ag12t_dlxtp_1 sizing sweep against sky130_fd_sc_hd__dlxtp_1
 * swept widths, and the fixed storage and feedback width
 .param wclk    = 0.42
 .param wdata   = 0.42
+.param wbuf    = 0.42
 .param wn_out  = 0.65
 .param wp_out  = 0.90
 .param wkeep   = 0.42
@@ -86,6 +97,7 @@ ag12t_dlxtp_1 sizing sweep against sky130_fd_sc_hd__dlxtp_1
 .csparam tstart  = {tstart}
 .csparam tend    = {tend}
 .csparam ncyc    = {ncyc}
+.csparam tdelay  = {tdelay}
 
 * Widths are in microns because the kit's device subcircuits expect it.
 .option scale=1e-6
@@ -97,14 +109,12 @@ ag12t_dlxtp_1 sizing sweep against sky130_fd_sc_hd__dlxtp_1
 * ---------------------------------------------------------------------------
 * Cells
 * ---------------------------------------------------------------------------
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/kitref/hdx_cells.spice
 
 * Topology of cells/ag12t_dlxtp_1/ag12t_dlxtp_1.spice with swept widths.
 * Junctions and wiring follow the drawn cell (11 sites) at its current
 * widths. The capacitors are those of build/extracted/ag12t_dlxtp_1.spice
 * from signoff extract, less the ones between two supply or bias nets.
-* The kit's schematic carries no junctions or wiring, so the DUT is judged
-* slow.
 .subckt ag12t_dlxtp_1_sweep D GATE Q VGND VNB VPB VPWR
 XMGN  GN GATE VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
@@ -130,9 +140,13 @@ XMFP1 M  GATE KP VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
 + ad={wkeep*sdm} as={wkeep*sdkp} pd={wkeep+2*sdm} ps={wkeep+2*sdkp}
 XMFP2 KP MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
 + ad={wkeep*sdkp} as={wkeep*sdext} pd={wkeep+2*sdkp} ps={2*(wkeep+sdext)}
-XMQN  Q M VGND VNB sky130_fd_pr__nfet_01v8     w={wn_out} l=0.15
+XMXN  QN MB VGND VNB sky130_fd_pr__nfet_01v8     w={wbuf} l=0.15
++ ad={wbuf*sdext} as={wbuf*sdext} pd={2*(wbuf+sdext)} ps={2*(wbuf+sdext)}
+XMXP  QN MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wbuf} l=0.15
++ ad={wbuf*sdext} as={wbuf*sdext} pd={2*(wbuf+sdext)} ps={2*(wbuf+sdext)}
+XMQN  Q QN VGND VNB sky130_fd_pr__nfet_01v8     w={wn_out} l=0.15
 + ad={wn_out*sdext} as={wn_out*sdext} pd={2*(wn_out+sdext)} ps={2*(wn_out+sdext)}
-XMQP  Q M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
+XMQP  Q QN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 + ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
 
 * wiring
@@ -188,6 +202,7 @@ CW49  GN    MB    {kwire*0.04447f}
 CW50  KN    M     {kwire*0.0059f}
 CW51  KP    MB    {kwire*0.00122f}
 CW52  M     MB    {kwire*0.12556f}
+CW53  QN    VGND  {kwire*0.3f}
 .ends
 
 * ---------------------------------------------------------------------------
@@ -195,214 +210,204 @@ CW52  M     MB    {kwire*0.12556f}
 * ---------------------------------------------------------------------------
 * Both sources are inverted by their drivers, so they carry the
 * complement of GATE and D.
-VGND     vgnd     0 0
-VGATE    gate_in  0 pulse({vsup} 0 {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
-VDATA    data_in  0 pwl(0 {vsup}
+VGND      vgnd      0 0
+VGATE     gate_in   0 pulse({vsup} 0 {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
+VDATA     data_in   0 pwl(0 {vsup}
 + {tdrise_opaque-tedge/2} {vsup} {tdrise_opaque+tedge/2} 0
 + {tdf_at-tedge/2}        0      {tdf_at+tedge/2}        {vsup}
 + {tdr_at-tedge/2}        {vsup} {tdr_at+tedge/2}        0
 + {tdfall_opaque-tedge/2} 0      {tdfall_opaque+tedge/2} {vsup})
-VRX      vrx      0 {vsup}
-VPWR_DUT vpwr_dut 0 {vsup}
-VDRV_DUT vdrv_dut 0 {vsup}
-VPWR_KIT vpwr_kit 0 {vsup}
-VDRV_KIT vdrv_kit 0 {vsup}
+VRX       vrx       0 {vsup}
+VPWR_DUT1 vpwr_dut1 0 {vsup}
+VDRV_DUT1 vdrv_dut1 0 {vsup}
+VPWR_DUT4 vpwr_dut4 0 {vsup}
+VDRV_DUT4 vdrv_dut4 0 {vsup}
+VPWR_KIT1 vpwr_kit1 0 {vsup}
+VDRV_KIT1 vdrv_kit1 0 {vsup}
+VPWR_KIT4 vpwr_kit4 0 {vsup}
+VDRV_KIT4 vdrv_kit4 0 {vsup}
+VPWR_CAP  vpwr_cap  0 {vsup}
+VCAP_DUT  gatecap_dut 0 pulse(0 {vsup} {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
+VCAP_KIT  gatecap_kit 0 pulse(0 {vsup} {tdelay} {tedge} {tedge} {tper/2-tedge} {tper})
 
 * ---------------------------------------------------------------------------
-* DUT bench
+* DUT benches
 * ---------------------------------------------------------------------------
-XGDRV_DUT gate_in vgnd vgnd vdrv_dut vdrv_dut gate_dut sky130_fd_sc_hd__inv_1
-XDDRV_DUT data_in vgnd vgnd vdrv_dut vdrv_dut d_dut    sky130_fd_sc_hd__inv_1
-XDUT      d_dut gate_dut q_dut vgnd vgnd vpwr_dut vpwr_dut ag12t_dlxtp_1_sweep
-CL_DUT    q_dut 0 {cload}
-XRX_DUT   q_dut vgnd vgnd vrx vrx z_dut sky130_fd_sc_hd__inv_1
+XGDRV_DUT1 gate_in vgnd vgnd vdrv_dut1 vdrv_dut1 gate_dut1 hdx_inv_1
+XDDRV_DUT1 data_in vgnd vgnd vdrv_dut1 vdrv_dut1 d_dut1    hdx_inv_1
+XDUT1      d_dut1 gate_dut1 q_dut1 vgnd vgnd vpwr_dut1 vpwr_dut1 ag12t_dlxtp_1_sweep
+CL_DUT1    q_dut1 0 {cload}
+XRX_DUT1   q_dut1 vgnd vgnd vrx vrx z_dut1 hdx_inv_1
+
+XGDRV_DUT4 gate_in vgnd vgnd vdrv_dut4 vdrv_dut4 gate_dut4 hdx_inv_1
+XDDRV_DUT4 data_in vgnd vgnd vdrv_dut4 vdrv_dut4 d_dut4    hdx_inv_1
+XDUT4      d_dut4 gate_dut4 q_dut4 vgnd vgnd vpwr_dut4 vpwr_dut4 ag12t_dlxtp_1_sweep
+CL_DUT4    q_dut4 0 {cload}
+XRXA_DUT4  q_dut4 vgnd vgnd vrx vrx za_dut4 hdx_inv_1
+XRXB_DUT4  q_dut4 vgnd vgnd vrx vrx zb_dut4 hdx_inv_1
+XRXC_DUT4  q_dut4 vgnd vgnd vrx vrx zc_dut4 hdx_inv_1
+XRXD_DUT4  q_dut4 vgnd vgnd vrx vrx zd_dut4 hdx_inv_1
+
+XCAP_DUT   vgnd gatecap_dut qcap_dut vgnd vgnd vpwr_cap vpwr_cap ag12t_dlxtp_1_sweep
+CL_CAP_DUT qcap_dut 0 {cload}
 
 * ---------------------------------------------------------------------------
-* Kit bench
+* Kit benches
 * ---------------------------------------------------------------------------
-XGDRV_KIT gate_in vgnd vgnd vdrv_kit vdrv_kit gate_kit sky130_fd_sc_hd__inv_1
-XDDRV_KIT data_in vgnd vgnd vdrv_kit vdrv_kit d_kit    sky130_fd_sc_hd__inv_1
-XKIT      d_kit gate_kit vgnd vgnd vpwr_kit vpwr_kit q_kit sky130_fd_sc_hd__dlxtp_1
-CL_KIT    q_kit 0 {cload}
-XRX_KIT   q_kit vgnd vgnd vrx vrx z_kit sky130_fd_sc_hd__inv_1
+* hdx_dlxtp_1 takes the kit's port order: D GATE VGND VNB VPB VPWR Q
+XGDRV_KIT1 gate_in vgnd vgnd vdrv_kit1 vdrv_kit1 gate_kit1 hdx_inv_1
+XDDRV_KIT1 data_in vgnd vgnd vdrv_kit1 vdrv_kit1 d_kit1    hdx_inv_1
+XKIT1      d_kit1 gate_kit1 vgnd vgnd vpwr_kit1 vpwr_kit1 q_kit1 hdx_dlxtp_1
+CL_KIT1    q_kit1 0 {cload}
+XRX_KIT1   q_kit1 vgnd vgnd vrx vrx z_kit1 hdx_inv_1
+
+XGDRV_KIT4 gate_in vgnd vgnd vdrv_kit4 vdrv_kit4 gate_kit4 hdx_inv_1
+XDDRV_KIT4 data_in vgnd vgnd vdrv_kit4 vdrv_kit4 d_kit4    hdx_inv_1
+XKIT4      d_kit4 gate_kit4 vgnd vgnd vpwr_kit4 vpwr_kit4 q_kit4 hdx_dlxtp_1
+CL_KIT4    q_kit4 0 {cload}
+XRXA_KIT4  q_kit4 vgnd vgnd vrx vrx za_kit4 hdx_inv_1
+XRXB_KIT4  q_kit4 vgnd vgnd vrx vrx zb_kit4 hdx_inv_1
+XRXC_KIT4  q_kit4 vgnd vgnd vrx vrx zc_kit4 hdx_inv_1
+XRXD_KIT4  q_kit4 vgnd vgnd vrx vrx zd_kit4 hdx_inv_1
+
+XCAP_KIT   vgnd gatecap_kit vgnd vgnd vpwr_cap vpwr_cap qcap_kit hdx_dlxtp_1
+CL_CAP_KIT qcap_kit 0 {cload}
 
 * ---------------------------------------------------------------------------
 * Sweep
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-set wclklist   = ( 0.42 )
-set wdatalist  = ( 0.7 0.75 0.8 0.85 0.9 0.95 1.0 )
-set wn_outlist = ( 0.42 0.5 0.55 0.6 0.65 0.7 0.75 0.84 )
-set wp_outlist = ( 0.42 )
+set wclklist   = ( 0.42 0.55 )
+set wdatalist  = ( 0.8 1.0 )
+set wbuflist   = ( 0.6 0.8 )
+set wn_outlist = ( 0.6 0.7 )
+set wp_outlist = ( 0.9 )
+let npoint = 0
 foreach wclk $wclklist
   foreach wdata $wdatalist
-    foreach wn_out $wn_outlist
-      foreach wp_out $wp_outlist
-        alterparam wclk=$wclk
-        alterparam wdata=$wdata
-        alterparam wn_out=$wn_out
-        alterparam wp_out=$wp_out
-        reset
+    foreach wbuf $wbuflist
+      foreach wn_out $wn_outlist
+        foreach wp_out $wp_outlist
+          alterparam wclk=$wclk
+          alterparam wdata=$wdata
+          alterparam wbuf=$wbuf
+          alterparam wn_out=$wn_out
+          alterparam wp_out=$wp_out
+          reset
 
-        * Steps of at most 10 ps move the delays by less than 1 % against
-        * 1 ps steps and take half the time.
-        tran 0.5p $&tend 0 10p
+          * Steps of at most 10 ps move the delays by less than 1 % against
+          * 1 ps steps and take half the time.
+          tran 0.5p $&tend 0 10p
+          let npoint = npoint + 1
+          let crise_from = tdelay + 2*tper - tper/8
+          let crise_to = tdelay + 2*tper + tper/4
+          let cfall_from = crise_from + tper/2
+          let cfall_to = crise_to + tper/2
 
-        * window edges
-        let lo = 0.1*vsup
-        let mid = 0.5*vsup
-        let hi = 0.9*vsup
-        let tgr_from = tgr_at - tsettle
-        let tdf_from = tdf_at - tsettle
-        let tdr_from = tdr_at - tsettle
-        let tgf_from = tgf_at - tsettle
-        let low1_from = tzero + tsettle
-        let high1_from = tgr_at + tsettle
-        let low2_from = tdf_at + tsettle
-        let high2_from = tdr_at + tsettle
-        let low3_from = tgf_at + tsettle
+          * window edges
+          let lo = 0.1*vsup
+          let mid = 0.5*vsup
+          let hi = 0.9*vsup
+          let tgr_from = tgr_at - tsettle
+          let tdf_from = tdf_at - tsettle
+          let tdr_from = tdr_at - tsettle
+          let tgf_from = tgf_at - tsettle
+          let low1_from = tzero + tsettle
+          let high1_from = tgr_at + tsettle
+          let low2_from = tdf_at + tsettle
+          let high2_from = tdr_at + tsettle
+          let low3_from = tgf_at + tsettle
 
-        * delays and slews
-        let tgr = -1
-        let tgf = -1
-        let tdr = -1
-        let tdf = -1
-        let gate_rise = -1
-        let gate_fall = -1
-        let data_rise = -1
-        let data_fall = -1
-        meas tran tgr TRIG v(gate_dut) VAL=$&mid RISE=1 TD=$&tgr_from TARG v(q_dut) VAL=$&mid RISE=1 TD=$&tgr_from
-        meas tran tgf TRIG v(gate_dut) VAL=$&mid RISE=1 TD=$&tgf_from TARG v(q_dut) VAL=$&mid FALL=1 TD=$&tgf_from
-        meas tran tdr TRIG v(d_dut) VAL=$&mid RISE=1 TD=$&tdr_from TARG v(q_dut) VAL=$&mid RISE=1 TD=$&tdr_from
-        meas tran tdf TRIG v(d_dut) VAL=$&mid FALL=1 TD=$&tdf_from TARG v(q_dut) VAL=$&mid FALL=1 TD=$&tdf_from
-        meas tran gate_rise TRIG v(gate_dut) VAL=$&lo RISE=1 TD=$&tgr_from TARG v(gate_dut) VAL=$&hi RISE=1 TD=$&tgr_from
-        meas tran gate_fall TRIG v(gate_dut) VAL=$&hi FALL=1 TD=$&tgr_from TARG v(gate_dut) VAL=$&lo FALL=1 TD=$&tgr_from
-        meas tran data_rise TRIG v(d_dut) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(d_dut) VAL=$&hi RISE=1 TD=$&tdr_from
-        meas tran data_fall TRIG v(d_dut) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(d_dut) VAL=$&lo FALL=1 TD=$&tdf_from
+          foreach side 0 1
+            if $side = 0
+              set tag = dut
+            else
+              set tag = kit
+            end
+            if ($side = 0) | (npoint = 1)
+              foreach load 1 4
+                * delays and slews
+                let tgr = -1
+                let tgf = -1
+                let tdr = -1
+                let tdf = -1
+                let gate_rise = -1
+                let gate_fall = -1
+                let data_rise = -1
+                let data_fall = -1
+                let orise = -1
+                let ofall = -1
+                meas tran tgr TRIG v(gate_$tag$load) VAL=$&mid RISE=1 TD=$&tgr_from TARG v(q_$tag$load) VAL=$&mid RISE=1 TD=$&tgr_from
+                meas tran tgf TRIG v(gate_$tag$load) VAL=$&mid RISE=1 TD=$&tgf_from TARG v(q_$tag$load) VAL=$&mid FALL=1 TD=$&tgf_from
+                meas tran tdr TRIG v(d_$tag$load) VAL=$&mid RISE=1 TD=$&tdr_from TARG v(q_$tag$load) VAL=$&mid RISE=1 TD=$&tdr_from
+                meas tran tdf TRIG v(d_$tag$load) VAL=$&mid FALL=1 TD=$&tdf_from TARG v(q_$tag$load) VAL=$&mid FALL=1 TD=$&tdf_from
+                meas tran gate_rise TRIG v(gate_$tag$load) VAL=$&lo RISE=1 TD=$&tgr_from TARG v(gate_$tag$load) VAL=$&hi RISE=1 TD=$&tgr_from
+                meas tran gate_fall TRIG v(gate_$tag$load) VAL=$&hi FALL=1 TD=$&tgr_from TARG v(gate_$tag$load) VAL=$&lo FALL=1 TD=$&tgr_from
+                meas tran data_rise TRIG v(d_$tag$load) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(d_$tag$load) VAL=$&hi RISE=1 TD=$&tdr_from
+                meas tran data_fall TRIG v(d_$tag$load) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(d_$tag$load) VAL=$&lo FALL=1 TD=$&tdf_from
+                meas tran orise TRIG v(q_$tag$load) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(q_$tag$load) VAL=$&hi RISE=1 TD=$&tdr_from
+                meas tran ofall TRIG v(q_$tag$load) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(q_$tag$load) VAL=$&lo FALL=1 TD=$&tdf_from
 
-        * levels of Q, a failed measure leaving the worst value
-        let low1 = vsup
-        let high1 = 0
-        let low2 = vsup
-        let high2 = 0
-        let low3 = vsup
-        meas tran low1 MAX v(q_dut) FROM=$&low1_from TO=$&tgr_at
-        meas tran high1 MIN v(q_dut) FROM=$&high1_from TO=$&tdf_at
-        meas tran low2 MAX v(q_dut) FROM=$&low2_from TO=$&tdr_at
-        meas tran high2 MIN v(q_dut) FROM=$&high2_from TO=$&tgf_at
-        meas tran low3 MAX v(q_dut) FROM=$&low3_from TO=$&tend
+                * levels of Q, a failed measure leaving the worst value
+                let low1 = vsup
+                let high1 = 0
+                let low2 = vsup
+                let high2 = 0
+                let low3 = vsup
+                meas tran low1 MAX v(q_$tag$load) FROM=$&low1_from TO=$&tgr_at
+                meas tran high1 MIN v(q_$tag$load) FROM=$&high1_from TO=$&tdf_at
+                meas tran low2 MAX v(q_$tag$load) FROM=$&low2_from TO=$&tdr_at
+                meas tran high2 MIN v(q_$tag$load) FROM=$&high2_from TO=$&tgf_at
+                meas tran low3 MAX v(q_$tag$load) FROM=$&low3_from TO=$&tend
 
-        * energy
-        let qpwr = 0
-        let qdrv = 0
-        meas tran qpwr INTEG i(vpwr_dut) FROM=$&tstart TO=$&tend
-        meas tran qdrv INTEG i(vdrv_dut) FROM=$&tstart TO=$&tend
+                * energy
+                let qpwr = 0
+                let qdrv = 0
+                meas tran qpwr INTEG i(vpwr_$tag$load) FROM=$&tstart TO=$&tend
+                meas tran qdrv INTEG i(vdrv_$tag$load) FROM=$&tstart TO=$&tend
+                let qrise = 0
+                let qfall = 0
+                meas tran qrise INTEG i(vcap_$tag) FROM=$&crise_from TO=$&crise_to
+                meas tran qfall INTEG i(vcap_$tag) FROM=$&cfall_from TO=$&cfall_to
 
-        * figures
-        let epwr = -qpwr*vsup/ncyc
-        let edrv = -qdrv*vsup/ncyc
-        let energy = epwr + edrv
-        let slew_gate = (gate_rise + gate_fall)/2
-        if (gate_rise le 0) | (gate_fall le 0)
-          let slew_gate = -1
+                * figures
+                let epwr = -qpwr*vsup/ncyc
+                let edrv = -qdrv*vsup/ncyc
+                let energy = epwr + edrv
+                let cpin = (qfall - qrise)/(2*vsup)
+                let slew_gate = (gate_rise + gate_fall)/2
+                if (gate_rise le 0) | (gate_fall le 0)
+                  let slew_gate = -1
+                end
+                let slew_data = (data_rise + data_fall)/2
+                if (data_rise le 0) | (data_fall le 0)
+                  let slew_data = -1
+                end
+                let vhigh = high1/vsup
+                if high2 lt high1
+                  let vhigh = high2/vsup
+                end
+                let vlow = low1/vsup
+                if low2/vsup gt vlow
+                  let vlow = low2/vsup
+                end
+                if low3/vsup gt vlow
+                  let vlow = low3/vsup
+                end
+                if $side = 0
+                  echo "point load=$load wclk=$wclk wdata=$wdata wbuf=$wbuf wn_out=$wn_out wp_out=$wp_out tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data orise=$&orise ofall=$&ofall cpin=$&cpin vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
+                else
+                  echo "kit load=$load cell=sky130_fd_sc_hd__dlxtp_1 tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data orise=$&orise ofall=$&ofall cpin=$&cpin vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
+                end
+              end
+            end
+          end
         end
-        let slew_data = (data_rise + data_fall)/2
-        if (data_rise le 0) | (data_fall le 0)
-          let slew_data = -1
-        end
-        let vhigh = high1/vsup
-        if high2 lt high1
-          let vhigh = high2/vsup
-        end
-        let vlow = low1/vsup
-        if low2/vsup gt vlow
-          let vlow = low2/vsup
-        end
-        if low3/vsup gt vlow
-          let vlow = low3/vsup
-        end
-        echo "point wclk=$wclk wdata=$wdata wn_out=$wn_out wp_out=$wp_out tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
       end
     end
   end
 end
-
-* kit bench, taken from the last run
-* window edges
-let lo = 0.1*vsup
-let mid = 0.5*vsup
-let hi = 0.9*vsup
-let tgr_from = tgr_at - tsettle
-let tdf_from = tdf_at - tsettle
-let tdr_from = tdr_at - tsettle
-let tgf_from = tgf_at - tsettle
-let low1_from = tzero + tsettle
-let high1_from = tgr_at + tsettle
-let low2_from = tdf_at + tsettle
-let high2_from = tdr_at + tsettle
-let low3_from = tgf_at + tsettle
-
-* delays and slews
-let tgr = -1
-let tgf = -1
-let tdr = -1
-let tdf = -1
-let gate_rise = -1
-let gate_fall = -1
-let data_rise = -1
-let data_fall = -1
-meas tran tgr TRIG v(gate_kit) VAL=$&mid RISE=1 TD=$&tgr_from TARG v(q_kit) VAL=$&mid RISE=1 TD=$&tgr_from
-meas tran tgf TRIG v(gate_kit) VAL=$&mid RISE=1 TD=$&tgf_from TARG v(q_kit) VAL=$&mid FALL=1 TD=$&tgf_from
-meas tran tdr TRIG v(d_kit) VAL=$&mid RISE=1 TD=$&tdr_from TARG v(q_kit) VAL=$&mid RISE=1 TD=$&tdr_from
-meas tran tdf TRIG v(d_kit) VAL=$&mid FALL=1 TD=$&tdf_from TARG v(q_kit) VAL=$&mid FALL=1 TD=$&tdf_from
-meas tran gate_rise TRIG v(gate_kit) VAL=$&lo RISE=1 TD=$&tgr_from TARG v(gate_kit) VAL=$&hi RISE=1 TD=$&tgr_from
-meas tran gate_fall TRIG v(gate_kit) VAL=$&hi FALL=1 TD=$&tgr_from TARG v(gate_kit) VAL=$&lo FALL=1 TD=$&tgr_from
-meas tran data_rise TRIG v(d_kit) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(d_kit) VAL=$&hi RISE=1 TD=$&tdr_from
-meas tran data_fall TRIG v(d_kit) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(d_kit) VAL=$&lo FALL=1 TD=$&tdf_from
-
-* levels of Q, a failed measure leaving the worst value
-let low1 = vsup
-let high1 = 0
-let low2 = vsup
-let high2 = 0
-let low3 = vsup
-meas tran low1 MAX v(q_kit) FROM=$&low1_from TO=$&tgr_at
-meas tran high1 MIN v(q_kit) FROM=$&high1_from TO=$&tdf_at
-meas tran low2 MAX v(q_kit) FROM=$&low2_from TO=$&tdr_at
-meas tran high2 MIN v(q_kit) FROM=$&high2_from TO=$&tgf_at
-meas tran low3 MAX v(q_kit) FROM=$&low3_from TO=$&tend
-
-* energy
-let qpwr = 0
-let qdrv = 0
-meas tran qpwr INTEG i(vpwr_kit) FROM=$&tstart TO=$&tend
-meas tran qdrv INTEG i(vdrv_kit) FROM=$&tstart TO=$&tend
-
-* figures
-let epwr = -qpwr*vsup/ncyc
-let edrv = -qdrv*vsup/ncyc
-let energy = epwr + edrv
-let slew_gate = (gate_rise + gate_fall)/2
-if (gate_rise le 0) | (gate_fall le 0)
-  let slew_gate = -1
-end
-let slew_data = (data_rise + data_fall)/2
-if (data_rise le 0) | (data_fall le 0)
-  let slew_data = -1
-end
-let vhigh = high1/vsup
-if high2 lt high1
-  let vhigh = high2/vsup
-end
-let vlow = low1/vsup
-if low2/vsup gt vlow
-  let vlow = low2/vsup
-end
-if low3/vsup gt vlow
-  let vlow = low3/vsup
-end
-echo "kit cell=sky130_fd_sc_hd__dlxtp_1 tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
 echo "end"
 quit
 .endc

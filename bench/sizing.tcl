@@ -32,22 +32,22 @@ proc write_text {path text} {
     close $channel
 }
 
-proc short_name {cell} {
-    regsub {^ag12t_} $cell {} name
-    return $name
-}
-
 # ---------------------------------------------------------------------------
 # Set-up
 # ---------------------------------------------------------------------------
 
+set mode sweep
 set cells $argv
+if {[lindex $cells 0] eq "--compare"} {
+    set mode compare
+    set cells [lrange $cells 1 end]
+}
 if {[llength $cells] == 0} {
     set cells [dict keys $sizing::cells]
 }
 foreach cell $cells {
     if {[catch {sizing::spec $cell} message]} {
-        puts stderr "usage: tclsh bench/sizing.tcl ?cell ...?"
+        puts stderr "usage: tclsh bench/sizing.tcl ?--compare? ?cell ...?"
         fail $message
     }
 }
@@ -67,29 +67,30 @@ if {![regexp {ngspice-\S+} $banner version]} {
 set env(OMP_NUM_THREADS) 1
 
 # ---------------------------------------------------------------------------
-# Runs of one cell, both corners side by side
+# Runs of one deck, both corners side by side
 # ---------------------------------------------------------------------------
 
-proc run_corners {cell deck deck_name} {
+# Every run folder gets the same .spiceinit, at both corners
+proc run_corners {deck deck_name folder} {
     global root corners
-    set short [short_name $cell]
     set deck_file [file tail $deck_name]
     set home [pwd]
     set runs {}
 
     dict for {corner setting} $corners {
-        set folder [file join $root build sizing $short $corner]
-        file mkdir $folder
+        set path [file join $root $folder $corner]
+        file mkdir $path
         set text [sizing::corner_deck $deck $deck_name \
             [dict get $setting lib] [dict get $setting vsup] [dict get $setting temp]]
-        write_text [file join $folder $deck_file] $text\n
-        write_text [file join $folder .spiceinit] \
+        set text [sizing::root_includes $text $deck_name $root]
+        write_text [file join $path $deck_file] $text\n
+        write_text [file join $path .spiceinit] \
             "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-        file delete [file join $folder stdout.txt] [file join $folder stderr.txt]
+        file delete [file join $path stdout.txt] [file join $path stderr.txt]
 
         # The child takes the working folder at start, which is where ngspice
         # looks for .spiceinit.
-        cd $folder
+        cd $path
         set channel [open "|ngspice -b $deck_file >stdout.txt 2>stderr.txt" w]
         cd $home
         dict set runs $corner $channel
@@ -100,13 +101,13 @@ proc run_corners {cell deck deck_name} {
         if {![catch {close $channel} message]} {
             continue
         }
-        set name build/sizing/$short/$corner/stderr.txt
+        set name $folder/$corner/stderr.txt
         set errors ""
         catch {set errors [read_text [file join $root $name]]}
         if {[catch {sizing::check_errors $errors $name} located]} {
             lappend problems $located
         } else {
-            lappend problems "build/sizing/$short/$corner: ngspice failed: $message"
+            lappend problems "$folder/$corner: ngspice failed: $message"
         }
     }
     if {[llength $problems] > 0} {
@@ -114,14 +115,30 @@ proc run_corners {cell deck deck_name} {
     }
 }
 
+# Results of both corners, by corner, with the count of failed measures
+proc parse_corners {cell folder grid} {
+    global root corners
+    set results {}
+    foreach corner [dict keys $corners] {
+        set errors [read_text [file join $root $folder $corner stderr.txt]]
+        set failed [sizing::check_errors $errors $folder/$corner/stderr.txt]
+        if {$failed > 0} {
+            puts "$corner: $failed measures found no crossing"
+        }
+        set output [read_text [file join $root $folder $corner stdout.txt]]
+        dict set results $corner [sizing::parse_output $output $folder/$corner/stdout.txt $grid $cell]
+    }
+    return $results
+}
+
 # ---------------------------------------------------------------------------
 # Summary lines
 # ---------------------------------------------------------------------------
 
 proc summary {label record kit cell} {
-    set delays [dict get [sizing::spec $cell] delays]
+    set spec [sizing::spec $cell]
     set text [format "  %-26s" $label]
-    foreach key $delays {
+    foreach key [concat [dict get $spec delays] [dict get $spec outputs]] {
         append text [format " %s %7.2f ps" $key [expr {[dict get $record $key] * 1e12}]]
     }
     append text [format "  worst ratio %5.3f  energy %7.3f fJ  ok %s" \
@@ -133,6 +150,10 @@ proc summary {label record kit cell} {
     return $text
 }
 
+proc stamp {} {
+    clock format [clock seconds] -gmt 1 -format "%Y-%m-%d %H:%M:%S UTC"
+}
+
 # ---------------------------------------------------------------------------
 # Sweep of one cell
 # ---------------------------------------------------------------------------
@@ -142,7 +163,7 @@ proc sweep {cell} {
     set spec [sizing::spec $cell]
     set deck_name [dict get $spec deck]
     set table_name [dict get $spec table]
-    set short [short_name $cell]
+    set short [sizing::short_name $cell]
 
     set deck [read_text [file join $root $deck_name]]
     set grid [sizing::grid_of_deck $deck $deck_name $cell]
@@ -151,26 +172,15 @@ proc sweep {cell} {
     sizing::check_topology $deck $deck_name $schematic $schematic_name $cell
 
     set start [clock milliseconds]
-    run_corners $cell $deck $deck_name
+    run_corners $deck $deck_name build/sizing/$short
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
-    # Parsing
-    set results {}
-    set measure_errors {}
-    foreach corner [dict keys $corners] {
-        set folder build/sizing/$short/$corner
-        set errors [read_text [file join $root $folder stderr.txt]]
-        dict set measure_errors $corner [sizing::check_errors $errors $folder/stderr.txt]
-        set output [read_text [file join $root $folder stdout.txt]]
-        dict set results $corner [sizing::parse_output $output $folder/stdout.txt $grid $cell]
-    }
+    set results [parse_corners $cell build/sizing/$short $grid]
     set tt_run [dict get $results tt_025C_1v80]
     set ss_run [dict get $results ss_100C_1v60]
     set chosen [sizing::pick $tt_run $ss_run]
 
     # Sweep table
-    set date [clock format [clock seconds] -gmt 1 -format "%Y-%m-%d %H:%M:%S UTC"]
-    set lines [list "# generated by bench/sizing.tcl from $deck_name, $version, $date"]
+    set lines [list "# generated by bench/sizing.tcl from $deck_name, $version, [stamp]"]
     foreach row [sizing::table_rows $tt_run $ss_run $chosen] {
         lappend lines [csv::join $row]
     }
@@ -185,10 +195,12 @@ proc sweep {cell} {
     puts "$cell chosen [join $named { }]"
     foreach corner [dict keys $corners] {
         set run [dict get $results $corner]
-        set kit [dict get $run kit]
-        puts $corner
-        puts [summary $cell [dict get $run points $chosen] $kit $cell]
-        puts [summary [dict get $kit cell] $kit $kit $cell]
+        foreach load [sizing::loads $cell] {
+            set kit [dict get $run kit $load]
+            puts "$corner, load $load"
+            puts [summary $cell [dict get $run points $chosen $load] $kit $cell]
+            puts [summary [dict get $kit cell] $kit $kit $cell]
+        }
     }
     set eligible 0
     dict for {key tt} [dict get $tt_run points] {
@@ -196,13 +208,89 @@ proc sweep {cell} {
             [dict get $tt_run kit] [dict get $ss_run kit] $cell]
     }
     puts "points [dict size [dict get $tt_run points]], eligible $eligible"
-    dict for {corner count} $measure_errors {
-        if {$count > 0} {
-            puts "$corner: $count measures found no crossing"
-        }
-    }
     puts "wrote $table_name"
     puts "$version, $cell sweep took [format %.1f $seconds] s"
+}
+
+# ---------------------------------------------------------------------------
+# Comparison of one drawn cell
+# ---------------------------------------------------------------------------
+
+# The sweep deck cut to the chosen point, and the committed comparison
+# deck with the extracted cell, both against the extracted kit cell
+proc compare {cell} {
+    global root corners version
+    set spec [sizing::spec $cell]
+    set deck_name [dict get $spec deck]
+    set table_name [dict get $spec table]
+    set short [sizing::short_name $cell]
+    set compare_name [regsub {_sizing\.sp$} $deck_name {_compare.sp}]
+
+    set deck [read_text [file join $root $deck_name]]
+    set table [read_text [file join $root $table_name]]
+    set schematic_name cells/$cell/$cell.spice
+    set schematic [read_text [file join $root $schematic_name]]
+    set chosen [sizing::chosen_of_table $table $table_name $cell]
+    sizing::check_topology $deck $deck_name $schematic $schematic_name $cell
+    sizing::check_widths $deck $deck_name $schematic $schematic_name $cell $chosen
+
+    # The committed deck must be the generator's output
+    set expected [sizing::compare_deck $deck $deck_name $cell $chosen $table_name]
+    if {[read_text [file join $root $compare_name]] ne $expected} {
+        error "$compare_name is stale, run tclsh bench/compare.tcl $cell"
+    }
+
+    set grid {}
+    set schematic_deck $deck
+    foreach {axis width} $chosen {
+        lappend grid [list $width]
+        regsub "(?n)^(\\s*set\\s+${axis}list\\s*=\\s*)\\(.*\\)\\s*$" $schematic_deck \
+            "\\1( $width )" schematic_deck
+    }
+
+    set start [clock milliseconds]
+    run_corners $schematic_deck $deck_name build/compare/$short/schematic
+    run_corners $expected $compare_name build/compare/$short/extracted
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set runs [dict create \
+        schematic [parse_corners $cell build/compare/$short/schematic $grid] \
+        extracted [parse_corners $cell build/compare/$short/extracted $grid]]
+
+    # One row a netlist, corner and load
+    set names [sizing::field_names $cell]
+    set lines [list "# generated by bench/sizing.tcl --compare from $compare_name and $deck_name,\
+        $version, [stamp]"]
+    lappend lines [csv::join [concat netlist corner load $names]]
+    foreach corner [dict keys $corners] {
+        foreach load [sizing::loads $cell] {
+            set kit [dict get $runs extracted $corner kit $load]
+            foreach netlist {schematic extracted} {
+                set run [dict get $runs $netlist $corner]
+                set record [lindex [dict values [dict get $run points]] 0]
+                lappend lines [csv::join [concat [list $netlist $corner $load] \
+                    [sizing::corner_fields [dict get $record $load] $kit $cell]]]
+            }
+            lappend lines [csv::join [concat [list [dict get $kit cell] $corner $load] \
+                [sizing::corner_fields $kit $kit $cell]]]
+        }
+    }
+    set out [regsub {\.csv$} $table_name {_extracted.csv}]
+    write_text [file join $root $out] [join $lines \n]\n
+
+    puts "$cell as drawn, [join $chosen { }]"
+    foreach corner [dict keys $corners] {
+        foreach load [sizing::loads $cell] {
+            set kit [dict get $runs extracted $corner kit $load]
+            puts "$corner, load $load"
+            foreach netlist {schematic extracted} {
+                set record [lindex [dict values [dict get $runs $netlist $corner points]] 0]
+                puts [summary "$cell $netlist" [dict get $record $load] $kit $cell]
+            }
+            puts [summary [dict get $kit cell] $kit $kit $cell]
+        }
+    }
+    puts "wrote $out"
+    puts "$version, $cell comparison took [format %.1f $seconds] s"
 }
 
 # ---------------------------------------------------------------------------
@@ -211,7 +299,7 @@ proc sweep {cell} {
 
 set failed 0
 foreach cell $cells {
-    if {[catch {sweep $cell} message]} {
+    if {[catch {$mode $cell} message]} {
         puts stderr "sizing: $cell: $message"
         set failed 1
     }

@@ -14,18 +14,23 @@ namespace eval ::sizing {
     variable low_most   0.1
 
     # Each cell names its deck, its swept widths with the number of devices
-    # at each, and the fields of its output lines in printed order. A deck
-    # that prints ok judges its points itself; otherwise vhigh and vlow
-    # are judged here.
+    # at each, its loads (receivers beside cload) and the fields of its
+    # output lines in printed order. Delays and output slews are bounded,
+    # input slews are only reported. A deck that prints ok judges its points
+    # itself; otherwise vhigh and vlow are judged here. The energy of the
+    # first load picks the point. The pin capacitance of the clock or input
+    # pin is reported beside the kit's.
     variable cells {
         ag12t_inv_1 {
             deck     bench/inv_sizing.sp
             table    doc/sizing_inv_1.csv
             kit      sky130_fd_sc_hd__inv_1
             axes     {wn 1 wp 1}
+            loads    {1 4}
             delays   {tpr tpf}
-            mean     1
             slews    {slew}
+            outputs  {orise ofall}
+            pins     {cpin}
             levels   {}
             energies {epwr edrv energy}
             currents {idn idp}
@@ -35,10 +40,12 @@ namespace eval ::sizing {
             deck     bench/dlxtp_sizing.sp
             table    doc/sizing_dlxtp_1.csv
             kit      sky130_fd_sc_hd__dlxtp_1
-            axes     {wclk 4 wdata 2 wn_out 1 wp_out 1}
+            axes     {wclk 4 wdata 2 wbuf 2 wn_out 1 wp_out 1}
+            loads    {1 4}
             delays   {tgr tgf tdr tdf}
-            mean     0
             slews    {slew_gate slew_data}
+            outputs  {orise ofall}
+            pins     {cpin}
             levels   {vhigh vlow}
             energies {epwr edrv energy}
             currents {}
@@ -49,9 +56,11 @@ namespace eval ::sizing {
             table    doc/sizing_dlclkp_1.csv
             kit      sky130_fd_sc_hd__dlclkp_1
             axes     {wclk 4 wnand 4 wn_out 1 wp_out 1}
+            loads    {1 4}
             delays   {tcr tcf}
-            mean     0
             slews    {slew_clock slew_gate}
+            outputs  {orise ofall}
+            pins     {cpin}
             levels   {vhigh vlow}
             energies {epwr edrv energy epwr_low edrv_low energy_low}
             currents {}
@@ -72,10 +81,16 @@ proc ::sizing::axes {cell} {
     dict keys [dict get [spec $cell] axes]
 }
 
+proc ::sizing::loads {cell} {
+    dict get [spec $cell] loads
+}
+
+# Fields of a point line and of a kit line, after the load
 proc ::sizing::point_keys {cell} {
     set spec [spec $cell]
     set keys [concat [axes $cell] [dict get $spec delays] [dict get $spec slews] \
-        [dict get $spec levels] [dict get $spec energies] [dict get $spec currents]]
+        [dict get $spec outputs] [dict get $spec pins] [dict get $spec levels] \
+        [dict get $spec energies] [dict get $spec currents]]
     if {[dict get $spec deck_ok]} {
         lappend keys ok
     }
@@ -85,7 +100,8 @@ proc ::sizing::point_keys {cell} {
 proc ::sizing::kit_keys {cell} {
     set spec [spec $cell]
     set keys [concat cell [dict get $spec delays] [dict get $spec slews] \
-        [dict get $spec levels] [dict get $spec energies]]
+        [dict get $spec outputs] [dict get $spec pins] [dict get $spec levels] \
+        [dict get $spec energies]]
     if {[dict get $spec deck_ok]} {
         lappend keys ok
     }
@@ -256,6 +272,30 @@ proc ::sizing::check_topology {deck deck_source schematic schematic_source cell}
     return [dict size $drawn_devices]
 }
 
+
+# Includes under build/ are taken from the project root, because each run
+# starts in a folder of its own.
+proc ::sizing::root_includes {text source root} {
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(build/\S+)\s*$} $line -> path]} {
+            set path [file join $root $path]
+            if {![file isfile $path]} {
+                error "$source: $path is missing, run tclsh bench/kit_ref.tcl\
+                    and signoff extract first"
+            }
+            set line ".include $path"
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found == 0} {
+        error "$source: no .include of a built netlist"
+    }
+    return [join $lines \n]
+}
+
 # ---------------------------------------------------------------------------
 # Output parsing
 # ---------------------------------------------------------------------------
@@ -298,7 +338,7 @@ proc ::sizing::capture_ok {record {cell ag12t_inv_1}} {
     if {[dict get $record vhigh] < $high_least || [dict get $record vlow] > $low_most} {
         return 0
     }
-    foreach key [dict get $spec delays] {
+    foreach key [concat [dict get $spec delays] [dict get $spec outputs]] {
         if {[dict get $record $key] <= 0} {
             return 0
         }
@@ -317,10 +357,15 @@ proc ::sizing::check_record {record source number line {cell ag12t_inv_1}} {
             error "$source:$number: $key is not positive: $line"
         }
     }
+    foreach key [dict get $spec pins] {
+        if {[dict get $record $key] <= 0} {
+            error "$source:$number: $key is not positive: $line"
+        }
+    }
 
     # A measure that found no crossing prints -1, which only a failed
     # point may carry.
-    foreach key [concat [dict get $spec delays] [dict get $spec slews]] {
+    foreach key [concat [dict get $spec delays] [dict get $spec slews] [dict get $spec outputs]] {
         set value [dict get $record $key]
         if {$value > 0} {
             continue
@@ -334,6 +379,20 @@ proc ::sizing::check_record {record source number line {cell ag12t_inv_1}} {
     }
 }
 
+# The load comes first on every line, as load=N
+proc ::sizing::line_load {tokens cell source number line} {
+    set token [lindex $tokens 1]
+    if {![regexp {^load=(\d+)$} $token -> load]} {
+        error "$source:$number: garbled line, '$token' where load= expected: $line"
+    }
+    set load [expr {$load}]
+    if {$load ni [loads $cell]} {
+        error "$source:$number: load $load is not one of [join [loads $cell] {, }]: $line"
+    }
+    return $load
+}
+
+# A run holds, for each point and for the kit, one record a load
 proc ::sizing::parse_output {text source grid {cell ag12t_inv_1}} {
     set spec [spec $cell]
     set point_keys [point_keys $cell]
@@ -353,13 +412,15 @@ proc ::sizing::parse_output {text source grid {cell ag12t_inv_1}} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        set first [lindex [regexp -inline {^\S+} $line] 0]
+        set tokens [regexp -all -inline {\S+} $line]
+        set first [lindex $tokens 0]
         switch -- $first {
             point {
                 if {$ended} {
                     error "$source:$number: point after the end line"
                 }
-                set record [parse_fields $line $point_keys $source $number]
+                set load [line_load $tokens $cell $source $number $line]
+                set record [parse_fields [join [lreplace $tokens 1 1]] $point_keys $source $number]
                 if {![dict get $spec deck_ok]} {
                     dict set record ok [capture_ok $record $cell]
                 }
@@ -369,30 +430,32 @@ proc ::sizing::parse_output {text source grid {cell ag12t_inv_1}} {
                     lappend values [dict get $record $axis]
                 }
                 set key [point_key $values]
-                if {[dict exists $points $key]} {
-                    error "$source:$number: point $key printed twice"
+                if {[dict exists $points $key $load]} {
+                    error "$source:$number: point $key printed twice at load $load"
                 }
-                dict set points $key $record
+                dict set points $key $load $record
             }
             kit {
-                if {$kit ne ""} {
-                    error "$source:$number: second kit line"
+                set load [line_load $tokens $cell $source $number $line]
+                if {[dict exists $kit $load]} {
+                    error "$source:$number: second kit line at load $load"
                 }
-                set kit [parse_fields $line $kit_keys $source $number]
-                if {[dict get $kit cell] ne [dict get $spec kit]} {
-                    error "$source:$number: kit line names [dict get $kit cell],\
+                set record [parse_fields [join [lreplace $tokens 1 1]] $kit_keys $source $number]
+                if {[dict get $record cell] ne [dict get $spec kit]} {
+                    error "$source:$number: kit line names [dict get $record cell],\
                         [dict get $spec kit] expected"
                 }
                 if {![dict get $spec deck_ok]} {
-                    dict set kit ok [capture_ok $kit $cell]
+                    dict set record ok [capture_ok $record $cell]
                 }
-                check_record $kit $source $number $line $cell
+                check_record $record $source $number $line $cell
 
-                # Every ratio divides by the kit's delays, so a kit cell
+                # Every ratio divides by the kit's figures, so a kit cell
                 # that fails leaves nothing to judge by.
-                if {[dict get $kit ok] != 1} {
+                if {[dict get $record ok] != 1} {
                     error "$source:$number: the kit cell fails its own checks: $line"
                 }
+                dict set kit $load $record
             }
             end {
                 if {[string trim $line] ne "end"} {
@@ -407,8 +470,10 @@ proc ::sizing::parse_output {text source grid {cell ag12t_inv_1}} {
     if {!$ended} {
         error "$source: no end line, the run stopped early"
     }
-    if {$kit eq ""} {
-        error "$source: no kit line"
+    foreach load [loads $cell] {
+        if {![dict exists $kit $load]} {
+            error "$source: no kit line at load $load"
+        }
     }
     set keys {{}}
     foreach widths $grid {
@@ -421,13 +486,16 @@ proc ::sizing::parse_output {text source grid {cell ag12t_inv_1}} {
         set keys $longer
     }
     foreach values $keys {
-        if {![dict exists $points [point_key $values]]} {
-            set named {}
-            foreach axis $axes value $values {
-                lappend named $axis=$value
+        set key [point_key $values]
+        foreach load [loads $cell] {
+            if {![dict exists $points $key $load]} {
+                set named {}
+                foreach axis $axes value $values {
+                    lappend named $axis=$value
+                }
+                error "$source: point [join $named { }] missing at load $load,\
+                    [dict size $points] of [llength $keys] printed"
             }
-            error "$source: point [join $named { }] missing,\
-                [dict size $points] of [llength $keys] printed"
         }
     }
     if {[dict size $points] != [llength $keys]} {
@@ -457,18 +525,25 @@ proc ::sizing::check_errors {text source} {
 # Judging and picking
 # ---------------------------------------------------------------------------
 
+# Ratios to the kit of each delay, of each output slew, and of the mean
+# of each group (tp for the delays, to for the slews)
 proc ::sizing::ratios {record kit {cell ag12t_inv_1}} {
     set spec [spec $cell]
     set result {}
-    set sum 0.0
-    set kit_sum 0.0
-    foreach key [dict get $spec delays] {
-        dict set result $key [expr {double([dict get $record $key]) / [dict get $kit $key]}]
-        set sum [expr {$sum + [dict get $record $key]}]
-        set kit_sum [expr {$kit_sum + [dict get $kit $key]}]
-    }
-    if {[dict get $spec mean]} {
-        dict set result tp [expr {$sum / $kit_sum}]
+    foreach {group mean} {delays tp outputs to} {
+        set sum 0.0
+        set kit_sum 0.0
+        foreach key [dict get $spec $group] {
+            set value [dict get $record $key]
+            set reference [dict get $kit $key]
+            if {$reference <= 0} {
+                error "the kit's $key is $reference"
+            }
+            dict set result $key [expr {double($value) / $reference}]
+            set sum [expr {$sum + $value}]
+            set kit_sum [expr {$kit_sum + $reference}]
+        }
+        dict set result $mean [expr {$sum / $kit_sum}]
     }
     return $result
 }
@@ -492,10 +567,34 @@ proc ::sizing::meets_bound {record kit {cell ag12t_inv_1}} {
     return [expr {[worst_ratio $record $kit $cell] <= $bound * (1.0 + $slack)}]
 }
 
-# The delay bound holds at both corners, and ss must also work
+# A point takes its records by load. It must work and meet the bound at
+# both corners and at every load.
 proc ::sizing::eligible {tt ss tt_kit ss_kit {cell ag12t_inv_1}} {
-    expr {[dict get $ss ok] == 1
-        && [meets_bound $tt $tt_kit $cell] && [meets_bound $ss $ss_kit $cell]}
+    foreach load [loads $cell] {
+        foreach record [list [dict get $tt $load] [dict get $ss $load]] \
+                kit [list [dict get $tt_kit $load] [dict get $ss_kit $load]] {
+            if {![meets_bound $record $kit $cell]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Worst ratio of a point over its loads at one corner, blank if it fails
+proc ::sizing::point_worst {point kit cell} {
+    set worst 0.0
+    foreach load [loads $cell] {
+        set record [dict get $point $load]
+        if {[dict get $record ok] != 1} {
+            return ""
+        }
+        set ratio [worst_ratio $record [dict get $kit $load] $cell]
+        if {$ratio > $worst} {
+            set worst $ratio
+        }
+    }
+    return $worst
 }
 
 proc ::sizing::total_width {key cell} {
@@ -518,10 +617,11 @@ proc ::sizing::narrower {key other cell} {
 }
 
 proc ::sizing::pick {tt_run ss_run} {
-    set cell ag12t_inv_1
-    if {[dict exists $tt_run cell]} {
-        set cell [dict get $tt_run cell]
+    set cell [dict get $tt_run cell]
+    if {[dict get $ss_run cell] ne $cell} {
+        error "the tt run is of $cell, the ss run of [dict get $ss_run cell]"
     }
+    set first [lindex [loads $cell] 0]
     set tt_kit [dict get $tt_run kit]
     set ss_kit [dict get $ss_run kit]
     set ss_points [dict get $ss_run points]
@@ -539,9 +639,8 @@ proc ::sizing::pick {tt_run ss_run} {
             continue
         }
 
-        set best [dict get $tt_run points $chosen]
-        set energy [dict get $tt energy]
-        set best_energy [dict get $best energy]
+        set energy [dict get $tt $first energy]
+        set best_energy [dict get $tt_run points $chosen $first energy]
         if {$energy < $best_energy
                 || ($energy == $best_energy && [narrower $key $chosen $cell])} {
             set chosen $key
@@ -549,7 +648,7 @@ proc ::sizing::pick {tt_run ss_run} {
     }
 
     if {$chosen eq ""} {
-        error "no point works at ss and meets the bound at both corners"
+        error "no point works and meets the bound at both corners and every load"
     }
     return $chosen
 }
@@ -571,12 +670,16 @@ proc ::sizing::field_names {cell} {
     foreach key [dict get $spec delays] {
         lappend names ${key}_ps
     }
-    if {[dict get $spec mean]} {
-        lappend names tp_ps
+    lappend names tp_ps
+    foreach key [dict get $spec outputs] {
+        lappend names ${key}_ps
     }
     lappend names ratio
     foreach key [dict get $spec slews] {
         lappend names ${key}_ps
+    }
+    foreach key [dict get $spec pins] {
+        lappend names ${key}_fF
     }
     foreach key [dict get $spec levels] {
         lappend names $key
@@ -595,24 +698,23 @@ proc ::sizing::corner_fields {record kit {cell ag12t_inv_1}} {
     set delays [dict get $spec delays]
 
     set fields {}
+    set sum 0.0
     foreach key $delays {
-        lappend fields [picoseconds [dict get $record $key]]
-    }
-    if {[dict get $spec mean]} {
-        set mean ""
-        set sum 0.0
-        foreach key $delays {
-            set value [dict get $record $key]
-            if {$value <= 0} {
-                set sum ""
-                break
-            }
+        set value [dict get $record $key]
+        lappend fields [picoseconds $value]
+        if {$value <= 0 || $sum eq ""} {
+            set sum ""
+        } else {
             set sum [expr {$sum + $value}]
         }
-        if {$sum ne ""} {
-            set mean [picoseconds [expr {$sum / [llength $delays]}]]
-        }
-        lappend fields $mean
+    }
+    if {$sum eq ""} {
+        lappend fields ""
+    } else {
+        lappend fields [picoseconds [expr {$sum / [llength $delays]}]]
+    }
+    foreach key [dict get $spec outputs] {
+        lappend fields [picoseconds [dict get $record $key]]
     }
     if {[dict get $record ok] == 1} {
         lappend fields [format %.3f [worst_ratio $record $kit $cell]]
@@ -621,6 +723,9 @@ proc ::sizing::corner_fields {record kit {cell ag12t_inv_1}} {
     }
     foreach key [dict get $spec slews] {
         lappend fields [picoseconds [dict get $record $key]]
+    }
+    foreach key [dict get $spec pins] {
+        lappend fields [format %.3f [expr {[dict get $record $key] * 1e15}]]
     }
     foreach key [dict get $spec levels] {
         lappend fields [format %.3f [dict get $record $key]]
@@ -639,17 +744,16 @@ proc ::sizing::corner_fields {record kit {cell ag12t_inv_1}} {
     return $fields
 }
 
+# One row a point and load, the kit's rows first
 proc ::sizing::table_rows {tt_run ss_run chosen} {
-    set cell ag12t_inv_1
-    if {[dict exists $tt_run cell]} {
-        set cell [dict get $tt_run cell]
-    }
+    set cell [dict get $tt_run cell]
     set axes [axes $cell]
 
     set header cell
     foreach axis $axes {
         lappend header ${axis}_um
     }
+    lappend header load
     foreach corner {tt ss} {
         foreach name [field_names $cell] {
             lappend header ${corner}_$name
@@ -661,8 +765,12 @@ proc ::sizing::table_rows {tt_run ss_run chosen} {
     set tt_kit [dict get $tt_run kit]
     set ss_kit [dict get $ss_run kit]
     set blanks [lrepeat [llength $axes] ""]
-    lappend rows [concat [list [dict get $tt_kit cell]] $blanks \
-        [corner_fields $tt_kit $tt_kit $cell] [corner_fields $ss_kit $ss_kit $cell] [list "" ""]]
+    foreach load [loads $cell] {
+        set tt [dict get $tt_kit $load]
+        set ss [dict get $ss_kit $load]
+        lappend rows [concat [list [dict get $tt cell]] $blanks [list $load] \
+            [corner_fields $tt $tt $cell] [corner_fields $ss $ss $cell] [list "" ""]]
+    }
 
     dict for {key tt} [dict get $tt_run points] {
         set ss [dict get $ss_run points $key]
@@ -670,9 +778,213 @@ proc ::sizing::table_rows {tt_run ss_run chosen} {
         foreach width [split $key /] {
             lappend widths [format %.2f $width]
         }
-        lappend rows [concat [list $cell] $widths \
-            [corner_fields $tt $tt_kit $cell] [corner_fields $ss $ss_kit $cell] \
-            [list [eligible $tt $ss $tt_kit $ss_kit $cell] [expr {$key eq $chosen}]]]
+        set eligible [eligible $tt $ss $tt_kit $ss_kit $cell]
+        foreach load [loads $cell] {
+            lappend rows [concat [list $cell] $widths [list $load] \
+                [corner_fields [dict get $tt $load] [dict get $tt_kit $load] $cell] \
+                [corner_fields [dict get $ss $load] [dict get $ss_kit $load] $cell] \
+                [list $eligible [expr {$key eq $chosen}]]]
+        }
     }
     return $rows
+}
+
+# ---------------------------------------------------------------------------
+# Comparison decks
+# ---------------------------------------------------------------------------
+
+proc ::sizing::short_name {cell} {
+    regsub {^ag12t_} $cell {} name
+    return $name
+}
+
+# The chosen widths of a sweep table, as printed there, by axis
+proc ::sizing::chosen_of_table {text source cell} {
+    package require csv
+    set header ""
+    set chosen ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [csv::split $line]
+        if {$header eq ""} {
+            set header $fields
+            set columns {}
+            foreach axis [axes $cell] {
+                set column [lsearch -exact $header ${axis}_um]
+                if {$column < 0} {
+                    error "$source: no column ${axis}_um"
+                }
+                lappend columns $column
+            }
+            set mark [lsearch -exact $header chosen]
+            if {$mark < 0} {
+                error "$source: no column chosen"
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$source:$number: [llength $fields] fields, [llength $header] expected"
+        }
+        if {[lindex $fields $mark] ne "1"} {
+            continue
+        }
+        set widths {}
+        foreach axis [axes $cell] column $columns {
+            lappend widths $axis [lindex $fields $column]
+        }
+        if {$chosen ne "" && $chosen ne $widths} {
+            error "$source:$number: a second chosen point"
+        }
+        set chosen $widths
+    }
+    if {$header eq ""} {
+        error "$source: no header"
+    }
+    if {$chosen eq ""} {
+        error "$source: no chosen point"
+    }
+    return $chosen
+}
+
+# Numeric .param values of a deck, by name
+proc ::sizing::deck_params {text} {
+    set params {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set params $name $value
+        }
+    }
+    return $params
+}
+
+# Device widths of one subcircuit, each a number or a {name} of params
+proc ::sizing::device_widths {text subckt source params} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set inside 0
+    set widths {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $subckt]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            break
+        }
+        if {![string match x* $first]} {
+            continue
+        }
+        if {![regexp {\sw=(\S+)} $line -> value]} {
+            error "$source: [lindex $words 0] of $subckt has no w="
+        }
+        if {[regexp {^\{(\w+)\}$} $value -> name]} {
+            if {![dict exists $params $name]} {
+                error "$source: [lindex $words 0] of $subckt takes w from $name, which has no value"
+            }
+            set value [dict get $params $name]
+        }
+        if {![string is double -strict $value]} {
+            error "$source: [lindex $words 0] of $subckt has w=$value"
+        }
+        dict set widths [string toupper [lindex $words 0]] [format %.4f $value]
+    }
+    return $widths
+}
+
+# The schematic must be drawn at the chosen point of the sweep
+proc ::sizing::check_widths {deck deck_source schematic schematic_source cell chosen} {
+    set params [dict merge [deck_params $deck] $chosen]
+    set swept [device_widths $deck ${cell}_sweep $deck_source $params]
+    set drawn [device_widths $schematic $cell $schematic_source {}]
+    if {[dict size $drawn] == 0} {
+        error "$schematic_source: no devices in $cell"
+    }
+    set differences {}
+    foreach name [lsort [dict keys $drawn]] {
+        if {![dict exists $swept $name]} {
+            lappend differences "$name missing from the sweep"
+        } elseif {[dict get $swept $name] != [dict get $drawn $name]} {
+            lappend differences "$name is [dict get $drawn $name] um,\
+                [dict get $swept $name] um at the chosen point"
+        }
+    }
+    if {[llength $differences] > 0} {
+        error "$schematic_source differs from the chosen point of $deck_source:\
+            [join $differences {; }]"
+    }
+    return [dict size $drawn]
+}
+
+# The sweep deck with the extracted cell in place of the swept subcircuit,
+# and its grid cut to the chosen point
+proc ::sizing::compare_deck {deck deck_source cell chosen table_source} {
+    set kit [dict get [spec $cell] kit]
+    set short [short_name $cell]
+    set lines [split $deck \n]
+
+    # Swept subcircuit and the comment block above it
+    set start [lsearch -regexp $lines "^\\.subckt\\s+${cell}_sweep\\s"]
+    if {$start < 0} {
+        error "$deck_source: no subcircuit ${cell}_sweep"
+    }
+    set end [lsearch -start $start -regexp $lines {^\.ends}]
+    if {$end < 0} {
+        error "$deck_source: subcircuit ${cell}_sweep has no .ends"
+    }
+    set header [lindex $lines $start]
+    set first $start
+    while {$first > 0 && [string match {\**} [lindex $lines [expr {$first - 1}]]]} {
+        incr first -1
+    }
+    set body [list \
+        "* The netlist that signoff extract writes for the drawn cell stands in the" \
+        "* place of the swept subcircuit, so that benches and measures stay those of" \
+        "* the sweep." \
+        $header \
+        "X[string toupper $short] [lrange [regexp -all -inline {\S+} $header] 2 end] $cell" \
+        ".ends"]
+    set lines [lreplace $lines $first $end {*}$body]
+
+    # Title, banner and include
+    if {[lindex $lines 1] ne "* [string repeat - 75]" || [lindex $lines 3] ne [lindex $lines 1]} {
+        error "$deck_source: no ruled banner under the title line"
+    }
+    set name [file tail [regsub {_sizing\.sp$} $deck_source {_compare.sp}]]
+    lset lines 0 "$cell as extracted against the extracted $kit"
+    lset lines 2 "* $name  extracted $short in the sizing benches"
+    set lines [linsert $lines 4 "*" \
+        "* Generated by bench/compare.tcl from $deck_source and the chosen point" \
+        "* of $table_source. Edit those, never this file."]
+    set include [lsearch -exact $lines ".include build/kitref/hdx_cells.spice"]
+    if {$include < 0} {
+        error "$deck_source: no .include of the extracted kit cells"
+    }
+    set lines [linsert $lines [expr {$include + 1}] ".include build/extracted/$cell.spice"]
+
+    # Grid
+    set text [join $lines \n]
+    foreach {axis width} $chosen {
+        set pattern "(?n)^(\\s*set\\s+${axis}list\\s*=\\s*)\\(.*\\)\\s*$"
+        if {[regsub $pattern $text "\\1( $width )" text] != 1} {
+            error "$deck_source: no '${axis}list' line"
+        }
+    }
+    return $text
 }

@@ -41,12 +41,12 @@ proc dlclkp_case {name} {
     sizing::parse_output [case_text $name] $name $::dlclkp_grid ag12t_dlclkp_1
 }
 
-proc dlxtp_point {run wdata wn_out} {
-    dict get $run points [sizing::point_key [list 0.42 $wdata $wn_out 0.42]]
+proc dlxtp_point {run wdata wn_out {load 1}} {
+    dict get $run points [sizing::point_key [list 0.42 $wdata $wn_out 0.42]] $load
 }
 
-proc dlclkp_point {run wnand} {
-    dict get $run points [sizing::point_key [list 0.42 $wnand 0.52 0.8]]
+proc dlclkp_point {run wnand {load 1}} {
+    dict get $run points [sizing::point_key [list 0.42 $wnand 0.52 0.8]] $load
 }
 
 # ---------------------------------------------------------------------------
@@ -103,57 +103,6 @@ test latch-1.8 {unknown cell fails} -body {
     sizing::spec ag12t_dlxtn_1
 } -returnCodes error -match glob -result {unknown cell 'ag12t_dlxtn_1'*}
 
-# Lines of one swept subcircuit, without its header and the params line
-# that the extracted bench adds
-proc sweep_body {text cell source} {
-    set lines {}
-    set state before
-    foreach line [split $text \n] {
-        switch $state {
-            before {
-                if {[regexp "^\\.subckt\\s+${cell}_sweep\\s" $line]} {
-                    set state header
-                }
-            }
-            header {
-                set state inside
-                if {![regexp {^\+\s*params:} $line]} {
-                    lappend lines $line
-                }
-            }
-            inside {
-                if {[regexp {^\.ends} $line]} {
-                    return $lines
-                }
-                lappend lines $line
-            }
-        }
-    }
-    error "$source: no complete subcircuit ${cell}_sweep"
-}
-
-test latch-1.9 {extracted bench holds the swept subcircuits of both decks} -body {
-    set bench [tree_text bench/latch_extracted.sp]
-    set found {}
-    foreach {cell deck} {ag12t_dlxtp_1 dlxtp_sizing.sp ag12t_dlclkp_1 dlclkp_sizing.sp} {
-        set copy [sweep_body $bench $cell latch_extracted.sp]
-        lappend found [llength $copy] \
-            [expr {$copy eq [sweep_body [tree_text bench/$deck] $cell $deck]}]
-    }
-    return $found
-} -result {82 1 97 1}
-
-test latch-1.10 {changed wiring in a sweep deck differs from the bench} -body {
-    set deck [string map {{kwire*0.01085f} {kwire*0.02170f}} [tree_text bench/dlxtp_sizing.sp]]
-    expr {[sweep_body [tree_text bench/latch_extracted.sp] ag12t_dlxtp_1 latch_extracted.sp]
-        eq [sweep_body $deck ag12t_dlxtp_1 dlxtp_sizing.sp]}
-} -result 0
-
-test latch-1.11 {bench without the swept subcircuit fails} -body {
-    regsub {\.subckt ag12t_dlclkp_1_sweep} [tree_text bench/latch_extracted.sp] {.subckt other} bench
-    sweep_body $bench ag12t_dlclkp_1 latch_extracted.sp
-} -returnCodes error -result {latch_extracted.sp: no complete subcircuit ag12t_dlclkp_1_sweep}
-
 # ---------------------------------------------------------------------------
 # Capture checks
 # ---------------------------------------------------------------------------
@@ -161,7 +110,7 @@ test latch-1.11 {bench without the swept subcircuit fails} -body {
 test latch-2.1 {good output parses and both points work} -body {
     set run [dlxtp_case dlxtp_tt.out]
     list [dict size [dict get $run points]] [dict get $run cell] \
-        [dict get [dlxtp_point $run 0.6 0.84] ok] [dict get $run kit ok]
+        [dict get [dlxtp_point $run 0.6 0.84] ok] [dict get $run kit 4 ok]
 } -result {2 ag12t_dlxtp_1 1 1}
 
 test latch-2.2 {rail bands at their limits pass and just past them fail} -body {
@@ -180,16 +129,16 @@ test latch-2.4 {slew without a crossing on a working point fails} -body {
 } -returnCodes error -match glob -result {dlxtp_slew_missing.out:5: slew_data has no crossing on a working point:*}
 
 test latch-2.5 {capture check on records} -body {
-    set record {tgr 1e-10 tgf 1e-10 tdr 1e-10 tdf 1e-10 vhigh 0.95 vlow 0.05}
+    set record {tgr 1e-10 tgf 1e-10 tdr 1e-10 tdf 1e-10 orise 1e-10 ofall 1e-10 vhigh 0.95 vlow 0.05}
     set results {}
-    foreach {key value} {vhigh 0.9 vhigh 0.89999 vlow 0.1 vlow 0.10001 tgf -1 tdr 0} {
+    foreach {key value} {vhigh 0.9 vhigh 0.89999 vlow 0.1 vlow 0.10001 tgf -1 tdr 0 ofall -1} {
         lappend results [sizing::capture_ok [dict replace $record $key $value] ag12t_dlxtp_1]
     }
     return $results
-} -result {1 0 1 0 0 0}
+} -result {1 0 1 0 0 0 0}
 
 test latch-2.6 {GCLK band check of the clock gate} -body {
-    set record {tcr 1e-10 tcf 1e-10 vhigh 1 vlow 0}
+    set record {tcr 1e-10 tcf 1e-10 orise 1e-10 ofall 1e-10 vhigh 1 vlow 0}
     list [sizing::capture_ok $record ag12t_dlclkp_1] \
         [sizing::capture_ok [dict replace $record vlow 0.6] ag12t_dlclkp_1] \
         [sizing::capture_ok [dict replace $record vhigh 0.3] ag12t_dlclkp_1]
@@ -202,8 +151,8 @@ test latch-2.6 {GCLK band check of the clock gate} -body {
 test latch-3.1 {every edge exactly at 1.2 is accepted} -body {
     set run [dlxtp_case dlxtp_bound.out $bound_grid]
     set point [dlxtp_point $run 0.42 0.84]
-    list [sizing::meets_bound $point [dict get $run kit] ag12t_dlxtp_1] \
-        [format %.4f [sizing::worst_ratio $point [dict get $run kit] ag12t_dlxtp_1]]
+    list [sizing::meets_bound $point [dict get $run kit 1] ag12t_dlxtp_1] \
+        [format %.4f [sizing::worst_ratio $point [dict get $run kit 1] ag12t_dlxtp_1]]
 } -result {1 1.2000}
 
 test latch-3.2 {each edge just past 1.2 is rejected on its own} -body {
@@ -211,9 +160,9 @@ test latch-3.2 {each edge just past 1.2 is rejected on its own} -body {
     set results {}
     foreach {wdata wn_out} {0.42 1.0 0.6 0.84 0.6 1.0 0.8 0.84} {
         set point [dlxtp_point $run $wdata $wn_out]
-        set ratios [sizing::ratios $point [dict get $run kit] ag12t_dlxtp_1]
+        set ratios [sizing::ratios $point [dict get $run kit 1] ag12t_dlxtp_1]
         set worst [lindex [lsort -stride 2 -index 1 -real -decreasing $ratios] 0]
-        lappend results $worst [sizing::meets_bound $point [dict get $run kit] ag12t_dlxtp_1]
+        lappend results $worst [sizing::meets_bound $point [dict get $run kit 1] ag12t_dlxtp_1]
     }
     return $results
 } -result {tgr 0 tgf 0 tdr 0 tdf 0}
@@ -222,10 +171,19 @@ test latch-3.3 {point at the bound wins over cheaper points past it} -body {
     sizing::pick [dlxtp_case dlxtp_bound.out $bound_grid] [dlxtp_case dlxtp_bound_ss.out $bound_grid]
 } -result 0.4200/0.4200/0.8400/0.4200
 
-test latch-3.4 {latch ratios carry no mean} -body {
+test latch-3.4 {latch ratios carry each edge, the output slews and both means} -body {
     set run [dlxtp_case dlxtp_tt.out]
-    dict keys [sizing::ratios [dlxtp_point $run 0.42 0.84] [dict get $run kit] ag12t_dlxtp_1]
-} -result {tgr tgf tdr tdf}
+    dict keys [sizing::ratios [dlxtp_point $run 0.42 0.84] [dict get $run kit 1] ag12t_dlxtp_1]
+} -result {tgr tgf tdr tdf tp orise ofall to}
+
+test latch-3.8 {Q fall time just past 1.2 at load 4 is rejected} -body {
+    set run [dlxtp_case dlxtp_tt.out]
+    set key [sizing::point_key {0.42 0.42 0.84 0.42}]
+    dict set run points $key 4 ofall 6.0003E-11
+    set ss [dlxtp_case dlxtp_ss.out]
+    list [sizing::meets_bound [dlxtp_point $run 0.42 0.84 4] [dict get $run kit 4] ag12t_dlxtp_1] \
+        [sizing::pick $run $ss]
+} -result {0 0.4200/0.6000/0.8400/0.4200}
 
 test latch-3.5 {clock gate at the bound at both corners is picked} -body {
     sizing::pick [dlclkp_case dlclkp_tt.out] [dlclkp_case dlclkp_ss.out]
@@ -264,7 +222,7 @@ test latch-4.4 {clock gate that pulses while gated at ss is never picked} -body 
 
 test latch-4.5 {equal energy goes to the smaller total width} -body {
     set tt [dlxtp_case dlxtp_tt.out]
-    dict set tt points [sizing::point_key {0.42 0.6 0.84 0.42}] energy 4.6E-14
+    dict set tt points [sizing::point_key {0.42 0.6 0.84 0.42}] 1 energy 4.6E-14
     list [sizing::pick $tt [dlxtp_case dlxtp_ss.out]] \
         [sizing::total_width 0.4200/0.6000/0.8400/0.4200 ag12t_dlxtp_1]
 } -result {0.4200/0.4200/0.8400/0.4200 4.14}
@@ -275,23 +233,23 @@ test latch-4.5 {equal energy goes to the smaller total width} -body {
 
 test latch-5.1 {garbled number fails at its line} -body {
     dlxtp_case dlxtp_garbled.out
-} -returnCodes error -match glob -result {dlxtp_garbled.out:7: garbled line, tdf is not a number:*}
+} -returnCodes error -match glob -result {dlxtp_garbled.out:8: garbled line, tdf is not a number:*}
 
 test latch-5.2 {line short of a field fails} -body {
     dlxtp_case dlxtp_short.out
-} -returnCodes error -match glob -result {dlxtp_short.out:7: garbled line, 14 fields, 15 expected:*}
+} -returnCodes error -match glob -result {dlxtp_short.out:8: garbled line, 17 fields, 18 expected:*}
 
 test latch-5.3 {inverter line in a latch run fails} -body {
     sizing::parse_output [case_text tt_bound.out] tt_bound.out $dlxtp_grid ag12t_dlxtp_1
-} -returnCodes error -match glob -result {tt_bound.out:5: garbled line, 11 fields, 15 expected:*}
+} -returnCodes error -match glob -result {tt_bound.out:5: garbled line, 14 fields, 18 expected:*}
 
 test latch-5.4 {missing point fails} -body {
     dlxtp_case dlxtp_missing.out
-} -returnCodes error -result {dlxtp_missing.out: point wclk=0.42 wdata=0.6 wn_out=0.84 wp_out=0.42 missing, 1 of 2 printed}
+} -returnCodes error -result {dlxtp_missing.out: point wclk=0.42 wdata=0.6 wn_out=0.84 wp_out=0.42 missing at load 1, 1 of 2 printed}
 
 test latch-5.5 {missing kit line fails} -body {
     dlxtp_case dlxtp_no_kit.out
-} -returnCodes error -result {dlxtp_no_kit.out: no kit line}
+} -returnCodes error -result {dlxtp_no_kit.out: no kit line at load 1}
 
 test latch-5.6 {empty output fails} -body {
     dlxtp_case empty.out
@@ -303,15 +261,15 @@ test latch-5.7 {output cut short fails} -body {
 
 test latch-5.8 {kit line of another cell fails} -body {
     dlxtp_case dlxtp_wrong_kit.out
-} -returnCodes error -match glob -result {dlxtp_wrong_kit.out:8: kit line names sky130_fd_sc_hd__dlxtn_1, sky130_fd_sc_hd__dlxtp_1 expected}
+} -returnCodes error -match glob -result {dlxtp_wrong_kit.out:10: kit line names sky130_fd_sc_hd__dlxtn_1, sky130_fd_sc_hd__dlxtp_1 expected}
 
 test latch-5.9 {kit cell that fails its own checks fails the run} -body {
     dlxtp_case dlxtp_kit_fails.out
-} -returnCodes error -match glob -result {dlxtp_kit_fails.out:8: the kit cell fails its own checks:*}
+} -returnCodes error -match glob -result {dlxtp_kit_fails.out:10: the kit cell fails its own checks:*}
 
 test latch-5.10 {GATE-low energy that is not positive fails} -body {
     dlclkp_case dlclkp_low_energy.out
-} -returnCodes error -match glob -result {dlclkp_low_energy.out:7: energy_low is not positive:*}
+} -returnCodes error -match glob -result {dlclkp_low_energy.out:8: energy_low is not positive:*}
 
 test latch-5.11 {wrong number of width lists fails} -body {
     sizing::parse_output [case_text dlxtp_tt.out] dlxtp_tt.out {{0.42} {0.42 0.6}} ag12t_dlxtp_1
@@ -326,19 +284,19 @@ test latch-6.1 {table of a latch names its widths and marks the chosen point} -b
     set rows [sizing::table_rows $tt [dlxtp_case dlxtp_ss.out] 0.4200/0.4200/0.8400/0.4200]
     set header [lindex $rows 0]
     set marked {}
-    foreach row [lrange $rows 2 end] {
+    foreach row [lrange $rows 3 end] {
         if {[lindex $row end]} {
-            lappend marked [lrange $row 0 4]
+            lappend marked [lrange $row 0 5]
         }
     }
-    list [lrange $header 0 9] [llength $header] [llength [lindex $rows 1]] $marked
-} -result {{cell wclk_um wdata_um wn_out_um wp_out_um tt_tgr_ps tt_tgf_ps tt_tdr_ps tt_tdf_ps tt_ratio} 33 33 {{ag12t_dlxtp_1 0.42 0.42 0.84 0.42}}}
+    list [lrange $header 0 13] [llength $header] [llength [lindex $rows 1]] $marked
+} -result {{cell wclk_um wdata_um wn_out_um wp_out_um load tt_tgr_ps tt_tgf_ps tt_tdr_ps tt_tdf_ps tt_tp_ps tt_orise_ps tt_ofall_ps tt_ratio} 42 42 {{ag12t_dlxtp_1 0.42 0.42 0.84 0.42 1} {ag12t_dlxtp_1 0.42 0.42 0.84 0.42 4}}}
 
 test latch-6.2 {clock gate table carries both energies} -body {
     set rows [sizing::table_rows [dlclkp_case dlclkp_tt.out] [dlclkp_case dlclkp_ss.out] \
         0.4200/0.6000/0.5200/0.8000]
     set header [lindex $rows 0]
-    set chosen [lindex $rows 2]
+    set chosen [lindex $rows 3]
     list [lindex $chosen [lsearch $header tt_energy_fJ]] \
         [lindex $chosen [lsearch $header tt_energy_low_fJ]] \
         [lindex $chosen [lsearch $header ss_ratio]]
@@ -364,6 +322,7 @@ proc bench_run {cell deck_name changes} {
         error "the changes left $deck_name as it was"
     }
     set text [sizing::corner_deck $altered $deck_name tt 1.8 25]
+    set text [sizing::root_includes $text $deck_name $::root]
 
     set folder [file join $::root build tests sizing_latch [file rootname $deck_name]]
     file mkdir $folder
@@ -387,7 +346,8 @@ proc bench_run {cell deck_name changes} {
 }
 
 proc verdicts {run} {
-    list [dict get [lindex [dict values [dict get $run points]] 0] ok] [dict get $run kit ok]
+    set point [lindex [dict values [dict get $run points]] 0]
+    list [dict get $point 1 ok] [dict get $point 4 ok] [dict get $run kit 1 ok] [dict get $run kit 4 ok]
 }
 
 test latch-7.1 {dlxtp bench fails a latch that is transparent while GATE is low} -body {
@@ -397,7 +357,7 @@ test latch-7.1 {dlxtp bench fails a latch that is transparent while GATE is low}
         "XMFN1 M  GN KN" "XMFN1 M  GATE KN"
         "XMFP1 M  GATE KP" "XMFP1 M  GN KP"
     }]
-} -result {0 1}
+} -result {0 0 1 1}
 
 test latch-7.2 {dlclkp bench fails a clock gate that is transparent while CLK is high} -body {
     verdicts [bench_run ag12t_dlclkp_1 dlclkp_sizing.sp {
@@ -406,6 +366,6 @@ test latch-7.2 {dlclkp bench fails a clock gate that is transparent while CLK is
         "XMFN1 M  CLK KN" "XMFN1 M  CN KN"
         "XMFP1 M  CN  KP" "XMFP1 M  CLK KP"
     }]
-} -result {0 1}
+} -result {0 0 1 1}
 
 cleanupTests

@@ -11,65 +11,49 @@ rect -38 380 314 854
 << pwell >>
 rect 0 0 276 380
 << nmos >>
-rect 123 70 153 200
+rect 123 70 153 190
 << pmoshvt >>
-rect 123 416 153 636
+rect 123 416 153 586
 << ndiff >>
-rect 70 186 123 200
-rect 70 152 78 186
-rect 112 152 123 186
-rect 70 118 123 152
-rect 70 84 78 118
-rect 112 84 123 118
-rect 70 70 123 84
-rect 153 186 206 200
-rect 153 152 164 186
-rect 198 152 206 186
-rect 153 118 206 152
-rect 153 84 164 118
-rect 198 84 206 118
-rect 153 70 206 84
+rect 70 147 123 190
+rect 70 113 78 147
+rect 112 113 123 147
+rect 70 70 123 113
+rect 153 147 206 190
+rect 153 113 164 147
+rect 198 113 206 147
+rect 153 70 206 113
 << pdiff >>
-rect 70 611 123 636
-rect 70 577 78 611
-rect 112 577 123 611
-rect 70 543 123 577
-rect 70 509 78 543
-rect 112 509 123 543
-rect 70 475 123 509
-rect 70 441 78 475
-rect 112 441 123 475
-rect 70 416 123 441
-rect 153 611 206 636
-rect 153 577 164 611
-rect 198 577 206 611
-rect 153 543 206 577
-rect 153 509 164 543
-rect 198 509 206 543
-rect 153 475 206 509
-rect 153 441 164 475
-rect 198 441 206 475
-rect 153 416 206 441
+rect 70 552 123 586
+rect 70 518 78 552
+rect 112 518 123 552
+rect 70 484 123 518
+rect 70 450 78 484
+rect 112 450 123 484
+rect 70 416 123 450
+rect 153 552 206 586
+rect 153 518 164 552
+rect 198 518 206 552
+rect 153 484 206 518
+rect 153 450 164 484
+rect 198 450 206 484
+rect 153 416 206 450
 << ndiffc >>
-rect 78 152 112 186
-rect 78 84 112 118
-rect 164 152 198 186
-rect 164 84 198 118
+rect 78 113 112 147
+rect 164 113 198 147
 << pdiffc >>
-rect 78 577 112 611
-rect 78 509 112 543
-rect 78 441 112 475
-rect 164 577 198 611
-rect 164 509 198 543
-rect 164 441 198 475
+rect 78 518 112 552
+rect 78 450 112 484
+rect 164 518 198 552
+rect 164 450 198 484
 << poly >>
-rect 123 636 153 662
+rect 123 586 153 612
 rect 123 333 153 416
 rect 36 323 153 333
 rect 36 289 52 323
 rect 86 289 153 323
 rect 36 279 153 289
-rect 123 200 153 279
+rect 123 190 153 279
 rect 123 44 153 70
 << polycont >>
 rect 52 289 86 323
@@ -78,33 +62,25 @@ rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
 rect 247 799 276 833
-rect 62 611 128 799
-rect 62 577 78 611
-rect 112 577 128 611
-rect 62 543 128 577
-rect 62 509 78 543
-rect 112 509 128 543
-rect 62 475 128 509
-rect 62 441 78 475
-rect 112 441 128 475
-rect 62 428 128 441
-rect 164 611 247 640
-rect 198 577 247 611
-rect 164 543 247 577
-rect 198 509 247 543
-rect 164 475 247 509
-rect 198 441 247 475
+rect 62 552 128 799
+rect 62 518 78 552
+rect 112 518 128 552
+rect 62 484 128 518
+rect 62 450 78 484
+rect 112 450 128 484
+rect 62 428 128 450
+rect 164 552 247 590
+rect 198 518 247 552
+rect 164 484 247 518
+rect 198 450 247 484
 rect 29 323 86 391
 rect 29 289 52 323
 rect 29 273 86 289
-rect 78 186 112 204
-rect 78 118 112 152
-rect 78 17 112 84
-rect 164 186 247 441
-rect 198 152 247 186
-rect 164 118 247 152
-rect 198 84 247 118
-rect 164 66 247 84
+rect 78 147 112 194
+rect 78 17 112 113
+rect 164 147 247 450
+rect 198 113 247 147
+rect 164 66 247 113
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17

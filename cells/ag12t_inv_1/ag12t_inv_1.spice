@@ -3,6 +3,6 @@
 * ---------------------------------------------------------------------------
 
 .subckt ag12t_inv_1 A Y VGND VNB VPB VPWR
-XMN Y A VGND VNB sky130_fd_pr__nfet_01v8     w=0.65 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.10 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8     w=0.60 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.85 l=0.15
 .ends ag12t_inv_1

@@ -5,8 +5,8 @@
 source [file join [file dirname [info script]] .. .. magic frame.tcl]
 
 # Device widths from the sizing sweep
-set wn 0.65
-set wp 1.10
+set wn 0.60
+set wp 0.85
 
 set nbottom 0.35
 set ntop    [expr {$nbottom + $wn}]
