@@ -17,9 +17,9 @@ rect 243 228 273 312
 rect 387 228 417 312
 rect 473 228 503 312
 rect 559 228 589 312
-rect 769 162 799 312
-rect 859 162 889 312
-rect 979 212 1009 312
+rect 769 222 799 312
+rect 859 222 889 312
+rect 979 192 1009 312
 << pmoshvt >>
 rect 80 434 110 518
 rect 171 434 201 518
@@ -27,9 +27,9 @@ rect 243 434 273 518
 rect 387 434 417 518
 rect 473 434 503 518
 rect 559 434 589 518
-rect 769 434 799 584
-rect 859 434 889 584
-rect 979 434 1009 574
+rect 769 434 799 524
+rect 859 434 889 524
+rect 979 434 1009 604
 << ndiff >>
 rect 27 287 80 312
 rect 27 253 35 287
@@ -56,30 +56,22 @@ rect 589 287 642 312
 rect 589 253 600 287
 rect 634 253 642 287
 rect 589 228 642 253
-rect 716 288 769 312
-rect 716 254 724 288
-rect 758 254 769 288
-rect 716 220 769 254
-rect 716 186 724 220
-rect 758 186 769 220
-rect 716 162 769 186
-rect 799 162 859 312
-rect 889 288 979 312
-rect 889 254 910 288
-rect 944 254 979 288
-rect 889 220 979 254
-rect 889 186 910 220
-rect 944 212 979 220
-rect 1009 279 1062 312
-rect 1009 245 1020 279
-rect 1054 245 1062 279
-rect 1009 212 1062 245
-rect 944 186 952 212
-rect 889 162 952 186
+rect 716 284 769 312
+rect 716 250 724 284
+rect 758 250 769 284
+rect 716 222 769 250
+rect 799 222 859 312
+rect 889 284 979 312
+rect 889 250 910 284
+rect 944 250 979 284
+rect 889 222 979 250
+rect 929 192 979 222
+rect 1009 269 1062 312
+rect 1009 235 1020 269
+rect 1054 235 1062 269
+rect 1009 192 1062 235
 << pdiff >>
-rect 716 560 769 584
-rect 716 526 724 560
-rect 758 526 769 560
+rect 929 524 979 604
 rect 27 493 80 518
 rect 27 459 35 493
 rect 69 459 80 493
@@ -105,32 +97,25 @@ rect 589 493 642 518
 rect 589 459 600 493
 rect 634 459 642 493
 rect 589 434 642 459
-rect 716 492 769 526
-rect 716 458 724 492
-rect 758 458 769 492
-rect 716 434 769 458
-rect 799 560 859 584
-rect 799 526 810 560
-rect 844 526 859 560
-rect 799 492 859 526
-rect 799 458 810 492
-rect 844 458 859 492
-rect 799 434 859 458
-rect 889 574 952 584
-rect 889 560 979 574
-rect 889 526 910 560
-rect 944 526 979 560
-rect 889 492 979 526
-rect 889 458 910 492
-rect 944 458 979 492
-rect 889 434 979 458
-rect 1009 555 1062 574
-rect 1009 521 1020 555
-rect 1054 521 1062 555
-rect 1009 487 1062 521
-rect 1009 453 1020 487
-rect 1054 453 1062 487
-rect 1009 434 1062 453
+rect 716 496 769 524
+rect 716 462 724 496
+rect 758 462 769 496
+rect 716 434 769 462
+rect 799 496 859 524
+rect 799 462 810 496
+rect 844 462 859 496
+rect 799 434 859 462
+rect 889 496 979 524
+rect 889 462 910 496
+rect 944 462 979 496
+rect 889 434 979 462
+rect 1009 570 1062 604
+rect 1009 536 1020 570
+rect 1054 536 1062 570
+rect 1009 502 1062 536
+rect 1009 468 1020 502
+rect 1054 468 1062 502
+rect 1009 434 1062 468
 << ndiffc >>
 rect 35 253 69 287
 rect 121 253 155 287
@@ -138,26 +123,21 @@ rect 284 253 318 287
 rect 428 253 462 287
 rect 514 253 548 287
 rect 600 253 634 287
-rect 724 254 758 288
-rect 724 186 758 220
-rect 910 254 944 288
-rect 910 186 944 220
-rect 1020 245 1054 279
+rect 724 250 758 284
+rect 910 250 944 284
+rect 1020 235 1054 269
 << pdiffc >>
-rect 724 526 758 560
 rect 35 459 69 493
 rect 121 459 155 493
 rect 284 459 318 493
 rect 428 459 462 493
 rect 514 459 548 493
 rect 600 459 634 493
-rect 724 458 758 492
-rect 810 526 844 560
-rect 810 458 844 492
-rect 910 526 944 560
-rect 910 458 944 492
-rect 1020 521 1054 555
-rect 1020 453 1054 487
+rect 724 462 758 496
+rect 810 462 844 496
+rect 910 462 944 496
+rect 1020 536 1054 570
+rect 1020 468 1054 502
 << poly >>
 rect 231 667 285 683
 rect 231 633 241 667
@@ -171,15 +151,15 @@ rect 375 565 385 599
 rect 419 565 429 599
 rect 375 549 429 565
 rect 547 599 601 615
+rect 979 604 1009 630
 rect 547 565 557 599
 rect 591 565 601 599
-rect 769 584 799 610
-rect 859 584 889 610
 rect 547 549 601 565
 rect 387 518 417 549
 rect 473 518 503 544
 rect 559 518 589 549
-rect 979 574 1009 600
+rect 769 524 799 550
+rect 859 524 889 550
 rect 80 403 110 434
 rect 75 387 129 403
 rect 75 353 85 387
@@ -219,12 +199,12 @@ rect 387 206 417 228
 rect 375 190 429 206
 rect 473 202 503 228
 rect 559 202 589 228
+rect 769 196 799 222
 rect 375 156 385 190
 rect 419 156 429 190
-rect 979 186 1009 212
 rect 375 140 429 156
-rect 769 136 799 162
-rect 859 101 889 162
+rect 859 101 889 222
+rect 979 166 1009 192
 rect 159 85 213 101
 rect 159 51 169 85
 rect 203 51 213 85
@@ -290,8 +270,9 @@ rect 514 443 548 459
 rect 600 493 675 509
 rect 634 459 675 493
 rect 600 443 675 459
-rect 724 560 758 799
-rect 724 492 758 526
+rect 724 496 758 799
+rect 724 446 758 462
+rect 810 496 844 512
 rect 455 387 523 391
 rect 455 353 471 387
 rect 505 353 523 387
@@ -302,35 +283,29 @@ rect 428 237 462 253
 rect 514 287 548 303
 rect 514 237 548 253
 rect 600 287 634 443
-rect 724 442 758 458
-rect 810 560 844 576
-rect 810 492 844 526
-rect 810 387 844 458
-rect 910 560 944 799
-rect 910 492 944 526
-rect 910 442 944 458
-rect 1004 555 1079 595
-rect 1004 521 1020 555
-rect 1054 521 1079 555
-rect 1004 487 1079 521
-rect 1004 453 1020 487
-rect 1054 453 1079 487
+rect 810 387 844 462
+rect 910 496 944 799
+rect 1004 570 1079 595
+rect 1004 536 1020 570
+rect 1054 536 1079 570
+rect 1004 502 1079 536
+rect 1004 468 1020 502
+rect 1054 468 1079 502
+rect 910 446 944 462
 rect 977 387 1011 403
 rect 600 190 634 253
+rect 724 353 977 387
+rect 724 284 758 353
+rect 977 337 1011 353
+rect 724 234 758 250
+rect 910 284 944 300
+rect 1045 269 1079 468
+rect 910 234 944 250
+rect 1004 235 1020 269
+rect 1054 235 1079 269
 rect 369 156 385 190
 rect 419 156 634 190
-rect 724 353 977 387
-rect 724 288 758 353
-rect 977 337 1011 353
-rect 724 220 758 254
-rect 724 170 758 186
-rect 910 288 944 304
-rect 1045 279 1079 453
-rect 910 220 944 254
-rect 910 170 944 186
-rect 1004 245 1020 279
-rect 1054 245 1079 279
-rect 1004 153 1079 245
+rect 1004 153 1079 235
 rect 35 51 169 85
 rect 203 51 857 85
 rect 891 51 907 85
@@ -363,7 +338,7 @@ rect 1041 799 1075 833
 rect 121 253 155 287
 rect 514 459 548 493
 rect 514 253 548 287
-rect 910 186 944 220
+rect 910 250 944 284
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -405,10 +380,10 @@ rect 508 287 554 299
 rect 508 253 514 287
 rect 548 253 554 287
 rect 508 48 554 253
-rect 904 220 950 232
-rect 904 186 910 220
-rect 944 186 950 220
-rect 904 48 950 186
+rect 904 284 950 296
+rect 904 250 910 284
+rect 944 250 950 284
+rect 904 48 950 250
 rect 0 17 1104 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -431,7 +406,7 @@ rlabel locali 419 561 557 599 0 CLK
 port 1 nsew signal input
 rlabel locali 505 353 523 391 0 GATE
 port 2 nsew signal input
-rlabel locali 1045 279 1079 453 0 GCLK
+rlabel locali 1045 269 1079 468 0 GCLK
 port 3 nsew signal output
 rlabel metal1 0 -48 1104 48 0 VGND
 port 4 nsew ground bidirectional abutment

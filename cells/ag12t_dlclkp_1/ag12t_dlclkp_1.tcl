@@ -20,12 +20,12 @@ set width(MFN1) 0.42
 set width(MFN2) 0.42
 set width(MFP1) 0.42
 set width(MFP2) 0.42
-set width(MNN1) 0.75
-set width(MNN2) 0.75
-set width(MNP1) 0.75
-set width(MNP2) 0.75
-set width(MQN)  0.50
-set width(MQP)  0.70
+set width(MNN1) 0.45
+set width(MNN2) 0.45
+set width(MNP1) 0.45
+set width(MNP2) 0.45
+set width(MQN)  0.60
+set width(MQP)  0.85
 
 frame::load_template
 
@@ -41,15 +41,16 @@ set ntop    1.56
 set pbottom 2.17
 set gap_y   1.765                 ;# poly contacts and li1 in the gap
 
-# Tracks outside the rows, by the bottom of their cuts
-set e_y     0.255                 ;# E, lowest above the VGND rail
-set low_y   0.780                 ;# CN under the n row
-set clock_y 2.825                 ;# CLK over the p row
-set high_y  3.165                 ;# CN over the p row
+# Tracks outside the rows, by the bottom of their cuts. CN and CLK move
+# away from the rows when the clock devices are wider.
+set e_y         0.255             ;# E, lowest above the VGND rail
+set low_y       0.780             ;# CN under the n row, at most
+set clock_y     2.825             ;# CLK over the p row, at least
+set clock_track 2.890             ;# CLK pin track, by its centre
 
-# Gate columns by left edge, from the E inverter to the output inverter.
-# The pass gate and feedback rows cross over: MFN1 and MTP take CLK, MTN
-# and MFP1 take CN.
+# Gate columns by left edge, from the E inverter to the output inverter,
+# where no diffusion steps around MD. The pass gate and feedback rows cross
+# over: MFN1 and MTP take CLK, MTN and MFP1 take CN.
 array set gate {
     me    0.400
     mf2   0.855
@@ -62,7 +63,7 @@ array set gate {
     mq    4.895
 }
 
-# Contact columns by left edge
+# Contact columns by left edge, where no diffusion steps around MD
 array set contact {
     e     0.175
     rail1 0.605
@@ -76,15 +77,16 @@ array set contact {
     gclk  5.100
 }
 
-# Diffusion strips of the latch and the NAND, and where MQN and MQP narrow
+# Diffusion strips of the latch and the NAND with the output inverter
 set latch_left  0.135
 set latch_right 3.210
 set nand_left   3.580
-set step_x      4.760
 set nand_right  5.310
 
-set latch_n {MEN MFN2 MFN1 MTN MDN MCN}
-set latch_p {MEP MFP2 MFP1 MTP MDP MCP}
+set latch_n {me MEN mf2 MFN2 mf1 MFN1 mt MTN md MDN mc MCN}
+set latch_p {me MEP mf2 MFP2 mf1 MFP1 mt MTP md MDP mc MCP}
+set nand_n  {mn1 MNN1 mn2 MNN2 mq MQN}
+set nand_p  {mn1 MNP1 mn2 MNP2 mq MQP}
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -115,6 +117,54 @@ proc nbottom {device} {
 
 proc ptop {device} {
     return [expr {$::pbottom + $::width($device)}]
+}
+
+# Bottom of the ndiff, or top of the pdiff, that every device given shares
+proc shared_nbottom {devices} {
+    return [tcl::mathfunc::max {*}[lmap device $devices {nbottom $device}]]
+}
+
+proc shared_ptop {devices} {
+    return [tcl::mathfunc::min {*}[lmap device $devices {ptop $device}]]
+}
+
+# Extra gap for a diffusion step between two gate columns, 0.325 um in all
+# against the contacted 0.28 um, when any pair of devices differs in width
+proc step_room {args} {
+    foreach {left right} $args {
+        if {abs($::width($left) - $::width($right)) > 1e-6} {
+            return 0.045
+        }
+    }
+    return 0
+}
+
+# Diffusion of one row, a rectangle for each device between its steps.
+# Where neighbours differ in width, the wider keeps its width for 0.25 um
+# past its gate (poly.7) and the step stays 0.075 um clear of the narrower
+# gate (poly.4).
+proc diffusion {row left right devices} {
+    set edges [list $left]
+    foreach {column device} [lrange $devices 0 end-2] {next next_device} [lrange $devices 2 end] {
+        set gap_left  [expr {$::gate($column) + 0.15}]
+        set gap_right $::gate($next)
+        set wider [expr {$::width($device) - $::width($next_device)}]
+        if {abs($wider) < 1e-6} {
+            lappend edges $gap_left
+            continue
+        }
+        need {[fits 0.325 [expr {$gap_right - $gap_left}]]} \
+            "$device and $next_device differ in width with no room for the step"
+        lappend edges [expr {$wider > 0 ? $gap_left + 0.25 : $gap_right - 0.25}]
+    }
+    lappend edges $right
+    foreach {column device} $devices x1 [lrange $edges 0 end-1] x2 [lrange $edges 1 end] {
+        if {$row eq "n"} {
+            rect ndiff $x1 [nbottom $device] $x2 $::ntop
+        } else {
+            rect pdiff $x1 $::pbottom $x2 [ptop $device]
+        }
+    }
 }
 
 # Gate over its diffusion, end caps included
@@ -183,25 +233,44 @@ proc probe_label {name layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------------------
-# Width checks
+# Width checks and placement
 # ---------------------------------------------------------------------------
 
-# The latch rows are single strips, and the NAND devices share one height
-foreach device [concat $latch_n $latch_p] {
-    need {$width($device) == $width(MCN)} "latch devices must share one width"
-}
 foreach device {MNN2 MNP1 MNP2} {
     need {$width($device) == $width(MNN1)} "NAND devices must share one width"
 }
-need {$width(MQN) <= $width(MNN1) && $width(MQP) <= $width(MNP1)} \
-    "the output inverter must be at most as wide as the NAND"
 
-set latch_nbottom [nbottom MCN]
-set latch_ptop    [ptop MCP]
-need {[fits [expr {$low_y + 0.17 + 0.19}] $latch_nbottom]} "latch nfets too wide for the CN contact below them"
-need {[fits [expr {$latch_ptop + 0.235}] $clock_y]} "latch pfets too wide for the CLK contacts above them"
+# MT and MC of another width than MD widen the gaps beside it by 0.045 um
+# each. All that lies right of MD moves along except the output inverter,
+# whose gap to MNN2 and MNP2 has room to spare.
+set room_gn    [step_room MTN MDN MTP MDP]
+set room_rail5 [step_room MDN MCN MDP MCP]
+set shift      [expr {$room_gn + $room_rail5}]
+set gate(md)       [expr {$gate(md) + $room_gn}]
+set contact(rail5) [expr {$contact(rail5) + $room_gn}]
+foreach column {mc mn1 mn2} {
+    set gate($column) [expr {$gate($column) + $shift}]
+}
+foreach column {cn ng_n ng_p rail9} {
+    set contact($column) [expr {$contact($column) + $shift}]
+}
+set latch_right [expr {$latch_right + $shift}]
+set nand_left   [expr {$nand_left + $shift}]
+need {[fits [expr {$contact(rail9) + 0.17 + 0.055}] $gate(mq)]} "the rail contacts run into MQN"
+
+# CN and CLK pads keep 0.19 um to ndiff and 0.235 um to pdiff
+set latch_nbottom [tcl::mathfunc::min {*}[lmap {column device} $latch_n {nbottom $device}]]
+set latch_ptop    [tcl::mathfunc::max {*}[lmap {column device} $latch_p {ptop $device}]]
+set low_y   [expr {min($low_y, $latch_nbottom - 0.17 - 0.19)}]
+set clock_y [expr {max($clock_y, $latch_ptop + 0.235)}]
+set high_y  [expr {$clock_y + 0.34}]
+need {[fits [expr {$e_y + 0.34}] $low_y]} "latch nfets too wide for the CN track under them"
+need {[fits [expr {$high_y + 0.34}] [expr {[frame::value height] - 0.085}]]} \
+    "latch pfets too wide for the CN track over them"
 need {[fits [expr {$e_y + 0.17 + 0.19}] [nbottom MNN2]]} "MNN2 too wide for its E contact"
-need {[fits [expr {[ptop MNP1] + 0.13 + 0.105}] [frame::value height]]} "NAND pfets too wide for the row"
+foreach device {MNP1 MQP} {
+    need {[fits [expr {[ptop $device] + 0.13 + 0.105}] [frame::value height]]} "$device too wide for the row"
+}
 
 set cell_width [expr {$sites * [frame::value site_width]}]
 need {[fits [expr {$nand_right + 0.135}] $cell_width]} "diffusion reaches the right keep-out"
@@ -212,18 +281,10 @@ frame::start ag12t_dlclkp_1 $sites
 # Diffusion and gates
 # ---------------------------------------------------------------------------
 
-rect ndiff $latch_left $latch_nbottom $latch_right $ntop
-rect pdiff $latch_left $pbottom $latch_right $latch_ptop
-
-# The NAND diffusion keeps its width for at least 0.25 um past MNN2 and
-# MNP2, and narrows to the output inverter at least 0.075 um before its gate
-need {[fits [expr {$gate(mn2) + 0.15 + 0.25}] $step_x]} "the step is too close to MNN2"
-need {[fits [expr {$contact(rail9) + 0.17 + 0.04}] $step_x]} "the step cuts into the rail contacts"
-need {[fits [expr {$step_x + 0.075}] $gate(mq)]} "the step is too close to MQN"
-rect ndiff $nand_left [nbottom MNN2] $step_x $ntop
-rect ndiff $step_x [nbottom MQN] $nand_right $ntop
-rect pdiff $nand_left $pbottom $step_x [ptop MNP2]
-rect pdiff $step_x $pbottom $nand_right [ptop MQP]
+diffusion n $latch_left $latch_right $latch_n
+diffusion p $latch_left $latch_right $latch_p
+diffusion n $nand_left $nand_right $nand_n
+diffusion p $nand_left $nand_right $nand_p
 
 foreach {column n p} {
     me  MEN  MEP
@@ -260,9 +321,9 @@ rect poly [expr {$x1 + 0.36}] 1.925 [expr {$x2 + 0.15}] 2.075
 rect poly $x2 1.925 [expr {$x2 + 0.15}] $pbottom
 
 # CN of MTN below the n row, CN of MFP1 above the p row
-column mt [expr {$low_y - 0.08}] $latch_nbottom
+column mt [expr {$low_y - 0.08}] [nbottom MTN]
 gate_pad mt $low_y
-column mf1 $latch_ptop [expr {$high_y + 0.25}]
+column mf1 [ptop MFP1] [expr {$high_y + 0.25}]
 gate_pad mf1 $high_y
 
 # ---------------------------------------------------------------------------
@@ -273,16 +334,16 @@ gate_pad mf1 $high_y
 pad [expr {$gate(me) + 0.025}] $gap_y
 
 # E of MFN2 and MNN2 below the rows
-column mf2 [expr {$e_y - 0.08}] $latch_nbottom
+column mf2 [expr {$e_y - 0.08}] [nbottom MFN2]
 gate_pad mf2 $e_y
 column mn2 [expr {$e_y - 0.08}] [nbottom MNN2]
 gate_pad mn2 $e_y
 
 # CLK of MTP and MC above the p row, and from MC to the NAND under the CN
 # strap
-column mt $latch_ptop [expr {$clock_y + 0.25}]
+column mt [ptop MTP] [expr {$clock_y + 0.25}]
 gate_pad mt $clock_y
-column mc $latch_ptop [expr {$clock_y + 0.25}]
+column mc [ptop MCP] [expr {$clock_y + 0.25}]
 gate_pad mc $clock_y
 rect poly [expr {$gate(mc) + 0.15}] 1.70 $gate(mn1) 1.85
 
@@ -294,15 +355,23 @@ gate_pad mq $gap_y
 # Diffusion contacts
 # ---------------------------------------------------------------------------
 
-foreach column {e rail1 m gn rail5 cn} {
-    lassign [contacts ndiffc $column $latch_nbottom $ntop] n_cut($column) n_top($column)
-    lassign [contacts pdiffc $column $pbottom $latch_ptop] p_cut($column) p_top($column)
+# Between devices of two widths the cuts stay on the narrower diffusion
+foreach {column n p} {
+    e     MEN         MEP
+    rail1 {MEN MFN2}  {MEP MFP2}
+    m     {MFN1 MTN}  {MFP1 MTP}
+    gn    {MTN MDN}   {MTP MDP}
+    rail5 {MDN MCN}   {MDP MCP}
+    cn    MCN         MCP
+} {
+    lassign [contacts ndiffc $column [shared_nbottom $n] $ntop] n_cut($column) n_top($column)
+    lassign [contacts pdiffc $column $pbottom [shared_ptop $p]] p_cut($column) p_top($column)
 }
 lassign [contacts ndiffc ng_n  [nbottom MNN1] $ntop] n_cut(ng) n_top(ng)
 lassign [contacts pdiffc ng_n  $pbottom [ptop MNP1]] p_cut(vpwr7) p_top(vpwr7)
 lassign [contacts pdiffc ng_p  $pbottom [ptop MNP1]] p_cut(ng) p_top(ng)
-lassign [contacts ndiffc rail9 [nbottom MNN2] $ntop] n_cut(rail9) n_top(rail9)
-lassign [contacts pdiffc rail9 $pbottom [ptop MNP2]] p_cut(rail9) p_top(rail9)
+lassign [contacts ndiffc rail9 [shared_nbottom {MNN2 MQN}] $ntop] n_cut(rail9) n_top(rail9)
+lassign [contacts pdiffc rail9 $pbottom [shared_ptop {MNP2 MQP}]] p_cut(rail9) p_top(rail9)
 lassign [contacts ndiffc gclk  [nbottom MQN] $ntop 0] n_cut(gclk) n_top(gclk)
 lassign [contacts pdiffc gclk  $pbottom [ptop MQP] 0] p_cut(gclk) p_top(gclk)
 
@@ -404,14 +473,17 @@ rect locali [expr {$right - 0.17}] $n_top(gclk) $right $p_cut(gclk)
 # ---------------------------------------------------------------------------
 
 # CLK over the p row from MTP to MC, on tracks x = 2.07 and 2.53
-set clk_pin [list [expr {$gate(mt) - 0.09}] [expr {$clock_y - 0.02}] \
+set clk_pin [list [expr {$gate(mt) - 0.09}] [expr {$clock_track - 0.085}] \
     [expr {$gate(mc) + 0.24}] [expr {$clock_y + 0.17}]]
+foreach column {gn rail5 cn} {
+    need {[fits [expr {$p_top($column) + 0.25}] [lindex $clk_pin 1]]} "latch pfet contacts run into the CLK pin"
+}
 rect locali {*}$clk_pin
 
 # GATE in the gap on track x = 2.53 only. A second track would take the pin
 # over MC and push the CN strap right, which adds about 0.07 fF to CLK and
 # CN together.
-set gate_pin [list [expr {$gate(md) - 0.09}] $gap_y 2.615 [expr {$gap_y + 0.19}]]
+set gate_pin [list [expr {$gate(md) - 0.09}] $gap_y [expr {$gate(md) + 0.25}] [expr {$gap_y + 0.19}]]
 rect locali {*}$gate_pin
 
 # ---------------------------------------------------------------------------
