@@ -11,7 +11,8 @@ STEP    := tclsh bin/step
 JOBS    ?= $(shell nproc)
 
 .SECONDEXPANSION:
-.PHONY: all gauge gauge-kit signoff test tests mag mag-update views lef pending-check sizing clean
+.PHONY: all gauge gauge-kit signoff test tests mag mag-update views lef pending-check \
+        kit-ref sizing compare compare-decks clean
 
 GAUGE   := tclsh bin/aglet-gauge --template template/ag12t.tcl --mag cells/*/*.mag \
            --lef lef/ag12t_site.lef cells/*/*.lef --out build/gauge/ag12t
@@ -75,8 +76,19 @@ signoff: mag views
 pending-check:
 	tclsh bin/pending-check
 
-sizing:
+# Sizing against the kit's cells as extracted from their own layouts
+kit-ref:
+	tclsh bench/kit_ref.tcl
+
+sizing: kit-ref
 	tclsh bench/sizing.tcl
+
+compare-decks:
+	tclsh bench/compare.tcl
+
+compare: kit-ref
+	signoff extract signoff/ag12t.toml ag12t_inv_1 ag12t_dlxtp_1 ag12t_dlclkp_1
+	tclsh bench/sizing.tcl --compare
 
 # ---------------------------------------------------------------------------
 # Tests
@@ -86,6 +98,7 @@ tests:
 	tclsh tests/all.tcl
 
 test:
+	$(STEP) kit-ref        60 -- tclsh bench/kit_ref.tcl
 	$(STEP) tests         120 -- tclsh tests/all.tcl
 	$(STEP) mag           180 -- $(MAKE) -j$(JOBS) mag
 	$(STEP) views         180 -- $(MAKE) -j$(JOBS) views

@@ -151,64 +151,64 @@ XMQP  GCLK NG VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 
 * wiring
 CW1   CLK   GATE  {kwire*0.09832f}
-CW2   CLK   VGND  {kwire*0.02839f}
-CW3   CLK   VNB   {kwire*0.24508f}
-CW4   CLK   VPB   {kwire*0.27893f}
-CW5   CLK   VPWR  {kwire*0.07846f}
-CW6   CLK   CN    {kwire*0.22658f}
-CW7   CLK   E     {kwire*0.0903f}
+CW2   CLK   VGND  {kwire*0.02525f}
+CW3   CLK   VNB   {kwire*0.24184f}
+CW4   CLK   VPB   {kwire*0.27955f}
+CW5   CLK   VPWR  {kwire*0.07316f}
+CW6   CLK   CN    {kwire*0.22593f}
+CW7   CLK   E     {kwire*0.08801f}
 CW8   CLK   GN    {kwire*0.05668f}
 CW9   CLK   M     {kwire*0.02771f}
-CW10  CLK   NG    {kwire*0.04547f}
+CW10  CLK   NG    {kwire*0.03666f}
 CW11  GATE  VGND  {kwire*0.01392f}
 CW12  GATE  VNB   {kwire*0.0498f}
 CW13  GATE  VPB   {kwire*0.03684f}
 CW14  GATE  VPWR  {kwire*0.01191f}
 CW15  GATE  CN    {kwire*0.0414f}
 CW16  GATE  GN    {kwire*0.02539f}
-CW17  GCLK  VGND  {kwire*0.06753f}
-CW18  GCLK  VNB   {kwire*0.10185f}
-CW19  GCLK  VPB   {kwire*0.02211f}
-CW20  GCLK  VPWR  {kwire*0.06128f}
-CW21  GCLK  E     {kwire*0.00151f}
-CW22  GCLK  NG    {kwire*0.06383f}
-CW23  VGND  CN    {kwire*0.08482f}
-CW24  VGND  E     {kwire*0.60337f}
-CW25  VGND  GN    {kwire*0.03397f}
-CW26  VGND  KN    {kwire*0.00497f}
-CW27  VGND  M     {kwire*0.04674f}
-CW28  VGND  NG    {kwire*0.06269f}
-CW29  VGND  NK    {kwire*0.01203f}
-CW30  VNB   CN    {kwire*0.13219f}
-CW31  VNB   E     {kwire*0.47567f}
-CW32  VNB   GN    {kwire*0.01103f}
-CW33  VNB   M     {kwire*0.08852f}
-CW34  VNB   NG    {kwire*0.10258f}
-CW35  VPB   CN    {kwire*0.19162f}
-CW36  VPB   E     {kwire*0.08095f}
-CW37  VPB   GN    {kwire*0.00829f}
-CW38  VPB   M     {kwire*0.06179f}
-CW39  VPB   NG    {kwire*0.07223f}
-CW40  VPWR  CN    {kwire*0.25995f}
-CW41  VPWR  E     {kwire*0.05574f}
-CW42  VPWR  GN    {kwire*0.0312f}
-CW43  VPWR  KP    {kwire*0.00406f}
-CW44  VPWR  M     {kwire*0.04552f}
-CW45  VPWR  NG    {kwire*0.14444f}
-CW46  VPWR  NK    {kwire*0.001f}
-CW47  CN    E     {kwire*0.1065f}
+CW17  GCLK  VGND  {kwire*0.05394f}
+CW18  GCLK  VNB   {kwire*0.10536f}
+CW19  GCLK  VPB   {kwire*0.02073f}
+CW20  GCLK  VPWR  {kwire*0.06125f}
+CW21  GCLK  CN    {kwire*0.00521f}
+CW22  GCLK  E     {kwire*0.00403f}
+CW23  GCLK  NG    {kwire*0.06323f}
+CW24  VGND  CN    {kwire*0.0862f}
+CW25  VGND  E     {kwire*0.60184f}
+CW26  VGND  GN    {kwire*0.03397f}
+CW27  VGND  KN    {kwire*0.00497f}
+CW28  VGND  M     {kwire*0.04674f}
+CW29  VGND  NG    {kwire*0.04966f}
+CW30  VGND  NK    {kwire*0.00696f}
+CW31  VNB   CN    {kwire*0.13513f}
+CW32  VNB   E     {kwire*0.51633f}
+CW33  VNB   GN    {kwire*0.01103f}
+CW34  VNB   M     {kwire*0.08852f}
+CW35  VNB   NG    {kwire*0.10087f}
+CW36  VPB   CN    {kwire*0.19179f}
+CW37  VPB   E     {kwire*0.08268f}
+CW38  VPB   GN    {kwire*0.00829f}
+CW39  VPB   M     {kwire*0.06179f}
+CW40  VPB   NG    {kwire*0.07467f}
+CW41  VPWR  CN    {kwire*0.25937f}
+CW42  VPWR  E     {kwire*0.05095f}
+CW43  VPWR  GN    {kwire*0.0312f}
+CW44  VPWR  KP    {kwire*0.00406f}
+CW45  VPWR  M     {kwire*0.04552f}
+CW46  VPWR  NG    {kwire*0.09942f}
+CW47  CN    E     {kwire*0.10991f}
 CW48  CN    GN    {kwire*0.05742f}
 CW49  CN    M     {kwire*0.02592f}
-CW50  CN    NG    {kwire*0.05594f}
+CW50  CN    NG    {kwire*0.04116f}
 CW51  E     GN    {kwire*0.00229f}
 CW52  E     KN    {kwire*0.00168f}
 CW53  E     M     {kwire*0.15024f}
-CW54  E     NG    {kwire*0.07943f}
-CW55  E     NK    {kwire*0.00419f}
+CW54  E     NG    {kwire*0.07255f}
+CW55  E     NK    {kwire*0.00194f}
 CW56  GN    M     {kwire*0.1165f}
 CW57  KN    M     {kwire*0.00445f}
 CW58  KP    M     {kwire*0.0044f}
-CW59  NG    NK    {kwire*0.01072f}
+CW59  NG    NK    {kwire*0.00626f}
 .ends
 
 * ---------------------------------------------------------------------------

@@ -988,3 +988,53 @@ proc ::sizing::compare_deck {deck deck_source cell chosen table_source} {
     }
     return $text
 }
+
+# ---------------------------------------------------------------------------
+# Drawn wiring
+# ---------------------------------------------------------------------------
+
+# Capacitor lines of the swept subcircuit from an extracted netlist, less
+# the ones between two supply or bias nets, which no edge charges
+proc ::sizing::wiring_lines {text source cell} {
+    set quiet {VGND VNB VPB VPWR}
+    set lines {}
+    set count 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp -nocase {^c} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
+            error "$source:$number: garbled capacitor: $line"
+        }
+        lassign $words name first second value
+        if {$first in $quiet && $second in $quiet} {
+            continue
+        }
+        incr count
+        lappend lines [format "CW%-3d %-5s %-5s {kwire*%sf}" $count \
+            [string toupper $first] [string toupper $second] \
+            [format %.5g [expr {$value * 1e15}]]]
+    }
+    if {$count == 0} {
+        error "$source: no wiring capacitors of $cell"
+    }
+    return $lines
+}
+
+# The block between '* wiring' and .ends of the swept subcircuit
+proc ::sizing::replace_wiring {deck source lines cell} {
+    set all [split $deck \n]
+    set start [lsearch -regexp $all "^\\.subckt\\s+${cell}_sweep\\s"]
+    if {$start < 0} {
+        error "$source: no subcircuit ${cell}_sweep"
+    }
+    set end [lsearch -start $start -regexp $all {^\.ends}]
+    set mark [lsearch -start $start -exact $all "* wiring"]
+    if {$mark < 0 || $end < 0 || $mark > $end} {
+        error "$source: no '* wiring' block in ${cell}_sweep"
+    }
+    join [lreplace $all [expr {$mark + 1}] [expr {$end - 1}] {*}$lines] \n
+}

@@ -195,6 +195,33 @@ the plan.
        CI. ``[[rebuilt]]`` compares the committed LEF and layouts with the rebuilt ones.
      - The fault ``stale_committed_lef`` shortens a pin in the layout of ag12t_inv_1 and
        leaves its LEF, and ``signoff run`` must fail ``rebuilt`` on that LEF.
+   * - C3
+     - high
+     - The sizing benches judged each ag12t cell, with its drawn junctions and wiring,
+       against the kit's cell run from its bare schematic, which has neither and runs 12 to
+       65 % faster than the kit's layout. The bound of 1.2 was met against a reference that
+       was too fast, only one load was tried, and no output transition was bounded, so
+       the Q rise time of ag12t_dlxtp_1 reached 2.16 times the kit's.
+     - The reference is the kit's cell extracted from its own layout by ``signoff extract``
+       with ``signoff/hd_ref.toml``, renamed ``hdx_`` by ``bench/kit_ref.tcl``, and it also
+       serves as driver and receiver. The bound applies at both corners and at two loads to
+       each delay, each output transition and the mean of each.
+     - ``tests/sizing.test`` (a transition just past the bound and one on it, unequal
+       energies in both orders, a point past the bound at one load only, a missing or
+       garbled kit figure), ``tests/sizing_compare.test`` (comparison decks equal their
+       generator, and each schematic is drawn at its chosen point) and the runs of
+       ``doc/sizing.rst``.
+   * - C4
+     - high
+     - With the output transition bounded, no width of ag12t_dlxtp_1 as first drawn met it.
+       Its output inverter took its gate from the storage node M, whose edge through the
+       pass gate is slow, and the Q fall time stayed 1.33 to 2.1 times the kit's over the
+       sweep (pass gate 0.42 to 0.6 um, data inverter 0.55 to 1.05 um, output nfet 0.55 to
+       1.15 um).
+     - Q is buffered from MB through a new inverter (QN), so M carries only the storage
+       inverter and the feedback.
+     - The sweep of ``doc/sizing.rst`` section 5, and ``signoff run`` (drc, abutment, lvs,
+       pex, lef and original) on the redrawn cell in CI.
 
 4. Runs
 =======

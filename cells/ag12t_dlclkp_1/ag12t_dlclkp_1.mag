@@ -17,8 +17,8 @@ rect 243 228 273 312
 rect 387 228 417 312
 rect 473 228 503 312
 rect 559 228 589 312
-rect 769 222 799 312
-rect 859 222 889 312
+rect 769 228 799 312
+rect 859 228 889 312
 rect 979 192 1009 312
 << pmoshvt >>
 rect 80 434 110 518
@@ -27,8 +27,8 @@ rect 243 434 273 518
 rect 387 434 417 518
 rect 473 434 503 518
 rect 559 434 589 518
-rect 769 434 799 524
-rect 859 434 889 524
+rect 769 434 799 518
+rect 859 434 889 518
 rect 979 434 1009 604
 << ndiff >>
 rect 27 287 80 312
@@ -56,22 +56,22 @@ rect 589 287 642 312
 rect 589 253 600 287
 rect 634 253 642 287
 rect 589 228 642 253
-rect 716 284 769 312
-rect 716 250 724 284
-rect 758 250 769 284
-rect 716 222 769 250
-rect 799 222 859 312
-rect 889 284 979 312
-rect 889 250 910 284
-rect 944 250 979 284
-rect 889 222 979 250
-rect 929 192 979 222
+rect 716 287 769 312
+rect 716 253 724 287
+rect 758 253 769 287
+rect 716 228 769 253
+rect 799 228 859 312
+rect 889 287 979 312
+rect 889 253 910 287
+rect 944 253 979 287
+rect 889 228 979 253
+rect 929 192 979 228
 rect 1009 269 1062 312
 rect 1009 235 1020 269
 rect 1054 235 1062 269
 rect 1009 192 1062 235
 << pdiff >>
-rect 929 524 979 604
+rect 929 518 979 604
 rect 27 493 80 518
 rect 27 459 35 493
 rect 69 459 80 493
@@ -97,18 +97,18 @@ rect 589 493 642 518
 rect 589 459 600 493
 rect 634 459 642 493
 rect 589 434 642 459
-rect 716 496 769 524
-rect 716 462 724 496
-rect 758 462 769 496
-rect 716 434 769 462
-rect 799 496 859 524
-rect 799 462 810 496
-rect 844 462 859 496
-rect 799 434 859 462
-rect 889 496 979 524
-rect 889 462 910 496
-rect 944 462 979 496
-rect 889 434 979 462
+rect 716 493 769 518
+rect 716 459 724 493
+rect 758 459 769 493
+rect 716 434 769 459
+rect 799 493 859 518
+rect 799 459 810 493
+rect 844 459 859 493
+rect 799 434 859 459
+rect 889 493 979 518
+rect 889 459 910 493
+rect 944 459 979 493
+rect 889 434 979 459
 rect 1009 570 1062 604
 rect 1009 536 1020 570
 rect 1054 536 1062 570
@@ -123,8 +123,8 @@ rect 284 253 318 287
 rect 428 253 462 287
 rect 514 253 548 287
 rect 600 253 634 287
-rect 724 250 758 284
-rect 910 250 944 284
+rect 724 253 758 287
+rect 910 253 944 287
 rect 1020 235 1054 269
 << pdiffc >>
 rect 35 459 69 493
@@ -133,9 +133,9 @@ rect 284 459 318 493
 rect 428 459 462 493
 rect 514 459 548 493
 rect 600 459 634 493
-rect 724 462 758 496
-rect 810 462 844 496
-rect 910 462 944 496
+rect 724 459 758 493
+rect 810 459 844 493
+rect 910 459 944 493
 rect 1020 536 1054 570
 rect 1020 468 1054 502
 << poly >>
@@ -158,8 +158,8 @@ rect 547 549 601 565
 rect 387 518 417 549
 rect 473 518 503 544
 rect 559 518 589 549
-rect 769 524 799 550
-rect 859 524 889 550
+rect 769 518 799 544
+rect 859 518 889 544
 rect 80 403 110 434
 rect 75 387 129 403
 rect 75 353 85 387
@@ -199,11 +199,11 @@ rect 387 206 417 228
 rect 375 190 429 206
 rect 473 202 503 228
 rect 559 202 589 228
-rect 769 196 799 222
+rect 769 202 799 228
 rect 375 156 385 190
 rect 419 156 429 190
 rect 375 140 429 156
-rect 859 101 889 222
+rect 859 101 889 228
 rect 979 166 1009 192
 rect 159 85 213 101
 rect 159 51 169 85
@@ -270,9 +270,9 @@ rect 514 443 548 459
 rect 600 493 675 509
 rect 634 459 675 493
 rect 600 443 675 459
-rect 724 496 758 799
-rect 724 446 758 462
-rect 810 496 844 512
+rect 724 493 758 799
+rect 724 443 758 459
+rect 810 493 844 509
 rect 455 387 523 391
 rect 455 353 471 387
 rect 505 353 523 387
@@ -283,28 +283,28 @@ rect 428 237 462 253
 rect 514 287 548 303
 rect 514 237 548 253
 rect 600 287 634 443
-rect 810 387 844 462
-rect 910 496 944 799
+rect 810 387 844 459
+rect 910 493 944 799
 rect 1004 570 1079 595
 rect 1004 536 1020 570
 rect 1054 536 1079 570
 rect 1004 502 1079 536
 rect 1004 468 1020 502
 rect 1054 468 1079 502
-rect 910 446 944 462
+rect 910 443 944 459
 rect 977 387 1011 403
 rect 600 190 634 253
 rect 724 353 977 387
-rect 724 284 758 353
+rect 724 287 758 353
 rect 977 337 1011 353
-rect 724 234 758 250
-rect 910 284 944 300
+rect 724 237 758 253
+rect 910 287 944 303
 rect 1045 269 1079 468
-rect 910 234 944 250
-rect 1004 235 1020 269
-rect 1054 235 1079 269
+rect 910 237 944 253
 rect 369 156 385 190
 rect 419 156 634 190
+rect 1004 235 1020 269
+rect 1054 235 1079 269
 rect 1004 153 1079 235
 rect 35 51 169 85
 rect 203 51 857 85
@@ -338,7 +338,7 @@ rect 1041 799 1075 833
 rect 121 253 155 287
 rect 514 459 548 493
 rect 514 253 548 287
-rect 910 250 944 284
+rect 910 253 944 287
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -380,10 +380,10 @@ rect 508 287 554 299
 rect 508 253 514 287
 rect 548 253 554 287
 rect 508 48 554 253
-rect 904 284 950 296
-rect 904 250 910 284
-rect 944 250 950 284
-rect 904 48 950 250
+rect 904 287 950 299
+rect 904 253 910 287
+rect 944 253 950 287
+rect 904 48 950 253
 rect 0 17 1104 48
 rect 0 -17 29 17
 rect 63 -17 121 17

@@ -27,10 +27,10 @@ XMFP1 M  CN  KP   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMFP2 KP E   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * NAND of CLK and E
-XMNN1 NG CLK NK   VNB sky130_fd_pr__nfet_01v8     w=0.45 l=0.15
-XMNN2 NK E   VGND VNB sky130_fd_pr__nfet_01v8     w=0.45 l=0.15
-XMNP1 NG CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.45 l=0.15
-XMNP2 NG E   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.45 l=0.15
+XMNN1 NG CLK NK   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMNN2 NK E   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMNP1 NG CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMNP2 NG E   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * Output inverter
 XMQN  GCLK NG VGND VNB sky130_fd_pr__nfet_01v8     w=0.60 l=0.15

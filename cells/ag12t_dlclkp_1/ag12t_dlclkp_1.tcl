@@ -20,10 +20,10 @@ set width(MFN1) 0.42
 set width(MFN2) 0.42
 set width(MFP1) 0.42
 set width(MFP2) 0.42
-set width(MNN1) 0.45
-set width(MNN2) 0.45
-set width(MNP1) 0.45
-set width(MNP2) 0.45
+set width(MNN1) 0.42
+set width(MNN2) 0.42
+set width(MNP1) 0.42
+set width(MNP2) 0.42
 set width(MQN)  0.60
 set width(MQP)  0.85
 

@@ -36,8 +36,10 @@ listed below.
 | `ag12t_dlxtp_1`  | 11    | D, GATE, Q, VGND, VNB, VPB, VPWR       |
 | `ag12t_dlclkp_1` | 12    | CLK, GATE, GCLK, VGND, VNB, VPB, VPWR  |
 
-The sizing of each cell is given in `doc/sizing.rst`. Cells still to come, and every other
-open item, are listed in `signoff/pending`.
+The sizing of each cell is given in `doc/sizing.rst`. Each cell is sized against the kit's
+cell of the same function, extracted from the kit's own layout by `signoff extract` with
+`signoff/hd_ref.toml` and run in the same bench. Cells still to come, and every other open
+item, are listed in `signoff/pending`.
 
 ## 2. Set-up
 
@@ -107,7 +109,10 @@ The make targets are listed below. Built files go under `build/`, which is never
 | `lef`           | copies the built LEF over the committed one                             |
 | `signoff`       | `signoff run signoff/ag12t.toml`                                        |
 | `pending-check` | confirms the reason of every open row after a signoff run               |
-| `sizing`        | the sizing sweeps of `doc/sizing.rst` (about 8 minutes)                 |
+| `kit-ref`       | the kit's reference cells extracted from their layouts, `build/kitref/` |
+| `sizing`        | the sizing sweeps of `doc/sizing.rst`, after `kit-ref`                  |
+| `compare-decks` | the comparison decks `bench/*_compare.sp` from the chosen points        |
+| `compare`       | the extracted drawn cells beside the kit's in the sizing benches        |
 | `tests`         | the Tcl unit tests alone                                                |
 
 `make test` never copies a built view over a committed one. `signoff run` compares the
