@@ -129,4 +129,32 @@ test compare-3.5 {a deck without the extracted kit cells fails} -body {
     sizing::compare_deck $deck inv_sizing.sp ag12t_inv_1 {wn 0.60 wp 0.85} table.csv
 } -returnCodes error -result {inv_sizing.sp: no .include of the extracted kit cells}
 
+# ---------------------------------------------------------------------------
+# Drawn wiring
+# ---------------------------------------------------------------------------
+
+test compare-4.1 {wiring lines leave out capacitors between two supplies} -body {
+    sizing::wiring_lines [case_text extracted_small.spice] extracted_small.spice ag12t_inv_1
+} -result {{CW1   A     VGND  {kwire*0.03156f}} {CW2   A     Y     {kwire*0.06421f}}}
+
+test compare-4.2 {a garbled capacitor fails at its line} -body {
+    sizing::wiring_lines [case_text extracted_garbled.spice] extracted_garbled.spice ag12t_inv_1
+} -returnCodes error -result {extracted_garbled.spice:7: garbled capacitor: Cw2 a y 6.4x1e-17}
+
+test compare-4.3 {a netlist with no wiring of its own fails} -body {
+    sizing::wiring_lines [case_text extracted_supplies.spice] extracted_supplies.spice ag12t_inv_1
+} -returnCodes error -result {extracted_supplies.spice: no wiring capacitors of ag12t_inv_1}
+
+test compare-4.4 {the wiring block of a latch deck is replaced whole} -body {
+    set deck [tree_text bench/dlclkp_sizing.sp]
+    set text [sizing::replace_wiring $deck dlclkp_sizing.sp {{CW1 CLK GATE {kwire*1f}}} ag12t_dlclkp_1]
+    list [regexp -all -line {^CW} $text] [regexp -line {^CW1 CLK GATE \{kwire\*1f\}$} $text] \
+        [expr {[llength [split $deck \n]] - [llength [split $text \n]]}] \
+        [regexp {\.ends} $text]
+} -result [list 1 1 [expr {[regexp -all -line {^CW} [tree_text bench/dlclkp_sizing.sp]] - 1}] 1]
+
+test compare-4.5 {a deck without a wiring block fails} -body {
+    sizing::replace_wiring [tree_text bench/inv_sizing.sp] inv_sizing.sp {} ag12t_inv_1
+} -returnCodes error -result {inv_sizing.sp: no '* wiring' block in ag12t_inv_1_sweep}
+
 cleanupTests
