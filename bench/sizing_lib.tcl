@@ -1038,3 +1038,34 @@ proc ::sizing::replace_wiring {deck source lines cell} {
     }
     join [lreplace $all [expr {$mark + 1}] [expr {$end - 1}] {*}$lines] \n
 }
+
+# ---------------------------------------------------------------------------
+# Grid around the chosen point
+# ---------------------------------------------------------------------------
+
+# Each chosen width needs its neighbours on the grid, at most step apart,
+# below it unless it is the least width that the kit allows
+proc ::sizing::grid_gaps {grid chosen {least 0.42} {step 0.05}} {
+    set gaps {}
+    foreach widths $grid {axis width} $chosen {
+        set values [lsort -real $widths]
+        set index [lsearch -exact -real $values $width]
+        if {$index < 0} {
+            lappend gaps "$axis $width is not on the grid"
+            continue
+        }
+        if {$width > $least + 1e-9} {
+            if {$index == 0} {
+                lappend gaps "$axis $width has no width below it"
+            } elseif {$width - [lindex $values [expr {$index - 1}]] > $step + 1e-9} {
+                lappend gaps "$axis $width is more than $step um above the next width"
+            }
+        }
+        if {$index == [llength $values] - 1} {
+            lappend gaps "$axis $width has no width above it"
+        } elseif {[lindex $values [expr {$index + 1}]] - $width > $step + 1e-9} {
+            lappend gaps "$axis $width is more than $step um below the next width"
+        }
+    }
+    return $gaps
+}

@@ -130,6 +130,39 @@ test compare-3.5 {a deck without the extracted kit cells fails} -body {
 } -returnCodes error -result {inv_sizing.sp: no .include of the extracted kit cells}
 
 # ---------------------------------------------------------------------------
+# Grid around the chosen point
+# ---------------------------------------------------------------------------
+
+test compare-5.1 {every committed sweep has the neighbours of its chosen point} -body {
+    set gaps {}
+    foreach cell [dict keys $sizing::cells] {
+        set spec [sizing::spec $cell]
+        set deck_name [dict get $spec deck]
+        set grid [sizing::grid_of_deck [tree_text $deck_name] $deck_name $cell]
+        set chosen [sizing::chosen_of_table [tree_text [dict get $spec table]] \
+            [dict get $spec table] $cell]
+        lappend gaps {*}[sizing::grid_gaps $grid $chosen]
+    }
+    return $gaps
+} -result {}
+
+test compare-5.2 {a chosen width at the top of its list is reported} -body {
+    sizing::grid_gaps {{0.5 0.55 0.6} {0.8 0.85}} {wn 0.60 wp 0.85}
+} -result {{wn 0.60 has no width above it} {wp 0.85 has no width above it}}
+
+test compare-5.3 {a chosen width at the bottom of its list is reported above the least} -body {
+    sizing::grid_gaps {{0.42 0.47} {0.6 0.65}} {wclk 0.42 wnand 0.60}
+} -result {{wnand 0.60 has no width below it}}
+
+test compare-5.4 {a step wider than 0.05 um is reported on either side} -body {
+    sizing::grid_gaps {{0.5 0.6 0.65} {0.8 0.85 0.95}} {wn 0.60 wp 0.85}
+} -result {{wn 0.60 is more than 0.05 um above the next width} {wp 0.85 is more than 0.05 um below the next width}}
+
+test compare-5.5 {a chosen width off the grid is reported} -body {
+    sizing::grid_gaps {{0.5 0.55 0.6}} {wn 0.57}
+} -result {{wn 0.57 is not on the grid}}
+
+# ---------------------------------------------------------------------------
 # Drawn wiring
 # ---------------------------------------------------------------------------
 
