@@ -3,29 +3,31 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 2114 2272 2124
-rect -1298 -880 2310 2114
-rect -1260 -1308 2272 -880
+rect -1260 2114 2456 2124
+rect -1298 -880 2494 2114
+rect -1260 -1308 2456 -880
 << nwell >>
-rect -38 380 1050 854
+rect -38 380 1234 854
 << pwell >>
-rect 0 0 1012 380
+rect 0 0 1196 380
 << nmos >>
 rect 80 228 110 312
 rect 270 228 300 312
-rect 356 228 386 312
-rect 442 228 472 312
-rect 558 228 588 312
-rect 804 192 834 312
-rect 902 152 932 312
+rect 365 228 395 312
+rect 451 228 481 312
+rect 567 228 597 312
+rect 757 192 787 312
+rect 883 192 913 312
+rect 1078 152 1108 312
 << pmoshvt >>
 rect 80 434 110 518
-rect 166 434 196 518
+rect 175 434 205 518
 rect 270 434 300 518
-rect 356 434 386 518
-rect 558 434 588 518
-rect 804 434 834 518
-rect 902 434 932 594
+rect 365 434 395 518
+rect 567 434 597 518
+rect 757 434 787 554
+rect 883 434 913 614
+rect 1078 434 1108 594
 << ndiff >>
 rect 27 287 80 312
 rect 27 253 35 287
@@ -39,174 +41,204 @@ rect 217 287 270 312
 rect 217 253 225 287
 rect 259 253 270 287
 rect 217 228 270 253
-rect 300 287 356 312
+rect 300 287 365 312
 rect 300 253 311 287
-rect 345 253 356 287
-rect 300 228 356 253
-rect 386 228 442 312
-rect 472 287 558 312
-rect 472 253 483 287
-rect 517 253 558 287
-rect 472 228 558 253
-rect 588 287 641 312
-rect 588 253 599 287
-rect 633 253 641 287
-rect 588 228 641 253
-rect 751 269 804 312
-rect 751 235 759 269
-rect 793 235 804 269
-rect 751 192 804 235
-rect 834 283 902 312
-rect 834 249 857 283
-rect 891 249 902 283
-rect 834 215 902 249
-rect 834 192 857 215
-rect 849 181 857 192
-rect 891 181 902 215
-rect 849 152 902 181
-rect 932 283 985 312
-rect 932 249 943 283
-rect 977 249 985 283
-rect 932 215 985 249
-rect 932 181 943 215
-rect 977 181 985 215
-rect 932 152 985 181
+rect 345 253 365 287
+rect 300 228 365 253
+rect 395 228 451 312
+rect 481 287 567 312
+rect 481 253 492 287
+rect 526 253 567 287
+rect 481 228 567 253
+rect 597 287 650 312
+rect 597 253 608 287
+rect 642 253 650 287
+rect 597 228 650 253
+rect 704 269 757 312
+rect 704 235 712 269
+rect 746 235 757 269
+rect 704 192 757 235
+rect 787 269 883 312
+rect 787 235 830 269
+rect 864 235 883 269
+rect 787 192 883 235
+rect 913 269 966 312
+rect 913 235 924 269
+rect 958 235 966 269
+rect 913 192 966 235
+rect 1025 283 1078 312
+rect 1025 249 1033 283
+rect 1067 249 1078 283
+rect 1025 215 1078 249
+rect 1025 181 1033 215
+rect 1067 181 1078 215
+rect 1025 152 1078 181
+rect 1108 283 1161 312
+rect 1108 249 1119 283
+rect 1153 249 1161 283
+rect 1108 215 1161 249
+rect 1108 181 1119 215
+rect 1153 181 1161 215
+rect 1108 152 1161 181
 << pdiff >>
-rect 493 777 543 789
-rect 493 743 501 777
-rect 535 743 543 777
-rect 493 518 543 743
-rect 849 565 902 594
-rect 849 531 857 565
-rect 891 531 902 565
-rect 849 518 902 531
+rect 833 554 883 614
 rect 27 493 80 518
 rect 27 459 35 493
 rect 69 459 80 493
 rect 27 434 80 459
-rect 110 493 166 518
+rect 110 493 175 518
 rect 110 459 121 493
-rect 155 459 166 493
-rect 110 434 166 459
-rect 196 434 270 518
-rect 300 493 356 518
+rect 155 459 175 493
+rect 110 434 175 459
+rect 205 434 270 518
+rect 300 493 365 518
 rect 300 459 311 493
-rect 345 459 356 493
-rect 300 434 356 459
-rect 386 493 439 518
-rect 386 459 397 493
-rect 431 459 439 493
-rect 386 434 439 459
-rect 493 434 558 518
-rect 588 493 641 518
-rect 588 459 599 493
-rect 633 459 641 493
-rect 588 434 641 459
-rect 751 493 804 518
-rect 751 459 759 493
-rect 793 459 804 493
-rect 751 434 804 459
-rect 834 497 902 518
-rect 834 463 857 497
-rect 891 463 902 497
-rect 834 434 902 463
-rect 932 565 985 594
-rect 932 531 943 565
-rect 977 531 985 565
-rect 932 497 985 531
-rect 932 463 943 497
-rect 977 463 985 497
-rect 932 434 985 463
+rect 345 459 365 493
+rect 300 434 365 459
+rect 395 493 448 518
+rect 395 459 406 493
+rect 440 459 448 493
+rect 395 434 448 459
+rect 514 493 567 518
+rect 514 459 522 493
+rect 556 459 567 493
+rect 514 434 567 459
+rect 597 493 650 518
+rect 597 459 608 493
+rect 642 459 650 493
+rect 597 434 650 459
+rect 704 511 757 554
+rect 704 477 712 511
+rect 746 477 757 511
+rect 704 434 757 477
+rect 787 511 883 554
+rect 787 477 830 511
+rect 864 477 883 511
+rect 787 434 883 477
+rect 913 575 966 614
+rect 913 541 924 575
+rect 958 541 966 575
+rect 913 507 966 541
+rect 913 473 924 507
+rect 958 473 966 507
+rect 913 434 966 473
+rect 1025 565 1078 594
+rect 1025 531 1033 565
+rect 1067 531 1078 565
+rect 1025 497 1078 531
+rect 1025 463 1033 497
+rect 1067 463 1078 497
+rect 1025 434 1078 463
+rect 1108 565 1161 594
+rect 1108 531 1119 565
+rect 1153 531 1161 565
+rect 1108 497 1161 531
+rect 1108 463 1119 497
+rect 1153 463 1161 497
+rect 1108 434 1161 463
 << ndiffc >>
 rect 35 253 69 287
 rect 121 253 155 287
 rect 225 253 259 287
 rect 311 253 345 287
-rect 483 253 517 287
-rect 599 253 633 287
-rect 759 235 793 269
-rect 857 249 891 283
-rect 857 181 891 215
-rect 943 249 977 283
-rect 943 181 977 215
+rect 492 253 526 287
+rect 608 253 642 287
+rect 712 235 746 269
+rect 830 235 864 269
+rect 924 235 958 269
+rect 1033 249 1067 283
+rect 1033 181 1067 215
+rect 1119 249 1153 283
+rect 1119 181 1153 215
 << pdiffc >>
-rect 501 743 535 777
-rect 857 531 891 565
 rect 35 459 69 493
 rect 121 459 155 493
 rect 311 459 345 493
-rect 397 459 431 493
-rect 599 459 633 493
-rect 759 459 793 493
-rect 857 463 891 497
-rect 943 531 977 565
-rect 943 463 977 497
+rect 406 459 440 493
+rect 522 459 556 493
+rect 608 459 642 493
+rect 712 477 746 511
+rect 830 477 864 511
+rect 924 541 958 575
+rect 924 473 958 507
+rect 1033 531 1067 565
+rect 1033 463 1067 497
+rect 1119 531 1153 565
+rect 1119 463 1153 497
 << poly >>
+rect 1031 715 1108 731
+rect 1031 681 1041 715
+rect 1075 681 1108 715
 rect 180 661 234 677
-rect 180 627 190 661
+rect 1031 665 1108 681
+rect 180 644 190 661
+rect 37 625 110 641
+rect 37 591 47 625
+rect 81 591 110 625
+rect 37 575 110 591
+rect 80 518 110 575
+rect 175 627 190 644
 rect 224 627 234 661
-rect 28 599 91 615
-rect 28 565 47 599
-rect 81 579 91 599
-rect 180 611 234 627
-rect 81 565 110 579
-rect 180 574 224 611
-rect 28 549 110 565
-rect 80 518 110 549
-rect 166 544 224 574
-rect 166 518 196 544
+rect 175 611 234 627
+rect 883 614 913 640
+rect 175 518 205 611
+rect 757 554 787 580
 rect 270 518 300 544
-rect 356 518 386 544
-rect 746 755 800 771
-rect 746 721 756 755
-rect 790 753 800 755
-rect 790 723 932 753
-rect 790 721 800 723
-rect 746 705 800 721
-rect 902 594 932 723
-rect 558 518 588 544
-rect 804 518 834 544
+rect 365 518 395 544
+rect 567 518 597 544
+rect 1078 594 1108 665
 rect 80 357 110 434
-rect 166 408 196 434
+rect 175 408 205 434
 rect 270 357 300 434
 rect 80 327 300 357
 rect 80 312 110 327
 rect 270 312 300 327
-rect 356 312 386 434
-rect 558 403 588 434
-rect 521 387 588 403
-rect 521 353 531 387
-rect 565 383 588 387
-rect 804 383 834 434
-rect 565 353 834 383
-rect 442 312 472 338
-rect 521 337 588 353
-rect 558 312 588 337
-rect 804 312 834 353
-rect 902 312 932 434
+rect 365 312 395 434
+rect 567 403 597 434
+rect 530 387 597 403
+rect 530 353 540 387
+rect 574 353 597 387
+rect 451 312 481 338
+rect 530 337 597 353
+rect 567 312 597 337
+rect 757 312 787 434
+rect 883 403 913 434
+rect 829 387 913 403
+rect 829 353 839 387
+rect 873 353 913 387
+rect 829 337 913 353
+rect 883 312 913 337
+rect 1078 312 1108 434
 rect 80 202 110 228
 rect 270 202 300 228
-rect 356 206 386 228
-rect 344 190 398 206
-rect 344 156 354 190
-rect 388 156 398 190
-rect 344 140 398 156
-rect 442 160 472 228
-rect 558 202 588 228
-rect 804 166 834 192
-rect 442 144 595 160
-rect 442 130 551 144
-rect 541 110 551 130
-rect 585 110 595 144
-rect 902 126 932 152
-rect 541 94 595 110
+rect 365 180 395 228
+rect 353 164 407 180
+rect 353 130 363 164
+rect 397 130 407 164
+rect 451 160 481 228
+rect 567 202 597 228
+rect 451 144 604 160
+rect 451 130 560 144
+rect 353 114 407 130
+rect 550 110 560 130
+rect 594 110 604 144
+rect 757 130 787 192
+rect 883 166 913 192
+rect 550 94 604 110
+rect 745 114 799 130
+rect 1078 126 1108 152
+rect 745 80 755 114
+rect 789 80 799 114
+rect 745 64 799 80
 << polycont >>
+rect 1041 681 1075 715
+rect 47 591 81 625
 rect 190 627 224 661
-rect 47 565 81 599
-rect 756 721 790 755
-rect 531 353 565 387
-rect 354 156 388 190
-rect 551 110 585 144
+rect 540 353 574 387
+rect 839 353 873 387
+rect 363 130 397 164
+rect 560 110 594 144
+rect 755 80 789 114
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -219,67 +251,84 @@ rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 857 833
 rect 891 799 949 833
-rect 983 799 1012 833
-rect 29 599 81 663
-rect 29 565 47 599
-rect 29 549 81 565
+rect 983 799 1041 833
+rect 1075 799 1133 833
+rect 1167 799 1196 833
+rect 29 625 81 731
+rect 29 591 47 625
+rect 29 561 81 591
 rect 35 493 69 509
 rect 35 384 69 459
 rect 121 493 155 799
-rect 501 777 535 799
-rect 501 727 535 743
-rect 740 721 756 755
-rect 790 721 806 755
 rect 190 661 224 677
-rect 224 627 633 658
-rect 765 629 799 721
-rect 190 624 633 627
-rect 190 611 224 624
+rect 190 611 224 627
 rect 121 443 155 459
-rect 225 543 397 577
+rect 225 543 406 577
 rect 35 350 155 384
 rect 35 287 69 303
 rect 35 17 69 253
 rect 121 287 155 350
-rect 121 190 155 253
+rect 121 164 155 253
 rect 225 287 259 543
 rect 225 237 259 253
 rect 311 493 345 509
 rect 311 384 345 459
-rect 397 493 431 543
-rect 397 443 431 459
-rect 599 493 633 624
-rect 857 565 891 799
-rect 531 387 565 403
-rect 311 353 531 384
-rect 311 350 565 353
+rect 406 493 440 543
+rect 406 443 440 459
+rect 522 493 556 799
+rect 522 443 556 459
+rect 608 493 642 627
+rect 540 387 574 403
+rect 311 353 540 384
+rect 311 350 574 353
 rect 311 287 345 350
-rect 531 337 565 350
+rect 540 337 574 350
 rect 311 237 345 253
-rect 483 287 517 303
-rect 121 156 354 190
-rect 388 156 404 190
-rect 483 17 517 253
-rect 599 287 633 459
-rect 599 160 633 253
-rect 759 493 799 509
-rect 793 459 799 493
-rect 759 269 799 459
-rect 857 497 891 531
-rect 857 447 891 463
-rect 943 577 977 581
-rect 943 497 977 531
-rect 793 235 799 269
-rect 759 219 799 235
-rect 857 283 891 299
-rect 551 144 633 160
-rect 585 110 633 144
-rect 551 94 633 110
-rect 857 215 891 249
-rect 857 17 891 181
-rect 943 283 977 463
-rect 943 215 977 249
-rect 943 165 977 181
+rect 492 287 526 303
+rect 363 164 397 180
+rect 121 130 363 164
+rect 397 130 413 164
+rect 363 114 397 130
+rect 492 17 526 253
+rect 608 287 642 459
+rect 608 160 642 253
+rect 712 511 746 527
+rect 712 387 746 477
+rect 830 511 864 799
+rect 1041 715 1075 731
+rect 1041 629 1075 681
+rect 830 461 864 477
+rect 924 575 983 591
+rect 958 541 983 575
+rect 924 507 983 541
+rect 958 473 983 507
+rect 712 353 839 387
+rect 873 353 889 387
+rect 712 269 746 353
+rect 712 219 746 235
+rect 830 269 864 285
+rect 560 144 642 160
+rect 594 114 642 144
+rect 755 114 789 130
+rect 594 110 755 114
+rect 560 94 755 110
+rect 608 80 755 94
+rect 755 64 789 80
+rect 830 17 864 235
+rect 924 269 983 473
+rect 958 235 983 269
+rect 924 219 983 235
+rect 1033 577 1067 581
+rect 1033 497 1067 531
+rect 1033 283 1067 463
+rect 1119 565 1153 799
+rect 1119 497 1153 531
+rect 1119 447 1153 463
+rect 1033 215 1067 249
+rect 1033 165 1067 181
+rect 1119 283 1153 299
+rect 1119 215 1153 249
+rect 1119 17 1153 181
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -291,7 +340,9 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1012 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1196 17
 << viali >>
 rect 29 799 63 833
 rect 121 799 155 833
@@ -304,9 +355,13 @@ rect 673 799 707 833
 rect 765 799 799 833
 rect 857 799 891 833
 rect 949 799 983 833
-rect 397 543 431 577
-rect 943 565 977 577
-rect 943 543 977 565
+rect 1041 799 1075 833
+rect 1133 799 1167 833
+rect 190 627 224 661
+rect 406 543 440 577
+rect 608 627 642 661
+rect 1033 565 1067 577
+rect 1033 543 1067 565
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -318,8 +373,10 @@ rect 673 -17 707 17
 rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
+rect 1041 -17 1075 17
+rect 1133 -17 1167 17
 << metal1 >>
-rect 0 833 1012 864
+rect 0 833 1196 864
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -331,20 +388,33 @@ rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 857 833
 rect 891 799 949 833
-rect 983 799 1012 833
-rect 0 768 1012 799
-rect 385 577 443 583
-rect 385 543 397 577
-rect 431 574 443 577
-rect 931 577 989 583
-rect 931 574 943 577
-rect 431 546 943 574
-rect 431 543 443 546
-rect 385 537 443 543
-rect 931 543 943 546
-rect 977 543 989 577
-rect 931 537 989 543
-rect 0 17 1012 48
+rect 983 799 1041 833
+rect 1075 799 1133 833
+rect 1167 799 1196 833
+rect 0 768 1196 799
+rect 178 661 236 667
+rect 178 627 190 661
+rect 224 658 236 661
+rect 596 661 654 667
+rect 596 658 608 661
+rect 224 630 608 658
+rect 224 627 236 630
+rect 178 621 236 627
+rect 596 627 608 630
+rect 642 627 654 661
+rect 596 621 654 627
+rect 394 577 452 583
+rect 394 543 406 577
+rect 440 574 452 577
+rect 1021 577 1079 583
+rect 1021 574 1033 577
+rect 440 546 1033 574
+rect 440 543 452 546
+rect 394 537 452 543
+rect 1021 543 1033 546
+rect 1067 543 1079 577
+rect 1021 537 1079 543
+rect 0 17 1196 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -356,32 +426,35 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1012 17
-rect 0 -48 1012 -17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1196 17
+rect 0 -48 1196 -17
 << labels >>
-rlabel locali 765 629 799 755 0 D
+rlabel locali 1041 629 1075 731 0 D
 port 1 nsew signal input
-rlabel locali 29 549 81 663 0 GATE
+rlabel locali 29 561 81 731 0 GATE
 port 2 nsew signal input
-rlabel locali 759 219 799 509 0 Q
+rlabel locali 924 219 983 591 0 Q
 port 3 nsew signal output
-rlabel metal1 0 -48 1012 48 0 VGND
+rlabel metal1 0 -48 1196 48 0 VGND
 port 4 nsew ground bidirectional abutment
 rlabel pwell 0 60 20 80 0 VNB
 port 5 nsew ground bidirectional
 rlabel nwell 0 720 20 740 0 VPB
 port 6 nsew power bidirectional
-rlabel metal1 0 768 1012 864 0 VPWR
+rlabel metal1 0 768 1196 864 0 VPWR
 port 7 nsew power bidirectional abutment
 rlabel locali 311 350 345 384 0 M
-rlabel locali 599 350 633 384 0 MB
+rlabel locali 608 350 642 384 0 MB
+rlabel locali 712 353 746 387 0 QN
 << properties >>
-string FIXED_BBOX 0 0 1012 816
+string FIXED_BBOX 0 0 1196 816
 string generator cells/ag12t_dlxtp_1/ag12t_dlxtp_1.tcl
 string LEFclass CORE
 string LEFsite ag12t_site
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 1012 380
-string MASKHINTS_PSDM 0 380 1012 816
-string MASKHINTS_HVTP 0 380 1012 816
+string MASKHINTS_NSDM 0 0 1196 380
+string MASKHINTS_PSDM 0 380 1196 816
+string MASKHINTS_HVTP 0 380 1196 816
 << end >>

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] .. .. magic frame.tcl]
+frame::load_template
 
 # Device widths, by schematic name
 set w(MGN)  0.42
@@ -15,14 +16,17 @@ set w(MFN2) 0.42
 set w(MFP2) 0.42
 set w(MSN)  0.42
 set w(MSP)  0.42
+set w(MXN)  0.60
+set w(MXP)  0.60
+set w(MQN)  0.60
+set w(MQP)  0.90
 set w(MDN)  0.80
 set w(MDP)  0.80
-set w(MQN)  0.60
-set w(MQP)  0.42
 
 # Every nfet hangs from ntop and every pfet stands on pbottom, so that the
 # poly crossing between them stays short. The gap holds one li1 track or one
 # poly contact, which needs 0.19 um to ndiff and 0.235 um to pdiff.
+set sites   13
 set ntop    1.56
 set pbottom 2.17
 
@@ -31,27 +35,52 @@ set pbottom 2.17
 # straight column. MFP2 and MFN2 are then alone in their columns.
 array set x {
     mg    0.475
-    mfp2  0.905
+    mfp2  0.950
     gate  1.425
-    gn    1.855
-    mfn2  2.285
-    ms    2.865
-    mq    4.095
-    md    4.585
+    gn    1.900
+    mfn2  2.330
+    ms    2.910
+    mx    3.860
+    mq    4.490
+    md    5.465
 }
 
 # Diffusion contact columns
 array set cx {
-    vgnd1 0.26   gn_n  0.69   gn_p  0.26   vpwr1 0.69
-    dn_n  1.21   m     1.64   dn_p  2.07   vgnd2 2.50
-    mb    3.08   q     3.88   rail3 4.37   dn_d  4.80
+    vgnd1 0.260   gn_n  0.690   gn_p  0.260   vpwr1 0.690
+    dn_n  1.210   m     1.640   dn_p  2.115   vgnd2 2.545
+    vpwr2 2.695   mb    3.125   qn    3.645   rail3 4.235
+    q     4.705   dn_d  5.250   rail4 5.680
 }
 
-frame::start ag12t_dlxtp_1 11
+# Tracks outside the rows, by the centre of their cuts
+set gap_y   1.85                  ;# M and QN pads in the gap
+set gn_y    0.735                 ;# GN under the n row
+set mb_y    0.485                 ;# MB under the n row, to MX
+set mfn2_y  0.635                 ;# MB pad of MFN2
+set gate_y  3.04                  ;# GATE pad over MGP
+set mfp2_y  3.22                  ;# MB pad of MFP2
+set d_y     3.49                  ;# D pad over MDP
+set dn_y    2.80                  ;# DN in metal1 over the p row
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
+
+# Magic exits with 0 after a script error, so a width that does not fit
+# exits with 1 and removes the old layout to keep make from passing on it
+proc need {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        puts stderr "ag12t_dlxtp_1: $message"
+        file delete [file join $frame::root build mag ag12t_dlxtp_1.mag]
+        exit 1
+    }
+}
+
+# Comparison of lengths with a margin for rounding
+proc fits {length limit} {
+    return [expr {$length <= $limit + 1e-6}]
+}
 
 proc rect {layer x1 y1 x2 y2} {
     frame::rect $layer $x1 $y1 $x2 $y2
@@ -88,8 +117,38 @@ proc column {column y1 y2} {
     rect poly [expr {$c - 0.075}] $y1 [expr {$c + 0.075}] $y2
 }
 
+# Where the diffusion steps between two neighbouring gates of different
+# widths. The wider device keeps 0.25 um of diffusion past its gate, and
+# the end cap of the narrower one keeps 0.075 um to the step.
+proc step {left right} {
+    lassign $left  lcolumn ldevice
+    lassign $right rcolumn rdevice
+    set ledge [expr {$::x($lcolumn) + 0.075}]
+    set redge [expr {$::x($rcolumn) - 0.075}]
+    if {$::w($ldevice) > $::w($rdevice)} {
+        set at [expr {$ledge + 0.25}]
+        need {[fits [expr {$at + 0.075}] $redge]} "$ldevice and $rdevice too close for their step"
+    } elseif {$::w($ldevice) < $::w($rdevice)} {
+        set at [expr {$redge - 0.25}]
+        need {[fits [expr {$ledge + 0.075}] $at]} "$ldevice and $rdevice too close for their step"
+    } else {
+        set at [expr {($ledge + $redge) / 2.0}]
+    }
+    return $at
+}
+
+# Height shared by the given devices, for contacts between them
+proc nspan {args} {
+    return [list [tcl::mathfunc::max {*}[lmap device $args {nbottom $device}]] $::ntop]
+}
+
+proc pspan {args} {
+    return [list $::pbottom [tcl::mathfunc::min {*}[lmap device $args {ptop $device}]]]
+}
+
 # Contact stack over a diffusion span, covered in li1. Returns the li1 span.
-proc contacts {type xc y1 y2} {
+proc contacts {type xc span} {
+    lassign $span y1 y2
     set count [frame::stack $type [expr {$xc - 0.085}] [expr {$xc + 0.085}] \
         [expr {$y1 + 0.06}] [expr {$y2 - 0.06}]]
     set first [expr {($y1 + $y2) / 2.0 - ($count * 0.34 - 0.17) / 2.0}]
@@ -101,6 +160,12 @@ proc contacts {type xc y1 y2} {
 
 proc li_bottom {key} { return [lindex $::span($key) 0] }
 proc li_top    {key} { return [lindex $::span($key) 1] }
+
+# li1 strip over a contact column
+proc strip {column y1 y2} {
+    set xc $::cx($column)
+    rect locali [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+}
 
 # Poly contact with its poly and li1 pads, long sides vertical
 proc gate_pad {xc yc} {
@@ -115,57 +180,98 @@ proc via {xc yc} {
     rect viali  [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
 }
 
+proc probe_label {name x1 y1 x2 y2} {
+    box [frame::um $x1] [frame::um $y1] [frame::um $x2] [frame::um $y2]
+    label $name center locali
+}
+
+# ---------------------------------------------------------------------------
+# Width checks
+# ---------------------------------------------------------------------------
+
+# The storage and feedback devices share one height in each row
+foreach device {MFN2 MSN} {
+    need {$w($device) == $w(MFN1)} "MFN1, MFN2 and MSN must share one width"
+}
+foreach device {MFP2 MSP} {
+    need {$w($device) == $w(MFP1)} "MFP1, MFP2 and MSP must share one width"
+}
+
+need {[fits [expr {[ptop MGP] + 0.235}] [expr {$gate_y - 0.085}]]} "MGP too wide for the GATE pad above it"
+need {[fits [expr {$gn_y + 0.085 + 0.19}] [nbottom MTN]]} "MTN too wide for the GN pad below it"
+need {[fits [expr {$mb_y + 0.085 + 0.19}] [nbottom MXN]]} "MXN too wide for the MB pad below it"
+need {[fits [expr {$mfn2_y + 0.165 + 0.21}] [expr {[nbottom MSN] - 0.13}]]} "MSN too wide for the MFN2 pad below it"
+need {[fits [expr {[ptop MDP] + 0.235}] [expr {$d_y - 0.085}]]} "MDP too wide for the D pad above it"
+need {[fits [expr {[ptop MFP2] + 0.235}] [expr {$mfp2_y - 0.085}]]} "MFP2 too wide for its MB pad"
+
+set cell_width [expr {$sites * [frame::value site_width]}]
+
 # ---------------------------------------------------------------------------
 # Diffusion
 # ---------------------------------------------------------------------------
 
-set nshort [nbottom MGN]
-set pshort [ptop MGP]
+# Strip ends, 0.04 um past the end contacts
+foreach {name column} {
+    mg_left vgnd1  mg_right gn_n  core_left dn_n  core_n_right mb  core_p_right dn_p
+    store_left vpwr2  out_left qn  out_right q  data_left dn_d  data_right rail4
+} {
+    set side [expr {[string match *left $name] ? -1 : 1}]
+    set edge($name) [expr {$cx($column) + $side * 0.125}]
+}
 
-# MGN, then the latch core with MSN
-rect ndiff 0.135 $nshort 0.815 $ntop
-rect ndiff 1.085 $nshort 3.205 $ntop
+need {[fits [expr {$edge(mg_right) + 0.27}] $edge(core_left)]} "MG strip too close to the core"
+need {[fits [expr {$edge(core_p_right) + 0.27}] $edge(store_left)]} "MSP too close to the core"
+need {[fits [expr {$edge(core_n_right) + 0.27}] $edge(out_left)]} "core too close to MX"
+need {[fits [expr {$edge(out_right) + 0.27}] $edge(data_left)]} "MQ too close to MD"
+need {[fits [expr {$edge(data_right) + 0.135}] $cell_width]} "diffusion reaches the right keep-out"
 
-# MQN and MDN share VGND. The step keeps 0.075 um to the MQN end cap, and
-# MDN keeps 0.25 um of source beyond its gate.
-rect ndiff 3.755 [nbottom MQN] 4.245 $ntop
-rect ndiff 4.245 [nbottom MDN] 4.925 $ntop
+frame::start ag12t_dlxtp_1 $sites
 
-# MGP and the latch core
-rect pdiff 0.135 $pbottom 2.195 $pshort
+# MGN alone, then the latch core with MSN
+set core_step [step {gate MTN} {gn MFN1}]
+rect ndiff $edge(mg_left) [nbottom MGN] $edge(mg_right) $ntop
+rect ndiff $edge(core_left) [nbottom MTN] $core_step $ntop
+rect ndiff $core_step [nbottom MFN1] $edge(core_n_right) $ntop
 
-# MSP reaches VPWR through a finger of its source with the contact under the
-# rail, so that the MB track to MFP2 can cross it in li1. MSP drives only
-# the feedback, so the finger's resistance is harmless.
-rect pdiff 2.465 $pbottom 3.205 $pshort
-rect pdiff 2.465 $pshort 2.715 3.945
+# MGP and the latch core, narrowing to MFP2 and MFP1 and widening to MTP
+set vpwr_step [step {mg MGP} {mfp2 MFP2}]
+set m_step    [step {gate MFP1} {gn MTP}]
+rect pdiff $edge(mg_left) $pbottom $vpwr_step [ptop MGP]
+rect pdiff $vpwr_step $pbottom $m_step [ptop MFP2]
+rect pdiff $m_step $pbottom $edge(core_p_right) [ptop MTP]
 
-# MQP and MDP share VPWR
-rect pdiff 3.755 $pbottom 4.245 [ptop MQP]
-rect pdiff 4.245 $pbottom 4.925 [ptop MDP]
+# MSP alone, since the p core ends in DN
+rect pdiff $edge(store_left) $pbottom $edge(core_n_right) [ptop MSP]
+
+# MX and MQ share the rails
+set out_step_n [step {mx MXN} {mq MQN}]
+set out_step_p [step {mx MXP} {mq MQP}]
+rect ndiff $edge(out_left) [nbottom MXN] $out_step_n $ntop
+rect ndiff $out_step_n [nbottom MQN] $edge(out_right) $ntop
+rect pdiff $edge(out_left) $pbottom $out_step_p [ptop MXP]
+rect pdiff $out_step_p $pbottom $edge(out_right) [ptop MQP]
+
+# D inverter
+rect ndiff $edge(data_left) [nbottom MDN] $edge(data_right) $ntop
+rect pdiff $edge(data_left) $pbottom $edge(data_right) [ptop MDP]
 
 # ---------------------------------------------------------------------------
 # Gates
 # ---------------------------------------------------------------------------
 
-nfet mg   MGN
-nfet gate MTN
-nfet gn   MFN1
-nfet mfn2 MFN2
-nfet ms   MSN
-nfet mq   MQN
-nfet md   MDN
-
-pfet mg   MGP
-pfet mfp2 MFP2
-pfet gate MFP1
-pfet gn   MTP
-pfet ms   MSP
-pfet mq   MQP
-pfet md   MDP
+foreach {column device} {
+    mg MGN  gate MTN  gn MFN1  mfn2 MFN2  ms MSN  mx MXN  mq MQN  md MDN
+} {
+    nfet $column $device
+}
+foreach {column device} {
+    mg MGP  mfp2 MFP2  gate MFP1  gn MTP  ms MSP  mx MXP  mq MQP  md MDP
+} {
+    pfet $column $device
+}
 
 # Columns across the gap
-foreach column {mg gate gn ms mq md} {
+foreach column {mg gate gn ms mx mq md} {
     column $column $ntop $pbottom
 }
 
@@ -173,33 +279,50 @@ foreach column {mg gate gn ms mq md} {
 # Diffusion contacts
 # ---------------------------------------------------------------------------
 
-# 0.42 um devices
-foreach {key xc} [list gn_n $cx(gn_n) vgnd1 $cx(vgnd1) dn_n $cx(dn_n) m_n $cx(m) \
-        vgnd2 $cx(vgnd2) mb_n $cx(mb)] {
-    set span($key) [contacts ndiffc $xc $nshort $ntop]
+foreach {key column devices} {
+    vgnd1  vgnd1 MGN
+    gn_n   gn_n  MGN
+    dn_n   dn_n  MTN
+    m_n    m     {MTN MFN1}
+    vgnd2  vgnd2 {MFN2 MSN}
+    mb_n   mb    MSN
+    qn_n   qn    MXN
+    vgnd3  rail3 {MXN MQN}
+    q_n    q     MQN
+    dn_dn  dn_d  MDN
+    vgnd4  rail4 MDN
+} {
+    set span($key) [contacts ndiffc $cx($column) [nspan {*}$devices]]
 }
-foreach {key xc} [list gn_p $cx(gn_p) vpwr1 $cx(vpwr1) m_p $cx(m) dn_p $cx(dn_p) \
-        mb_p $cx(mb) q_p $cx(q)] {
-    set span($key) [contacts pdiffc $xc $pbottom $pshort]
+foreach {key column devices} {
+    gn_p   gn_p  MGP
+    vpwr1  vpwr1 {MGP MFP2}
+    m_p    m     {MFP1 MTP}
+    dn_p   dn_p  MTP
+    vpwr2  vpwr2 MSP
+    mb_p   mb    MSP
+    qn_p   qn    MXP
+    vpwr3  rail3 {MXP MQP}
+    q_p    q     MQP
+    vpwr4  rail4 MDP
+} {
+    set span($key) [contacts pdiffc $cx($column) [pspan {*}$devices]]
 }
 
-# Output and data inverters
-set span(q_n)   [contacts ndiffc $cx(q)     [nbottom MQN] $ntop]
-set span(vgnd3) [contacts ndiffc $cx(rail3) [nbottom MDN] $ntop]
-set span(dn_dn) [contacts ndiffc $cx(dn_d)  [nbottom MDN] $ntop]
-set span(vpwr3) [contacts pdiffc $cx(rail3) $pbottom [ptop MDP]]
-set span(dn_dp) [contacts pdiffc $cx(dn_d)  $pbottom [ptop MDP]]
-
-# MSP source, under the VPWR rail
-rect pdiffc 2.505 3.715 2.675 3.885
-rect locali 2.505 3.635 2.675 4.08
+# The DN contacts of MDP stop 0.17 um below the D pin, which reaches down to
+# track y = 3.23
+set d_bottom 3.145
+lassign [pspan MDP] y1 y2
+set span(dn_dp) [contacts pdiffc $cx(dn_d) [list $y1 [expr {min($y2, $d_bottom - 0.17)}]]]
+need {[fits [expr {[li_top dn_dp] + 0.17}] $d_bottom]} "MDP contacts too close to the D pin"
 
 # Straps to the rails
-foreach key {vgnd1 vgnd2 vgnd3} xc [list $cx(vgnd1) $cx(vgnd2) $cx(rail3)] {
-    rect locali [expr {$xc - 0.085}] 0 [expr {$xc + 0.085}] [li_top $key]
+set height [frame::value height]
+foreach {key column} {vgnd1 vgnd1  vgnd2 vgnd2  vgnd3 rail3  vgnd4 rail4} {
+    strip $column 0 [li_top $key]
 }
-foreach key {vpwr1 vpwr3} xc [list $cx(vpwr1) $cx(rail3)] {
-    rect locali [expr {$xc - 0.085}] [li_bottom $key] [expr {$xc + 0.085}] 4.08
+foreach {key column} {vpwr1 vpwr1  vpwr2 vpwr2  vpwr3 rail3  vpwr4 rail4} {
+    strip $column [li_bottom $key] $height
 }
 
 # ---------------------------------------------------------------------------
@@ -207,16 +330,16 @@ foreach key {vpwr1 vpwr3} xc [list $cx(vpwr1) $cx(rail3)] {
 # ---------------------------------------------------------------------------
 
 # Bar from MG to the GATE column, 0.21 um below the MFP2 end cap
-rect poly 0.40 1.635 1.50 1.785
+rect poly [expr {$x(mg) - 0.075}] 1.635 [expr {$x(gate) + 0.075}] 1.785
 
-# Pad above MGP, narrowed away from the VPWR strap, and pin on track x = 0.23.
-# The contact keeps 0.235 um from the side, so that its nitride cut clears
-# the one of a mirrored neighbour (npc.2).
-column mg $pshort 2.895
-rect poly     0.14 2.745 0.55 2.895
-rect poly     0.14 2.895 0.455 3.075
-rect polycont 0.235 2.825 0.405 2.995
-set gate_pin {0.145 2.745 0.405 3.315}
+# Pad above MGP and pin on track x = 0.23, clear of the VPWR strap. The
+# contact keeps 0.235 um from the side, so that its nitride cut clears the
+# one of a mirrored neighbour (npc.2).
+column mg [ptop MGP] [expr {$gate_y + 0.165}]
+rect poly     0.185 [expr {$gate_y - 0.165}] 0.455 [expr {$gate_y + 0.165}]
+rect polycont 0.235 [expr {$gate_y - 0.085}] 0.405 [expr {$gate_y + 0.085}]
+set gate_pin {0.145 2.805 0.405 3.655}
+need {[fits [expr {[li_top gn_p] + 0.17}] [lindex $gate_pin 1]]} "GN contacts too close to the GATE pin"
 rect locali {*}$gate_pin
 
 # ---------------------------------------------------------------------------
@@ -226,83 +349,102 @@ rect locali {*}$gate_pin
 # MG drains joined across the gap
 rect locali 0.175 1.75 0.345 [li_bottom gn_p]
 rect locali 0.175 1.75 0.775 1.92
-rect locali 0.605 [li_top gn_n] 0.775 1.92
+strip gn_n [li_top gn_n] 1.92
 
-# Below the n row to the MFN1 pad. The pad poly is long in y and its li1
-# long in x, which keeps 0.21 um of poly to the GATE end cap and to MFN2.
-rect locali 0.605 0.78 0.775 [li_bottom gn_n]
-rect locali 0.605 0.78 2.02 0.95
-rect poly     1.72 0.70 1.99 1.03
-rect polycont 1.77 0.78 1.94 0.95
-column gn 1.03 $nshort
+# Below the n row to the MFN1 pad, 0.21 um of poly from the GATE end cap
+# and from MFN2
+set low [expr {$gn_y - 0.085}]
+strip gn_n $low [li_bottom gn_n]
+rect locali 0.605 $low [expr {$x(gn) + 0.165}] [expr {$gn_y + 0.085}]
+gate_pad $x(gn) $gn_y
+column gn [expr {$gn_y + 0.165}] [nbottom MFN1]
 
 # ---------------------------------------------------------------------------
 # DN
 # ---------------------------------------------------------------------------
 
 # Over KP and above the p row to the MTP drain, clear of the M strap
-rect locali 1.125 [li_top dn_n] 1.295 2.885
-rect locali 1.125 2.715 2.155 2.885
-rect locali 1.985 [li_top dn_p] 2.155 2.885
+set bar [expr {$dn_y - 0.085}]
+strip dn_n [li_top dn_n] [expr {$bar + 0.17}]
+rect locali 1.125 $bar [expr {$cx(dn_p) + 0.085}] [expr {$bar + 0.17}]
+strip dn_p [li_top dn_p] [expr {$bar + 0.17}]
 
-# Metal1 over MS and MQ to the D inverter
-via 2.07 2.80
-via $cx(dn_d) 2.80
-rect metal1 2.07 2.73 $cx(dn_d) 2.87
+# Metal1 over MS, MX and MQ to the D inverter
+via $cx(dn_p) $dn_y
+via $cx(dn_d) $dn_y
+rect metal1 $cx(dn_p) [expr {$dn_y - 0.07}] $cx(dn_d) [expr {$dn_y + 0.07}]
 
-# D inverter drains
-rect locali [expr {$cx(dn_d) - 0.085}] [li_top dn_dn] [expr {$cx(dn_d) + 0.085}] [li_bottom dn_dp]
+# D inverter drains, up to the via
+strip dn_d [li_top dn_dn] [expr {max([li_top dn_dp], $bar + 0.17)}]
 
 # ---------------------------------------------------------------------------
 # M
 # ---------------------------------------------------------------------------
 
 # Strap, then along the gap to the pad beside MS
-rect locali 1.555 [li_top m_n] 1.725 [li_bottom m_p]
-rect locali 1.555 1.75 2.825 1.92
-gate_pad 2.74 1.85
-
-# MS to MQ, under the MB and Q straps
-rect poly 2.79 1.765 4.17 1.915
+strip m [li_top m_n] [li_bottom m_p]
+set pad [expr {$x(ms) - 0.125}]
+rect locali 1.555 1.75 [expr {$pad + 0.085}] 1.92
+gate_pad $pad $gap_y
 
 # ---------------------------------------------------------------------------
 # MB
 # ---------------------------------------------------------------------------
 
-rect locali 2.995 [li_top mb_n] 3.165 [li_bottom mb_p]
+strip mb [li_top mb_n] [li_bottom mb_p]
 
-# Above the p row to MFP2, whose poly steps right over its end cap
-rect locali 2.995 [li_top mb_p] 3.165 3.29
-rect locali 0.95 3.12 3.165 3.29
-column mfp2 $pshort [expr {$pshort + 0.13}]
-rect poly 0.83 [expr {$pshort + 0.13}] 1.12 [expr {$pshort + 0.28}]
-rect poly 0.90 [expr {$pshort + 0.28}] 1.12 3.22
-gate_pad 1.035 3.22
+# Metal1 above the p row to MFP2, whose pad sits right of its column to
+# clear the VPWR strap. In li1 the track would block the VPWR strap of MSP.
+set pad [expr {$x(mfp2) + 0.085}]
+strip mb [li_top mb_p] [expr {$mfp2_y + 0.085}]
+column mfp2 [ptop MFP2] $mfp2_y
+gate_pad $pad $mfp2_y
+via $pad $mfp2_y
+via $cx(mb) $mfp2_y
+rect metal1 $pad [expr {$mfp2_y - 0.07}] $cx(mb) [expr {$mfp2_y + 0.07}]
 
 # Below the n row to MFN2. Its poly turns right under the VGND strap, so
 # that the pad sits beside the MB drain.
-rect locali 2.995 0.47 3.165 [li_bottom mb_n]
-rect locali 2.755 0.47 3.165 0.80
-column mfn2 0.65 $nshort
-rect poly 2.21 0.65 2.975 0.80
-gate_pad 2.84 0.635
+set pad [expr {$x(ms) - 0.025}]
+strip mb [expr {$mb_y - 0.085}] [li_bottom mb_n]
+rect locali [expr {$pad - 0.085}] [expr {$mfn2_y - 0.165}] [expr {$cx(mb) + 0.085}] [expr {$mfn2_y + 0.165}]
+column mfn2 [expr {$mfn2_y + 0.015}] [nbottom MFN2]
+rect poly [expr {$x(mfn2) - 0.075}] [expr {$mfn2_y + 0.015}] [expr {$pad + 0.135}] [expr {$mfn2_y + 0.165}]
+gate_pad $pad $mfn2_y
+
+# On along the same track under QN to the MX pad
+rect locali [expr {$cx(mb) - 0.085}] [expr {$mb_y - 0.085}] [expr {$x(mx) + 0.085}] [expr {$mb_y + 0.085}]
+gate_pad $x(mx) $mb_y
+column mx [expr {$mb_y + 0.165}] [nbottom MXN]
+
+# ---------------------------------------------------------------------------
+# QN
+# ---------------------------------------------------------------------------
+
+strip qn [li_top qn_n] [li_bottom qn_p]
+
+# Along the gap to the MQ pad. The pad sits left of its gate, 0.21 um of
+# poly from MX, with its li1 long in x to keep 0.17 um from the Q strap.
+set pad [expr {$x(mq) - 0.21}]
+set cut [list [expr {$pad - 0.085}] [expr {$gap_y - 0.085}] [expr {$pad + 0.085}] [expr {$gap_y + 0.085}]]
+rect locali [expr {$cx(qn) - 0.085}] [lindex $cut 1] [expr {$pad + 0.165}] [lindex $cut 3]
+rect poly [expr {$pad - 0.135}] [expr {$gap_y - 0.165}] $x(mq) [expr {$gap_y + 0.165}]
+rect polycont {*}$cut
 
 # ---------------------------------------------------------------------------
 # Q and D
 # ---------------------------------------------------------------------------
 
-# Q strap, widened right for track x = 3.91
-set q_pin [list 3.795 [li_bottom q_n] 3.995 [li_top q_p]]
+# Q strap, widened right for track x = 4.83 and reaching down to track
+# y = 1.19 over a narrow MQN
+set q_pin [list [expr {$cx(q) - 0.085}] [expr {min([li_bottom q_n], 1.105)}] 4.915 [li_top q_p]]
 rect locali {*}$q_pin
 
-# D pad above MQP, on the same track. The shared VPWR strap leaves no room
-# for a pad at the MD column, so the poly runs over the top of MDP.
-column md [ptop MDP] 3.765
-rect poly     3.965 3.615 4.66 3.765
-rect poly     3.73 3.525 4.00 3.855
-rect polycont 3.78 3.605 3.95 3.775
-rect locali   3.70 3.605 4.03 3.775
-set d_pin {3.825 3.145 3.995 3.775}
+# D pad above MDP on track x = 5.29, clear of the VPWR strap
+column md [ptop MDP] [expr {$d_y + 0.165}]
+rect poly     5.155 [expr {$d_y - 0.165}] 5.425 [expr {$d_y + 0.165}]
+rect polycont 5.205 [expr {$d_y - 0.085}] 5.375 [expr {$d_y + 0.085}]
+set d_pin [list 5.205 $d_bottom 5.375 [expr {$d_y + 0.165}]]
 rect locali {*}$d_pin
 
 # ---------------------------------------------------------------------------
@@ -315,11 +457,10 @@ frame::port GATE locali {*}$gate_pin input  signal
 frame::port Q    locali {*}$q_pin    output signal
 frame::supplies
 
-# Probe labels on the storage nodes
-box [frame::um 1.555] [frame::um 1.75] [frame::um 1.725] [frame::um 1.92]
-label M center locali
-box [frame::um 2.995] [frame::um 1.75] [frame::um 3.165] [frame::um 1.92]
-label MB center locali
+# Probe labels on the storage and buffer nodes
+probe_label M  1.555 1.75 1.725 1.92
+probe_label MB [expr {$cx(mb) - 0.085}] 1.75 [expr {$cx(mb) + 0.085}] 1.92
+probe_label QN [expr {$cx(qn) - 0.085}] [lindex $cut 1] [expr {$cx(qn) + 0.085}] [lindex $cut 3]
 
 frame::finish CORE cells/ag12t_dlxtp_1/ag12t_dlxtp_1.tcl
 quit -noprompt

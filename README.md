@@ -33,7 +33,7 @@ listed below.
 | `ag12t_inv_1`    | 3     | A, Y, VGND, VNB, VPB, VPWR             |
 | `ag12t_tap_1`    | 1     | VGND, VPWR (wells tied inside)         |
 | `ag12t_fill_1`   | 1     | VGND, VNB, VPB, VPWR                   |
-| `ag12t_dlxtp_1`  | 11    | D, GATE, Q, VGND, VNB, VPB, VPWR       |
+| `ag12t_dlxtp_1`  | 13    | D, GATE, Q, VGND, VNB, VPB, VPWR       |
 | `ag12t_dlclkp_1` | 12    | CLK, GATE, GCLK, VGND, VNB, VPB, VPWR  |
 
 The sizing of each cell is given in `doc/sizing.rst`. Each cell is sized against the kit's
