@@ -149,7 +149,7 @@ test gauge_access-1.1 {the five committed ag12t cells give no access finding} -b
 
 test gauge_access-1.2 {usable crossings of each pin of the committed cells} -body {
     counts [lsort [glob [file join $repo cells * *.mag]]]
-} -result {{ag12t_dlclkp_1 CLK 2} {ag12t_dlclkp_1 GATE 1} {ag12t_dlclkp_1 GCLK 4} {ag12t_dlxtp_1 D 2} {ag12t_dlxtp_1 GATE 2} {ag12t_dlxtp_1 Q 4} {ag12t_inv_1 A 2} {ag12t_inv_1 Y 8}}
+} -result {{ag12t_dlclkp_1 CLK 2} {ag12t_dlclkp_1 GATE 1} {ag12t_dlclkp_1 GCLK 4} {ag12t_dlxtp_1 D 2} {ag12t_dlxtp_1 GATE 3} {ag12t_dlxtp_1 Q 4} {ag12t_inv_1 A 2} {ag12t_inv_1 Y 8}}
 
 test gauge_access-1.3 {dlclkp_1 GATE has one crossing and is named fragile in the summary} -body {
     judge [lsort [glob [file join $repo cells * *.mag]]]

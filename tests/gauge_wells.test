@@ -196,7 +196,7 @@ test gauge_wells-4.4 {the committed cells at a pitch past twice the reach} -body
     lmap row [where [lmap path [lsort [glob [file join $repo cells * *.mag]]] {record $path}] {tap_pitch 31.0}] {
         lrange $row 0 1
     }
-} -result {{tap_reach ag12t_dlclkp_1:N} {tap_reach ag12t_dlclkp_1:N} {tap_reach ag12t_dlxtp_1:N} {tap_reach ag12t_dlxtp_1:N} {tap_reach ag12t_inv_1:N} {tap_reach ag12t_inv_1:N}}
+} -result {{tap_reach ag12t_dlclkp_1:N} {tap_reach ag12t_dlclkp_1:N} {tap_reach ag12t_dlxtp_1:FN} {tap_reach ag12t_dlxtp_1:FN} {tap_reach ag12t_inv_1:N} {tap_reach ag12t_inv_1:N}}
 
 test gauge_wells-4.5 {a cell exactly twice the reach wide passes} -body {
     where [cells wide_at]
