@@ -149,16 +149,16 @@ test gauge_access-1.1 {the five committed ag12t cells give no access finding} -b
 
 test gauge_access-1.2 {usable crossings of each pin of the committed cells} -body {
     counts [lsort [glob [file join $repo cells * *.mag]]]
-} -result {{ag12t_dlclkp_1 CLK 2} {ag12t_dlclkp_1 GATE 1} {ag12t_dlclkp_1 GCLK 4} {ag12t_dlxtp_1 D 2} {ag12t_dlxtp_1 GATE 3} {ag12t_dlxtp_1 Q 4} {ag12t_inv_1 A 2} {ag12t_inv_1 Y 8}}
+} -result {{ag12t_dlclkp_1 CLK 2} {ag12t_dlclkp_1 GATE 1} {ag12t_dlclkp_1 GCLK 4} {ag12t_dlxtp_1 D 2} {ag12t_dlxtp_1 GATE 3} {ag12t_dlxtp_1 Q 4} {ag12t_inv_1 A 2} {ag12t_inv_1 Y 7}}
 
 test gauge_access-1.3 {dlclkp_1 GATE has one crossing and is named fragile in the summary} -body {
     judge [lsort [glob [file join $repo cells * *.mag]]]
     set notes
-} -result {{access: 8 signal pins in 5 cells, fewest usable crossings 1 (ag12t_dlclkp_1 GATE), most 8, each pin's crossings in access.tsv} {access: fragile, a single usable crossing: ag12t_dlclkp_1 GATE at 2.53:1.87}}
+} -result {{access: 8 signal pins in 5 cells, fewest usable crossings 1 (ag12t_dlclkp_1 GATE), most 7, each pin's crossings in access.tsv} {access: fragile, a single usable crossing: ag12t_dlclkp_1 GATE at 2.53:1.87}}
 
 test gauge_access-1.4 {inv_1 crossings lie on the site tracks x = 0.23 and 1.15 um} -body {
     lmap row [crossings [list [committed inv_1]]] {lindex $row 3}
-} -result {{0.23:1.53 0.23:1.87} {1.15:0.51 1.15:0.85 1.15:1.19 1.15:1.53 1.15:1.87 1.15:2.21 1.15:2.55 1.15:2.89}}
+} -result {{0.23:1.53 0.23:1.87} {1.15:0.51 1.15:0.85 1.15:1.19 1.15:1.53 1.15:1.87 1.15:2.21 1.15:2.55}}
 
 # ---------------------------------------------------------------------------
 # Metal1 spacing

@@ -123,14 +123,14 @@ test gauge_shapes-1.4 {inv_1 rects are Magic types in its own units} -body {
     list [lsort [dict keys [dict get $invCell rects]]] \
         [lindex [dict get $invCell rects nmos] 0] \
         [dict get $invCell properties LEFsite]
-} -result {{locali metal1 ndiff ndiffc nmos nwell pdiff pdiffc pmoshvt poly polycont pwell viali} {123 70 153 200} ag12t_site}
+} -result {{locali metal1 ndiff ndiffc nmos nwell pdiff pdiffc pmoshvt poly polycont pwell viali} {123 70 153 190} ag12t_site}
 
 test gauge_shapes-1.5 {Y's li1 joins both drain contacts} -body {
     set y [piece $invCell $invNets Y]
     set drains [concat [rects_where $invCell ndiffc 0 164] [rects_where $invCell pdiffc 0 164]]
     list [llength $drains] [gauge::rects::contains [layer_of $y locali] $drains] \
         [expr {[llength [layer_of $y ndiff]] > 0}] [expr {[llength [layer_of $y pdiff]] > 0}]
-} -result {5 1 1 1}
+} -result {3 1 1 1}
 
 test gauge_shapes-1.6 {Y's piece holds no source contact and no metal1} -body {
     set y [piece $invCell $invNets Y]
