@@ -81,14 +81,14 @@ kit-ref:
 	tclsh bench/kit_ref.tcl
 
 sizing: kit-ref
-	tclsh bench/sizing.tcl
+	tclsh bench/sizing.tcl --jobs $(JOBS)
 
 compare-decks:
 	tclsh bench/compare.tcl
 
 compare: kit-ref
 	signoff extract signoff/ag12t.toml ag12t_inv_1 ag12t_dlxtp_1 ag12t_dlclkp_1
-	tclsh bench/sizing.tcl --compare
+	tclsh bench/sizing.tcl --compare --jobs $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Tests

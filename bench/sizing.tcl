@@ -37,17 +37,32 @@ proc write_text {path text} {
 # ---------------------------------------------------------------------------
 
 set mode sweep
-set cells $argv
-if {[lindex $cells 0] eq "--compare"} {
-    set mode compare
-    set cells [lrange $cells 1 end]
+set workers 2
+set cells {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set word [lindex $argv $index]
+    switch -- $word {
+        --compare {
+            set mode compare
+        }
+        --jobs {
+            incr index
+            set workers [lindex $argv $index]
+            if {![string is integer -strict $workers] || $workers < 1} {
+                fail "--jobs takes a count of workers, not '$workers'"
+            }
+        }
+        default {
+            lappend cells $word
+        }
+    }
 }
 if {[llength $cells] == 0} {
     set cells [dict keys $sizing::cells]
 }
 foreach cell $cells {
     if {[catch {sizing::spec $cell} message]} {
-        puts stderr "usage: tclsh bench/sizing.tcl ?--compare? ?cell ...?"
+        puts stderr "usage: tclsh bench/sizing.tcl ?--compare? ?--jobs N? ?cell ...?"
         fail $message
     }
 }
@@ -70,45 +85,62 @@ set env(OMP_NUM_THREADS) 1
 # Runs of one deck, both corners side by side
 # ---------------------------------------------------------------------------
 
-# Every run folder gets the same .spiceinit, at both corners
-proc run_corners {deck deck_name folder} {
-    global root corners
+# Every run folder gets the same .spiceinit, at both corners. A deck is
+# split into shares of its grid for the workers of each corner, and their
+# outputs are merged into the corner's folder.
+proc run_corners {deck deck_name folder cell} {
+    global root corners workers
     set deck_file [file tail $deck_name]
     set home [pwd]
+    set shares [sizing::split_deck $deck $deck_name $cell \
+        [expr {max(1, $workers / [dict size $corners])}]]
     set runs {}
 
     dict for {corner setting} $corners {
-        set path [file join $root $folder $corner]
-        file mkdir $path
         set text [sizing::corner_deck $deck $deck_name \
             [dict get $setting lib] [dict get $setting vsup] [dict get $setting temp]]
-        set text [sizing::root_includes $text $deck_name $root]
-        write_text [file join $path $deck_file] $text\n
-        write_text [file join $path .spiceinit] \
-            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-        file delete [file join $path stdout.txt] [file join $path stderr.txt]
+        set path [file join $root $folder $corner]
+        file delete -force $path
+        set index 0
+        foreach share [sizing::split_deck $text $deck_name $cell [llength $shares]] {
+            incr index
+            set part [file join $path part$index]
+            file mkdir $part
+            write_text [file join $part $deck_file] [sizing::root_includes $share $deck_name $root]\n
+            write_text [file join $part .spiceinit] \
+                "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-        # The child takes the working folder at start, which is where ngspice
-        # looks for .spiceinit.
-        cd $path
-        set channel [open "|ngspice -b $deck_file >stdout.txt 2>stderr.txt" w]
-        cd $home
-        dict set runs $corner $channel
+            # The child takes the working folder at start, which is where
+            # ngspice looks for .spiceinit.
+            cd $part
+            set channel [open "|ngspice -b $deck_file >stdout.txt 2>stderr.txt" w]
+            cd $home
+            dict set runs $corner part$index $channel
+        }
     }
 
     set problems {}
-    dict for {corner channel} $runs {
-        if {![catch {close $channel} message]} {
-            continue
+    dict for {corner parts} $runs {
+        set outputs {}
+        set errors {}
+        dict for {part channel} $parts {
+            set name $folder/$corner/$part
+            set failed [catch {close $channel} message]
+            set error_text ""
+            catch {set error_text [read_text [file join $root $name stderr.txt]]}
+            append errors $error_text
+            lappend outputs [read_text [file join $root $name stdout.txt]]
+            if {!$failed} {
+                continue
+            }
+            if {[catch {sizing::check_errors $error_text $name/stderr.txt} located]} {
+                lappend problems $located
+            } else {
+                lappend problems "$name: ngspice failed: $message"
+            }
         }
-        set name $folder/$corner/stderr.txt
-        set errors ""
-        catch {set errors [read_text [file join $root $name]]}
-        if {[catch {sizing::check_errors $errors $name} located]} {
-            lappend problems $located
-        } else {
-            lappend problems "$folder/$corner: ngspice failed: $message"
-        }
+        write_text [file join $root $folder $corner stdout.txt] [sizing::merge_outputs $outputs]\n
+        write_text [file join $root $folder $corner stderr.txt] $errors
     }
     if {[llength $problems] > 0} {
         error [join $problems "\nsizing: "]
@@ -172,7 +204,7 @@ proc sweep {cell} {
     sizing::check_topology $deck $deck_name $schematic $schematic_name $cell
 
     set start [clock milliseconds]
-    run_corners $deck $deck_name build/sizing/$short
+    run_corners $deck $deck_name build/sizing/$short $cell
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set results [parse_corners $cell build/sizing/$short $grid]
     set tt_run [dict get $results tt_025C_1v80]
@@ -249,8 +281,8 @@ proc compare {cell} {
     }
 
     set start [clock milliseconds]
-    run_corners $schematic_deck $deck_name build/compare/$short/schematic
-    run_corners $expected $compare_name build/compare/$short/extracted
+    run_corners $schematic_deck $deck_name build/compare/$short/schematic $cell
+    run_corners $expected $compare_name build/compare/$short/extracted $cell
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set runs [dict create \
         schematic [parse_corners $cell build/compare/$short/schematic $grid] \

@@ -1069,3 +1069,62 @@ proc ::sizing::grid_gaps {grid chosen {least 0.42} {step 0.05}} {
     }
     return $gaps
 }
+
+# ---------------------------------------------------------------------------
+# Sweeps split across workers
+# ---------------------------------------------------------------------------
+
+# Copies of a deck, each with one share of its longest width list, the
+# first of equal ones
+proc ::sizing::split_deck {deck source cell parts} {
+    set grid [grid_of_deck $deck $source $cell]
+    set axis ""
+    set values {}
+    foreach name [axes $cell] widths $grid {
+        if {[llength $widths] > 1 && [llength $widths] > [llength $values]} {
+            set axis $name
+            set values $widths
+        }
+    }
+    if {$axis eq "" || $parts <= 1} {
+        return [list $deck]
+    }
+    set parts [expr {min($parts, [llength $values])}]
+    set size [expr {([llength $values] + $parts - 1) / $parts}]
+    set decks {}
+    for {set first 0} {$first < [llength $values]} {incr first $size} {
+        set share [lrange $values $first [expr {$first + $size - 1}]]
+        set pattern "(?n)^(\\s*set\\s+${axis}list\\s*=\\s*)\\(.*\\)\\s*$"
+        regsub $pattern $deck "\\1( $share )" copy
+        lappend decks $copy
+    }
+    return $decks
+}
+
+# One output from the outputs of the shares, in order. The kit is measured
+# in every share and kept from the first, and the end line stands only if
+# every share reached its own.
+proc ::sizing::merge_outputs {texts} {
+    set lines {}
+    set ended 0
+    set index 0
+    foreach text $texts {
+        set seen 0
+        foreach line [split $text \n] {
+            if {[string trim $line] eq "end"} {
+                set seen 1
+                continue
+            }
+            if {$index > 0 && [regexp {^kit\s} $line]} {
+                continue
+            }
+            lappend lines $line
+        }
+        incr ended $seen
+        incr index
+    }
+    if {$ended == [llength $texts]} {
+        lappend lines end
+    }
+    join $lines \n
+}

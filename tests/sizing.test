@@ -331,4 +331,50 @@ test sizing-9.2 {failed point keeps its delays blank} -body {
     lrange $fields 0 5
 } -result {{} 70.00 {} 80.00 40.00 {}}
 
+# ---------------------------------------------------------------------------
+# Sweeps split across workers
+# ---------------------------------------------------------------------------
+
+test sizing-10.1 {a deck splits along its longest width list} -body {
+    set deck [case_text ../../../bench/inv_sizing.sp]
+    lassign [sizing::grid_of_deck $deck inv_sizing.sp] wn_list wp_list
+    set shares [sizing::split_deck $deck inv_sizing.sp ag12t_inv_1 2]
+    set lists {}
+    foreach share $shares {
+        lappend lists [sizing::grid_of_deck $share inv_sizing.sp]
+    }
+    set joined {}
+    foreach list $lists {
+        lappend joined {*}[lindex $list 1]
+    }
+    list [llength $shares] [expr {$joined eq $wp_list}] [lindex $lists 0 0] [lindex $lists 1 0]
+} -result [list 2 1 [lindex [sizing::grid_of_deck [case_text ../../../bench/inv_sizing.sp] x] 0] \
+    [lindex [sizing::grid_of_deck [case_text ../../../bench/inv_sizing.sp] x] 0]]
+
+test sizing-10.2 {one worker keeps the deck whole} -body {
+    set deck [case_text ../../../bench/inv_sizing.sp]
+    expr {[sizing::split_deck $deck inv_sizing.sp ag12t_inv_1 1] eq [list $deck]}
+} -result 1
+
+test sizing-10.3 {no more shares than widths} -body {
+    set deck [case_text grid.sp]
+    llength [sizing::split_deck $deck grid.sp ag12t_inv_1 8]
+} -result 2
+
+test sizing-10.4 {merged shares parse as the whole run} -body {
+    set merged [sizing::merge_outputs [list [case_text share_a.out] [case_text share_b.out]]]
+    expr {[sizing::parse_output $merged merged {{0.42 0.52} {0.42 0.55}}]
+        eq [parse_case tt_bound.out]}
+} -result 1
+
+test sizing-10.5 {the kit is kept from the first share alone} -body {
+    set merged [sizing::merge_outputs [list [case_text share_a.out] [case_text share_b.out]]]
+    list [regexp -all -line {^kit } $merged] [regexp -all -line {^end$} $merged]
+} -result {2 1}
+
+test sizing-10.6 {a share cut short leaves no end line} -body {
+    set merged [sizing::merge_outputs [list [case_text share_a.out] [case_text share_b_cut.out]]]
+    sizing::parse_output $merged merged {{0.42 0.52} {0.42 0.55}}
+} -returnCodes error -result {merged: no end line, the run stopped early}
+
 cleanupTests
