@@ -8,13 +8,6 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench sizing_lib.tcl]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 set cells $argv
 if {[llength $cells] == 0} {
     set cells [dict keys $sizing::cells]
@@ -27,9 +20,9 @@ foreach cell $cells {
         set deck_name [dict get $spec deck]
         set table_name [dict get $spec table]
         set schematic_name cells/$cell/$cell.spice
-        set deck [read_text [file join $root $deck_name]]
-        set schematic [read_text [file join $root $schematic_name]]
-        set chosen [sizing::chosen_of_table [read_text [file join $root $table_name]] \
+        set deck [sizing::read_text [file join $root $deck_name]]
+        set schematic [sizing::read_text [file join $root $schematic_name]]
+        set chosen [sizing::chosen_of_table [sizing::read_text [file join $root $table_name]] \
             $table_name $cell]
         sizing::check_topology $deck $deck_name $schematic $schematic_name $cell
         sizing::check_widths $deck $deck_name $schematic $schematic_name $cell $chosen

@@ -19,13 +19,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -127,9 +120,9 @@ proc run_corners {deck deck_name folder cell} {
             set name $folder/$corner/$part
             set failed [catch {close $channel} message]
             set error_text ""
-            catch {set error_text [read_text [file join $root $name stderr.txt]]}
+            catch {set error_text [sizing::read_text [file join $root $name stderr.txt]]}
             append errors $error_text
-            lappend outputs [read_text [file join $root $name stdout.txt]]
+            lappend outputs [sizing::read_text [file join $root $name stdout.txt]]
             if {!$failed} {
                 continue
             }
@@ -152,12 +145,12 @@ proc parse_corners {cell folder grid} {
     global root corners
     set results {}
     foreach corner [dict keys $corners] {
-        set errors [read_text [file join $root $folder $corner stderr.txt]]
+        set errors [sizing::read_text [file join $root $folder $corner stderr.txt]]
         set failed [sizing::check_errors $errors $folder/$corner/stderr.txt]
         if {$failed > 0} {
             puts "$corner: $failed measures found no crossing"
         }
-        set output [read_text [file join $root $folder $corner stdout.txt]]
+        set output [sizing::read_text [file join $root $folder $corner stdout.txt]]
         dict set results $corner [sizing::parse_output $output $folder/$corner/stdout.txt $grid $cell]
     }
     return $results
@@ -197,10 +190,10 @@ proc sweep {cell} {
     set table_name [dict get $spec table]
     set short [sizing::short_name $cell]
 
-    set deck [read_text [file join $root $deck_name]]
+    set deck [sizing::read_text [file join $root $deck_name]]
     set grid [sizing::grid_of_deck $deck $deck_name $cell]
     set schematic_name cells/$cell/$cell.spice
-    set schematic [read_text [file join $root $schematic_name]]
+    set schematic [sizing::read_text [file join $root $schematic_name]]
     sizing::check_topology $deck $deck_name $schematic $schematic_name $cell
 
     set start [clock milliseconds]
@@ -258,17 +251,17 @@ proc compare {cell} {
     set short [sizing::short_name $cell]
     set compare_name [regsub {_sizing\.sp$} $deck_name {_compare.sp}]
 
-    set deck [read_text [file join $root $deck_name]]
-    set table [read_text [file join $root $table_name]]
+    set deck [sizing::read_text [file join $root $deck_name]]
+    set table [sizing::read_text [file join $root $table_name]]
     set schematic_name cells/$cell/$cell.spice
-    set schematic [read_text [file join $root $schematic_name]]
+    set schematic [sizing::read_text [file join $root $schematic_name]]
     set chosen [sizing::chosen_of_table $table $table_name $cell]
     sizing::check_topology $deck $deck_name $schematic $schematic_name $cell
     sizing::check_widths $deck $deck_name $schematic $schematic_name $cell $chosen
 
     # The committed deck must be the generator's output
     set expected [sizing::compare_deck $deck $deck_name $cell $chosen $table_name]
-    if {[read_text [file join $root $compare_name]] ne $expected} {
+    if {[sizing::read_text [file join $root $compare_name]] ne $expected} {
         error "$compare_name is stale, run tclsh bench/compare.tcl $cell"
     }
 

@@ -40,7 +40,7 @@ namespace eval ::sizing {
             deck     bench/dlxtp_sizing.sp
             table    doc/sizing_dlxtp_1.csv
             kit      sky130_fd_sc_hd__dlxtp_1
-            axes     {wclk 4 wdata 2 wbuf 2 wn_out 1 wp_out 1}
+            axes     {wclk 4 wdata 1 wbuf 1 wn_out 1 wp_out 1}
             loads    {1 4}
             delays   {tgr tgf tdr tdf}
             slews    {slew_gate slew_data}
@@ -192,8 +192,15 @@ proc ::sizing::corner_deck {text source lib vsup temp} {
     return [join $lines \n]
 }
 
-# Ports and devices of one subcircuit, with node names in upper case
-proc ::sizing::devices {text subckt source} {
+proc ::sizing::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Lines of a deck with each continuation joined to the line above
+proc ::sizing::joined_lines {text} {
     set lines {}
     foreach line [split $text \n] {
         if {[string index $line 0] eq "+" && [llength $lines] > 0} {
@@ -202,6 +209,12 @@ proc ::sizing::devices {text subckt source} {
             lappend lines $line
         }
     }
+    return $lines
+}
+
+# Ports and devices of one subcircuit, with node names in upper case
+proc ::sizing::devices {text subckt source} {
+    set lines [joined_lines $text]
 
     set inside 0
     set found 0
@@ -864,14 +877,7 @@ proc ::sizing::deck_params {text} {
 
 # Device widths of one subcircuit, each a number or a {name} of params
 proc ::sizing::device_widths {text subckt source params} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [joined_lines $text]
 
     set inside 0
     set widths {}

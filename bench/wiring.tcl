@@ -8,13 +8,6 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench sizing_lib.tcl]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 if {[llength $argv] == 0} {
     puts stderr "usage: tclsh bench/wiring.tcl cell ..."
     exit 1
@@ -25,8 +18,8 @@ foreach cell $argv {
     if {[catch {
         set deck_name [dict get [sizing::spec $cell] deck]
         set netlist_name build/extracted/$cell.spice
-        set deck [read_text [file join $root $deck_name]]
-        set netlist [read_text [file join $root $netlist_name]]
+        set deck [sizing::read_text [file join $root $deck_name]]
+        set netlist [sizing::read_text [file join $root $netlist_name]]
         set text [sizing::replace_wiring $deck $deck_name \
             [sizing::wiring_lines $netlist $netlist_name $cell] $cell]
         set channel [open [file join $root $deck_name] w]
