@@ -57,22 +57,26 @@ ag12t_dlxtp_1 sizing sweep against the extracted sky130_fd_sc_hd__dlxtp_1
 .param tsettle = {tper/8}
 .param ncyc    = 8
 .param cload   = 4f
-.param sdext   = 0.26
+.param sdext   = 0.265
 .param kwire   = 1
 
 * A terminal on diffusion shared by two gates takes half the gap between
 * them and one gate edge. These are the drawn half gaps.
-.param sdm     = 0.14
+.param sdm     = 0.1625
 .param sdkn    = 0.14
-.param sdkp    = 0.185
+.param sdkp    = 0.1625
 
-* swept widths, and the fixed storage and feedback width
+* Swept widths, and the fixed storage and feedback width. The data and QN
+* inverters are skewed: their pfets carry the D-fall path, which sets the
+* bound, and their nfets stay at the least width because the D-rise path
+* has time to spare.
 .param wclk    = 0.42
 .param wdata   = 0.42
 .param wbuf    = 0.42
 .param wn_out  = 0.65
 .param wp_out  = 0.90
 .param wkeep   = 0.42
+.param wnfix   = 0.42
 
 * edges, measured from the ideal sources
 .param tzero         = {tdelay + tedge/2}
@@ -112,7 +116,7 @@ ag12t_dlxtp_1 sizing sweep against the extracted sky130_fd_sc_hd__dlxtp_1
 .include build/kitref/hdx_cells.spice
 
 * Topology of cells/ag12t_dlxtp_1/ag12t_dlxtp_1.spice with swept widths.
-* Junctions and wiring follow the drawn cell (11 sites) at its current
+* Junctions and wiring follow the drawn cell (13 sites) at its current
 * widths. The capacitors are those of build/extracted/ag12t_dlxtp_1.spice
 * from signoff extract, less the ones between two supply or bias nets.
 .subckt ag12t_dlxtp_1_sweep D GATE Q VGND VNB VPB VPWR
@@ -120,8 +124,8 @@ XMGN  GN GATE VGND VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
 XMGP  GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
-XMDN  DN D VGND VNB sky130_fd_pr__nfet_01v8     w={wdata} l=0.15
-+ ad={wdata*sdext} as={wdata*sdext} pd={2*(wdata+sdext)} ps={2*(wdata+sdext)}
+XMDN  DN D VGND VNB sky130_fd_pr__nfet_01v8     w={wnfix} l=0.15
++ ad={wnfix*sdext} as={wnfix*sdext} pd={2*(wnfix+sdext)} ps={2*(wnfix+sdext)}
 XMDP  DN D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wdata} l=0.15
 + ad={wdata*sdext} as={wdata*sdext} pd={2*(wdata+sdext)} ps={2*(wdata+sdext)}
 XMTN  DN GATE M VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
@@ -140,8 +144,8 @@ XMFP1 M  GATE KP VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
 + ad={wkeep*sdm} as={wkeep*sdkp} pd={wkeep+2*sdm} ps={wkeep+2*sdkp}
 XMFP2 KP MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
 + ad={wkeep*sdkp} as={wkeep*sdext} pd={wkeep+2*sdkp} ps={2*(wkeep+sdext)}
-XMXN  QN MB VGND VNB sky130_fd_pr__nfet_01v8     w={wbuf} l=0.15
-+ ad={wbuf*sdext} as={wbuf*sdext} pd={2*(wbuf+sdext)} ps={2*(wbuf+sdext)}
+XMXN  QN MB VGND VNB sky130_fd_pr__nfet_01v8     w={wnfix} l=0.15
++ ad={wnfix*sdext} as={wnfix*sdext} pd={2*(wnfix+sdext)} ps={2*(wnfix+sdext)}
 XMXP  QN MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wbuf} l=0.15
 + ad={wbuf*sdext} as={wbuf*sdext} pd={2*(wbuf+sdext)} ps={2*(wbuf+sdext)}
 XMQN  Q QN VGND VNB sky130_fd_pr__nfet_01v8     w={wn_out} l=0.15
@@ -150,59 +154,65 @@ XMQP  Q QN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 + ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
 
 * wiring
-CW1   D     Q     {kwire*0.01085f}
-CW2   D     VGND  {kwire*0.01694f}
-CW3   D     VNB   {kwire*0.11269f}
-CW4   D     VPB   {kwire*0.21289f}
-CW5   D     VPWR  {kwire*0.12516f}
-CW6   D     DN    {kwire*0.03723f}
-CW7   D     M     {kwire*0.03472f}
-CW8   D     MB    {kwire*0.00964f}
-CW9   GATE  VGND  {kwire*0.01531f}
-CW10  GATE  VNB   {kwire*0.20904f}
-CW11  GATE  VPB   {kwire*0.1548f}
-CW12  GATE  VPWR  {kwire*0.07233f}
-CW13  GATE  DN    {kwire*0.03746f}
-CW14  GATE  GN    {kwire*0.11615f}
-CW15  GATE  M     {kwire*0.01547f}
-CW16  GATE  MB    {kwire*0.05628f}
-CW17  Q     VGND  {kwire*0.03583f}
-CW18  Q     VNB   {kwire*0.01373f}
-CW19  Q     VPB   {kwire*0.01287f}
-CW20  Q     VPWR  {kwire*0.02055f}
-CW21  Q     DN    {kwire*0.03131f}
-CW22  Q     M     {kwire*0.02935f}
-CW23  Q     MB    {kwire*0.05033f}
-CW24  VGND  DN    {kwire*0.11397f}
-CW25  VGND  GN    {kwire*0.14219f}
+CW1   D     Q     {kwire*0.00301f}
+CW2   D     VGND  {kwire*0.01088f}
+CW3   D     VNB   {kwire*0.0943f}
+CW4   D     VPB   {kwire*0.13245f}
+CW5   D     VPWR  {kwire*0.09213f}
+CW6   D     DN    {kwire*0.03557f}
+CW7   D     MB    {kwire*0.00319f}
+CW8   D     QN    {kwire*0.01438f}
+CW9   GATE  VGND  {kwire*0.01535f}
+CW10  GATE  VNB   {kwire*0.22136f}
+CW11  GATE  VPB   {kwire*0.16653f}
+CW12  GATE  VPWR  {kwire*0.10643f}
+CW13  GATE  DN    {kwire*0.03731f}
+CW14  GATE  GN    {kwire*0.10537f}
+CW15  GATE  M     {kwire*0.01565f}
+CW16  GATE  MB    {kwire*0.06755f}
+CW17  Q     VGND  {kwire*0.04334f}
+CW18  Q     VNB   {kwire*0.01507f}
+CW19  Q     VPB   {kwire*0.01832f}
+CW20  Q     VPWR  {kwire*0.05294f}
+CW21  Q     DN    {kwire*0.14235f}
+CW22  Q     MB    {kwire*0.00223f}
+CW23  Q     QN    {kwire*0.05048f}
+CW24  VGND  DN    {kwire*0.09321f}
+CW25  VGND  GN    {kwire*0.17467f}
 CW26  VGND  KN    {kwire*0.00509f}
-CW27  VGND  M     {kwire*0.05946f}
-CW28  VGND  MB    {kwire*0.14118f}
-CW29  VNB   DN    {kwire*0.1155f}
-CW30  VNB   GN    {kwire*0.16521f}
-CW31  VNB   M     {kwire*0.19911f}
-CW32  VNB   MB    {kwire*0.19319f}
-CW33  VPB   DN    {kwire*0.09346f}
-CW34  VPB   GN    {kwire*0.05257f}
-CW35  VPB   M     {kwire*0.16564f}
-CW36  VPB   MB    {kwire*0.20931f}
-CW37  VPWR  DN    {kwire*0.23877f}
-CW38  VPWR  GN    {kwire*0.04214f}
-CW39  VPWR  KP    {kwire*0.00234f}
-CW40  VPWR  M     {kwire*0.01489f}
-CW41  VPWR  MB    {kwire*0.16833f}
-CW42  DN    GN    {kwire*0.07586f}
-CW43  DN    KN    {kwire*0.0012f}
-CW44  DN    KP    {kwire*0.00723f}
-CW45  DN    M     {kwire*0.16766f}
-CW46  DN    MB    {kwire*0.14524f}
-CW47  GN    KN    {kwire*0.00111f}
-CW48  GN    M     {kwire*0.06353f}
-CW49  GN    MB    {kwire*0.04447f}
-CW50  KN    M     {kwire*0.0059f}
-CW51  KP    MB    {kwire*0.00122f}
-CW52  M     MB    {kwire*0.12556f}
-CW53  QN    VGND  {kwire*0.3f}
+CW27  VGND  M     {kwire*0.04507f}
+CW28  VGND  MB    {kwire*0.26196f}
+CW29  VGND  QN    {kwire*0.05783f}
+CW30  VNB   DN    {kwire*0.06475f}
+CW31  VNB   GN    {kwire*0.18833f}
+CW32  VNB   M     {kwire*0.07604f}
+CW33  VNB   MB    {kwire*0.34799f}
+CW34  VNB   QN    {kwire*0.08764f}
+CW35  VPB   DN    {kwire*0.10468f}
+CW36  VPB   GN    {kwire*0.05313f}
+CW37  VPB   M     {kwire*0.07874f}
+CW38  VPB   MB    {kwire*0.23554f}
+CW39  VPB   QN    {kwire*0.07807f}
+CW40  VPWR  DN    {kwire*0.26467f}
+CW41  VPWR  GN    {kwire*0.04054f}
+CW42  VPWR  KP    {kwire*0.00107f}
+CW43  VPWR  M     {kwire*0.02742f}
+CW44  VPWR  MB    {kwire*0.31824f}
+CW45  VPWR  QN    {kwire*0.05805f}
+CW46  DN    GN    {kwire*0.07245f}
+CW47  DN    KN    {kwire*0.0012f}
+CW48  DN    KP    {kwire*0.00665f}
+CW49  DN    M     {kwire*0.15463f}
+CW50  DN    MB    {kwire*0.17332f}
+CW51  DN    QN    {kwire*0.02061f}
+CW52  GN    KN    {kwire*0.00101f}
+CW53  GN    M     {kwire*0.06089f}
+CW54  GN    MB    {kwire*0.05151f}
+CW55  KN    M     {kwire*0.0058f}
+CW56  KP    MB    {kwire*0.00176f}
+CW57  M     MB    {kwire*0.11243f}
+CW58  M     QN    {kwire*0.00132f}
+CW59  MB    QN    {kwire*0.15452f}
 .ends
 
 * ---------------------------------------------------------------------------
@@ -278,11 +288,11 @@ CL_CAP_KIT qcap_kit 0 {cload}
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-set wclklist   = ( 0.42 0.55 )
-set wdatalist  = ( 0.8 1.0 )
-set wbuflist   = ( 0.6 0.8 )
-set wn_outlist = ( 0.6 0.7 )
-set wp_outlist = ( 0.9 )
+set wclklist   = ( 0.42 0.47 )
+set wdatalist  = ( 0.7 0.75 0.8 0.85 )
+set wbuflist   = ( 0.45 0.5 0.55 0.6 )
+set wn_outlist = ( 0.55 0.6 0.65 )
+set wp_outlist = ( 0.8 0.85 0.9 )
 let npoint = 0
 foreach wclk $wclklist
   foreach wdata $wdatalist

@@ -219,9 +219,12 @@ the plan.
        sweep (pass gate 0.42 to 0.6 um, data inverter 0.55 to 1.05 um, output nfet 0.55 to
        1.15 um).
      - Q is buffered from MB through a new inverter (QN), so M carries only the storage
-       inverter and the feedback.
-     - The sweep of ``doc/sizing.rst`` section 5, and ``signoff run`` (drc, abutment, lvs,
-       pex, lef and original) on the redrawn cell in CI.
+       inverter and the feedback. The cell grows from 11 to 13 sites. The data and QN
+       inverters are skewed toward their pfets, which carry the path from D falling, the
+       one edge on which the kit's latch is fast.
+     - The sweep and the comparison run of ``doc/sizing.rst`` sections 5 and 7, and
+       ``signoff run`` (drc, abutment, lvs, pex, lef and original) on the redrawn cell in
+       CI.
 
 4. Runs
 =======

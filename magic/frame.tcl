@@ -27,6 +27,24 @@ proc frame::load_template {} {
     eval $text
 }
 
+# Width checks of a generator. Magic exits with 0 after a script error, so
+# a width that does not fit exits with 1 and removes the old layout to keep
+# make from passing on it.
+proc frame::need {condition message} {
+    variable root
+    if {![uplevel 1 [list expr $condition]]} {
+        set name [file rootname [file tail [info script]]]
+        puts stderr "$name: $message"
+        file delete [file join $root build mag $name.mag]
+        exit 1
+    }
+}
+
+# Comparison of lengths with a margin for rounding
+proc frame::fits {length limit} {
+    return [expr {$length <= $limit + 1e-6}]
+}
+
 # Drawing
 proc frame::um {value} {
     return [format %.3fum $value]

@@ -224,7 +224,7 @@ test latch-4.5 {equal energy goes to the smaller total width} -body {
     dict set tt points [sizing::point_key {0.42 0.6 0.42 0.84 0.42}] 1 energy 4.6E-14
     list [sizing::pick $tt [dlxtp_case dlxtp_ss.out]] \
         [format %.2f [sizing::total_width 0.4200/0.6000/0.4200/0.8400/0.4200 ag12t_dlxtp_1]]
-} -result {0.4200/0.4200/0.4200/0.8400/0.4200 4.98}
+} -result {0.4200/0.4200/0.4200/0.8400/0.4200 3.96}
 
 # ---------------------------------------------------------------------------
 # Missing and garbled output

@@ -92,21 +92,6 @@ set nand_p  {mn1 MNP1 mn2 MNP2 mq MQP}
 # Helpers
 # ---------------------------------------------------------------------------
 
-# Magic exits with 0 after a script error, so a width that does not fit
-# exits with 1 and removes the old layout to keep make from passing on it
-proc need {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        puts stderr "ag12t_dlclkp_1: $message"
-        file delete [file join $frame::root build mag ag12t_dlclkp_1.mag]
-        exit 1
-    }
-}
-
-# Comparison of lengths with a margin for rounding
-proc fits {length limit} {
-    return [expr {$length <= $limit + 1e-6}]
-}
-
 proc rect {layer x1 y1 x2 y2} {
     frame::rect $layer $x1 $y1 $x2 $y2
 }
@@ -153,7 +138,7 @@ proc diffusion {row left right devices} {
             lappend edges $gap_left
             continue
         }
-        need {[fits 0.325 [expr {$gap_right - $gap_left}]]} \
+        frame::need {[frame::fits 0.325 [expr {$gap_right - $gap_left}]]} \
             "$device and $next_device differ in width with no room for the step"
         lappend edges [expr {$wider > 0 ? $gap_left + 0.25 : $gap_right - 0.25}]
     }
@@ -237,7 +222,7 @@ proc probe_label {name layer x1 y1 x2 y2} {
 # ---------------------------------------------------------------------------
 
 foreach device {MNN2 MNP1 MNP2} {
-    need {$width($device) == $width(MNN1)} "NAND devices must share one width"
+    frame::need {$width($device) == $width(MNN1)} "NAND devices must share one width"
 }
 
 # MT and MC of another width than MD widen the gaps beside it by 0.045 um
@@ -256,7 +241,7 @@ foreach column {cn ng_n ng_p rail9} {
 }
 set latch_right [expr {$latch_right + $shift}]
 set nand_left   [expr {$nand_left + $shift}]
-need {[fits [expr {$contact(rail9) + 0.17 + 0.055}] $gate(mq)]} "the rail contacts run into MQN"
+frame::need {[frame::fits [expr {$contact(rail9) + 0.17 + 0.055}] $gate(mq)]} "the rail contacts run into MQN"
 
 # CN and CLK pads keep 0.19 um to ndiff and 0.235 um to pdiff
 set latch_nbottom [tcl::mathfunc::min {*}[lmap {column device} $latch_n {nbottom $device}]]
@@ -264,16 +249,16 @@ set latch_ptop    [tcl::mathfunc::max {*}[lmap {column device} $latch_p {ptop $d
 set low_y   [expr {min($low_y, $latch_nbottom - 0.17 - 0.19)}]
 set clock_y [expr {max($clock_y, $latch_ptop + 0.235)}]
 set high_y  [expr {$clock_y + 0.34}]
-need {[fits [expr {$e_y + 0.34}] $low_y]} "latch nfets too wide for the CN track under them"
-need {[fits [expr {$high_y + 0.34}] [expr {[frame::value height] - 0.085}]]} \
+frame::need {[frame::fits [expr {$e_y + 0.34}] $low_y]} "latch nfets too wide for the CN track under them"
+frame::need {[frame::fits [expr {$high_y + 0.34}] [expr {[frame::value height] - 0.085}]]} \
     "latch pfets too wide for the CN track over them"
-need {[fits [expr {$e_y + 0.17 + 0.19}] [nbottom MNN2]]} "MNN2 too wide for its E contact"
+frame::need {[frame::fits [expr {$e_y + 0.17 + 0.19}] [nbottom MNN2]]} "MNN2 too wide for its E contact"
 foreach device {MNP1 MQP} {
-    need {[fits [expr {[ptop $device] + 0.13 + 0.105}] [frame::value height]]} "$device too wide for the row"
+    frame::need {[frame::fits [expr {[ptop $device] + 0.13 + 0.105}] [frame::value height]]} "$device too wide for the row"
 }
 
 set cell_width [expr {$sites * [frame::value site_width]}]
-need {[fits [expr {$nand_right + 0.135}] $cell_width]} "diffusion reaches the right keep-out"
+frame::need {[frame::fits [expr {$nand_right + 0.135}] $cell_width]} "diffusion reaches the right keep-out"
 
 frame::start ag12t_dlclkp_1 $sites
 
@@ -314,7 +299,7 @@ foreach column {me mf2 md mc mn1 mn2 mq} {
 # and MFP1. The step sets the M node at 0.57 um.
 set x1 $gate(mf1)
 set x2 $gate(mt)
-need {[fits 0.72 [expr {$x2 - $x1}]]} "the CLK step needs 0.57 um between MFN1 and MTN"
+frame::need {[frame::fits 0.72 [expr {$x2 - $x1}]]} "the CLK step needs 0.57 um between MFN1 and MTN"
 rect poly $x1 1.635 [expr {$x1 + 0.51}] 1.785
 rect poly [expr {$x1 + 0.36}] 1.635 [expr {$x1 + 0.51}] 2.075
 rect poly [expr {$x1 + 0.36}] 1.925 [expr {$x2 + 0.15}] 2.075
@@ -476,7 +461,7 @@ rect locali [expr {$right - 0.17}] $n_top(gclk) $right $p_cut(gclk)
 set clk_pin [list [expr {$gate(mt) - 0.09}] [expr {$clock_track - 0.085}] \
     [expr {$gate(mc) + 0.24}] [expr {$clock_y + 0.17}]]
 foreach column {gn rail5 cn} {
-    need {[fits [expr {$p_top($column) + 0.25}] [lindex $clk_pin 1]]} "latch pfet contacts run into the CLK pin"
+    frame::need {[frame::fits [expr {$p_top($column) + 0.25}] [lindex $clk_pin 1]]} "latch pfet contacts run into the CLK pin"
 }
 rect locali {*}$clk_pin
 

@@ -16,17 +16,17 @@ rect 270 228 300 312
 rect 365 228 395 312
 rect 451 228 481 312
 rect 567 228 597 312
-rect 757 192 787 312
+rect 757 228 787 312
 rect 883 192 913 312
-rect 1078 152 1108 312
+rect 1078 228 1108 312
 << pmoshvt >>
 rect 80 434 110 518
 rect 175 434 205 518
 rect 270 434 300 518
 rect 365 434 395 518
 rect 567 434 597 518
-rect 757 434 787 554
-rect 883 434 913 614
+rect 757 434 787 534
+rect 883 434 913 604
 rect 1078 434 1108 594
 << ndiff >>
 rect 27 287 80 312
@@ -54,34 +54,29 @@ rect 597 287 650 312
 rect 597 253 608 287
 rect 642 253 650 287
 rect 597 228 650 253
-rect 704 269 757 312
-rect 704 235 712 269
-rect 746 235 757 269
-rect 704 192 757 235
-rect 787 269 883 312
-rect 787 235 830 269
-rect 864 235 883 269
-rect 787 192 883 235
+rect 704 287 757 312
+rect 704 253 712 287
+rect 746 253 757 287
+rect 704 228 757 253
+rect 787 287 883 312
+rect 787 253 830 287
+rect 864 253 883 287
+rect 787 228 883 253
+rect 833 192 883 228
 rect 913 269 966 312
 rect 913 235 924 269
 rect 958 235 966 269
 rect 913 192 966 235
-rect 1025 283 1078 312
-rect 1025 249 1033 283
-rect 1067 249 1078 283
-rect 1025 215 1078 249
-rect 1025 181 1033 215
-rect 1067 181 1078 215
-rect 1025 152 1078 181
-rect 1108 283 1161 312
-rect 1108 249 1119 283
-rect 1153 249 1161 283
-rect 1108 215 1161 249
-rect 1108 181 1119 215
-rect 1153 181 1161 215
-rect 1108 152 1161 181
+rect 1025 287 1078 312
+rect 1025 253 1033 287
+rect 1067 253 1078 287
+rect 1025 228 1078 253
+rect 1108 287 1161 312
+rect 1108 253 1119 287
+rect 1153 253 1161 287
+rect 1108 228 1161 253
 << pdiff >>
-rect 833 554 883 614
+rect 833 534 883 604
 rect 27 493 80 518
 rect 27 459 35 493
 rect 69 459 80 493
@@ -107,21 +102,21 @@ rect 597 493 650 518
 rect 597 459 608 493
 rect 642 459 650 493
 rect 597 434 650 459
-rect 704 511 757 554
-rect 704 477 712 511
-rect 746 477 757 511
-rect 704 434 757 477
-rect 787 511 883 554
-rect 787 477 830 511
-rect 864 477 883 511
-rect 787 434 883 477
-rect 913 575 966 614
-rect 913 541 924 575
-rect 958 541 966 575
-rect 913 507 966 541
-rect 913 473 924 507
-rect 958 473 966 507
-rect 913 434 966 473
+rect 704 501 757 534
+rect 704 467 712 501
+rect 746 467 757 501
+rect 704 434 757 467
+rect 787 501 883 534
+rect 787 467 830 501
+rect 864 467 883 501
+rect 787 434 883 467
+rect 913 570 966 604
+rect 913 536 924 570
+rect 958 536 966 570
+rect 913 502 966 536
+rect 913 468 924 502
+rect 958 468 966 502
+rect 913 434 966 468
 rect 1025 565 1078 594
 rect 1025 531 1033 565
 rect 1067 531 1078 565
@@ -143,13 +138,11 @@ rect 225 253 259 287
 rect 311 253 345 287
 rect 492 253 526 287
 rect 608 253 642 287
-rect 712 235 746 269
-rect 830 235 864 269
+rect 712 253 746 287
+rect 830 253 864 287
 rect 924 235 958 269
-rect 1033 249 1067 283
-rect 1033 181 1067 215
-rect 1119 249 1153 283
-rect 1119 181 1153 215
+rect 1033 253 1067 287
+rect 1119 253 1153 287
 << pdiffc >>
 rect 35 459 69 493
 rect 121 459 155 493
@@ -157,10 +150,10 @@ rect 311 459 345 493
 rect 406 459 440 493
 rect 522 459 556 493
 rect 608 459 642 493
-rect 712 477 746 511
-rect 830 477 864 511
-rect 924 541 958 575
-rect 924 473 958 507
+rect 712 467 746 501
+rect 830 467 864 501
+rect 924 536 958 570
+rect 924 468 958 502
 rect 1033 531 1067 565
 rect 1033 463 1067 497
 rect 1119 531 1153 565
@@ -180,12 +173,12 @@ rect 80 518 110 575
 rect 175 627 190 644
 rect 224 627 234 661
 rect 175 611 234 627
-rect 883 614 913 640
 rect 175 518 205 611
-rect 757 554 787 580
+rect 883 604 913 630
 rect 270 518 300 544
 rect 365 518 395 544
 rect 567 518 597 544
+rect 757 534 787 560
 rect 1078 594 1108 665
 rect 80 357 110 434
 rect 175 408 205 434
@@ -222,11 +215,11 @@ rect 451 130 560 144
 rect 353 114 407 130
 rect 550 110 560 130
 rect 594 110 604 144
-rect 757 130 787 192
+rect 757 130 787 228
+rect 1078 202 1108 228
 rect 883 166 913 192
 rect 550 94 604 110
 rect 745 114 799 130
-rect 1078 126 1108 152
 rect 745 80 755 114
 rect 789 80 799 114
 rect 745 64 799 80
@@ -292,21 +285,21 @@ rect 363 114 397 130
 rect 492 17 526 253
 rect 608 287 642 459
 rect 608 160 642 253
-rect 712 511 746 527
-rect 712 387 746 477
-rect 830 511 864 799
+rect 712 501 746 517
+rect 712 387 746 467
+rect 830 501 864 799
 rect 1041 715 1075 731
 rect 1041 629 1075 681
-rect 830 461 864 477
-rect 924 575 983 591
-rect 958 541 983 575
-rect 924 507 983 541
-rect 958 473 983 507
+rect 830 451 864 467
+rect 924 570 983 586
+rect 958 536 983 570
+rect 924 502 983 536
+rect 958 468 983 502
 rect 712 353 839 387
 rect 873 353 889 387
-rect 712 269 746 353
-rect 712 219 746 235
-rect 830 269 864 285
+rect 712 287 746 353
+rect 712 237 746 253
+rect 830 287 864 303
 rect 560 144 642 160
 rect 594 114 642 144
 rect 755 114 789 130
@@ -314,21 +307,19 @@ rect 594 110 755 114
 rect 560 94 755 110
 rect 608 80 755 94
 rect 755 64 789 80
-rect 830 17 864 235
-rect 924 269 983 473
+rect 830 17 864 253
+rect 924 269 983 468
 rect 958 235 983 269
-rect 924 219 983 235
 rect 1033 577 1067 581
 rect 1033 497 1067 531
-rect 1033 283 1067 463
+rect 1033 287 1067 463
 rect 1119 565 1153 799
 rect 1119 497 1153 531
 rect 1119 447 1153 463
-rect 1033 215 1067 249
-rect 1033 165 1067 181
-rect 1119 283 1153 299
-rect 1119 215 1153 249
-rect 1119 17 1153 181
+rect 1033 237 1067 253
+rect 1119 287 1153 303
+rect 924 219 983 235
+rect 1119 17 1153 253
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -435,7 +426,7 @@ rlabel locali 1041 629 1075 731 0 D
 port 1 nsew signal input
 rlabel locali 29 561 81 731 0 GATE
 port 2 nsew signal input
-rlabel locali 924 219 983 591 0 Q
+rlabel locali 924 219 983 586 0 Q
 port 3 nsew signal output
 rlabel metal1 0 -48 1196 48 0 VGND
 port 4 nsew ground bidirectional abutment

@@ -16,11 +16,11 @@ set w(MFN2) 0.42
 set w(MFP2) 0.42
 set w(MSN)  0.42
 set w(MSP)  0.42
-set w(MXN)  0.60
-set w(MXP)  0.60
+set w(MXN)  0.42
+set w(MXP)  0.50
 set w(MQN)  0.60
-set w(MQP)  0.90
-set w(MDN)  0.80
+set w(MQP)  0.85
+set w(MDN)  0.42
 set w(MDP)  0.80
 
 # Every nfet hangs from ntop and every pfet stands on pbottom, so that the
@@ -67,21 +67,6 @@ set dn_y    2.80                  ;# DN in metal1 over the p row
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-# Magic exits with 0 after a script error, so a width that does not fit
-# exits with 1 and removes the old layout to keep make from passing on it
-proc need {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        puts stderr "ag12t_dlxtp_1: $message"
-        file delete [file join $frame::root build mag ag12t_dlxtp_1.mag]
-        exit 1
-    }
-}
-
-# Comparison of lengths with a margin for rounding
-proc fits {length limit} {
-    return [expr {$length <= $limit + 1e-6}]
-}
-
 proc rect {layer x1 y1 x2 y2} {
     frame::rect $layer $x1 $y1 $x2 $y2
 }
@@ -127,10 +112,10 @@ proc step {left right} {
     set redge [expr {$::x($rcolumn) - 0.075}]
     if {$::w($ldevice) > $::w($rdevice)} {
         set at [expr {$ledge + 0.25}]
-        need {[fits [expr {$at + 0.075}] $redge]} "$ldevice and $rdevice too close for their step"
+        frame::need {[frame::fits [expr {$at + 0.075}] $redge]} "$ldevice and $rdevice too close for their step"
     } elseif {$::w($ldevice) < $::w($rdevice)} {
         set at [expr {$redge - 0.25}]
-        need {[fits [expr {$ledge + 0.075}] $at]} "$ldevice and $rdevice too close for their step"
+        frame::need {[frame::fits [expr {$ledge + 0.075}] $at]} "$ldevice and $rdevice too close for their step"
     } else {
         set at [expr {($ledge + $redge) / 2.0}]
     }
@@ -191,18 +176,18 @@ proc probe_label {name x1 y1 x2 y2} {
 
 # The storage and feedback devices share one height in each row
 foreach device {MFN2 MSN} {
-    need {$w($device) == $w(MFN1)} "MFN1, MFN2 and MSN must share one width"
+    frame::need {$w($device) == $w(MFN1)} "MFN1, MFN2 and MSN must share one width"
 }
 foreach device {MFP2 MSP} {
-    need {$w($device) == $w(MFP1)} "MFP1, MFP2 and MSP must share one width"
+    frame::need {$w($device) == $w(MFP1)} "MFP1, MFP2 and MSP must share one width"
 }
 
-need {[fits [expr {[ptop MGP] + 0.235}] [expr {$gate_y - 0.085}]]} "MGP too wide for the GATE pad above it"
-need {[fits [expr {$gn_y + 0.085 + 0.19}] [nbottom MTN]]} "MTN too wide for the GN pad below it"
-need {[fits [expr {$mb_y + 0.085 + 0.19}] [nbottom MXN]]} "MXN too wide for the MB pad below it"
-need {[fits [expr {$mfn2_y + 0.165 + 0.21}] [expr {[nbottom MSN] - 0.13}]]} "MSN too wide for the MFN2 pad below it"
-need {[fits [expr {[ptop MDP] + 0.235}] [expr {$d_y - 0.085}]]} "MDP too wide for the D pad above it"
-need {[fits [expr {[ptop MFP2] + 0.235}] [expr {$mfp2_y - 0.085}]]} "MFP2 too wide for its MB pad"
+frame::need {[frame::fits [expr {[ptop MGP] + 0.235}] [expr {$gate_y - 0.085}]]} "MGP too wide for the GATE pad above it"
+frame::need {[frame::fits [expr {$gn_y + 0.085 + 0.19}] [nbottom MTN]]} "MTN too wide for the GN pad below it"
+frame::need {[frame::fits [expr {$mb_y + 0.085 + 0.19}] [nbottom MXN]]} "MXN too wide for the MB pad below it"
+frame::need {[frame::fits [expr {$mfn2_y + 0.165 + 0.21}] [expr {[nbottom MSN] - 0.13}]]} "MSN too wide for the MFN2 pad below it"
+frame::need {[frame::fits [expr {[ptop MDP] + 0.235}] [expr {$d_y - 0.085}]]} "MDP too wide for the D pad above it"
+frame::need {[frame::fits [expr {[ptop MFP2] + 0.235}] [expr {$mfp2_y - 0.085}]]} "MFP2 too wide for its MB pad"
 
 set cell_width [expr {$sites * [frame::value site_width]}]
 
@@ -219,11 +204,11 @@ foreach {name column} {
     set edge($name) [expr {$cx($column) + $side * 0.125}]
 }
 
-need {[fits [expr {$edge(mg_right) + 0.27}] $edge(core_left)]} "MG strip too close to the core"
-need {[fits [expr {$edge(core_p_right) + 0.27}] $edge(store_left)]} "MSP too close to the core"
-need {[fits [expr {$edge(core_n_right) + 0.27}] $edge(out_left)]} "core too close to MX"
-need {[fits [expr {$edge(out_right) + 0.27}] $edge(data_left)]} "MQ too close to MD"
-need {[fits [expr {$edge(data_right) + 0.135}] $cell_width]} "diffusion reaches the right keep-out"
+frame::need {[frame::fits [expr {$edge(mg_right) + 0.27}] $edge(core_left)]} "MG strip too close to the core"
+frame::need {[frame::fits [expr {$edge(core_p_right) + 0.27}] $edge(store_left)]} "MSP too close to the core"
+frame::need {[frame::fits [expr {$edge(core_n_right) + 0.27}] $edge(out_left)]} "core too close to MX"
+frame::need {[frame::fits [expr {$edge(out_right) + 0.27}] $edge(data_left)]} "MQ too close to MD"
+frame::need {[frame::fits [expr {$edge(data_right) + 0.135}] $cell_width]} "diffusion reaches the right keep-out"
 
 frame::start ag12t_dlxtp_1 $sites
 
@@ -314,7 +299,7 @@ foreach {key column devices} {
 set d_bottom 3.145
 lassign [pspan MDP] y1 y2
 set span(dn_dp) [contacts pdiffc $cx(dn_d) [list $y1 [expr {min($y2, $d_bottom - 0.17)}]]]
-need {[fits [expr {[li_top dn_dp] + 0.17}] $d_bottom]} "MDP contacts too close to the D pin"
+frame::need {[frame::fits [expr {[li_top dn_dp] + 0.17}] $d_bottom]} "MDP contacts too close to the D pin"
 
 # Straps to the rails
 set height [frame::value height]
@@ -339,7 +324,7 @@ column mg [ptop MGP] [expr {$gate_y + 0.165}]
 rect poly     0.185 [expr {$gate_y - 0.165}] 0.455 [expr {$gate_y + 0.165}]
 rect polycont 0.235 [expr {$gate_y - 0.085}] 0.405 [expr {$gate_y + 0.085}]
 set gate_pin {0.145 2.805 0.405 3.655}
-need {[fits [expr {[li_top gn_p] + 0.17}] [lindex $gate_pin 1]]} "GN contacts too close to the GATE pin"
+frame::need {[frame::fits [expr {[li_top gn_p] + 0.17}] [lindex $gate_pin 1]]} "GN contacts too close to the GATE pin"
 rect locali {*}$gate_pin
 
 # ---------------------------------------------------------------------------
