@@ -67,12 +67,11 @@ ag12t_dlxtp_1 sizing sweep against the extracted sky130_fd_sc_hd__dlxtp_1
 .param sdkp    = 0.1625
 
 * Swept widths, and the fixed storage and feedback width. The data and QN
-* inverters are skewed: their pfets carry the D-fall path, which sets the
-* bound, and their nfets stay at the least width because the D-rise path
-* has time to spare.
+* inverters are skewed: their pfets (wpullup) carry the D-fall path, which
+* sets the bound, and their nfets stay at the least width because the D-rise
+* path has time to spare.
 .param wclk    = 0.42
-.param wdata   = 0.42
-.param wbuf    = 0.42
+.param wpullup = 0.42
 .param wn_out  = 0.65
 .param wp_out  = 0.90
 .param wkeep   = 0.42
@@ -126,8 +125,8 @@ XMGP  GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdext} pd={2*(wclk+sdext)} ps={2*(wclk+sdext)}
 XMDN  DN D VGND VNB sky130_fd_pr__nfet_01v8     w={wnfix} l=0.15
 + ad={wnfix*sdext} as={wnfix*sdext} pd={2*(wnfix+sdext)} ps={2*(wnfix+sdext)}
-XMDP  DN D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wdata} l=0.15
-+ ad={wdata*sdext} as={wdata*sdext} pd={2*(wdata+sdext)} ps={2*(wdata+sdext)}
+XMDP  DN D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpullup} l=0.15
++ ad={wpullup*sdext} as={wpullup*sdext} pd={2*(wpullup+sdext)} ps={2*(wpullup+sdext)}
 XMTN  DN GATE M VNB sky130_fd_pr__nfet_01v8     w={wclk} l=0.15
 + ad={wclk*sdext} as={wclk*sdm} pd={2*(wclk+sdext)} ps={wclk+2*sdm}
 XMTP  DN GN   M VPB sky130_fd_pr__pfet_01v8_hvt w={wclk} l=0.15
@@ -146,21 +145,21 @@ XMFP2 KP MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
 + ad={wkeep*sdkp} as={wkeep*sdext} pd={wkeep+2*sdkp} ps={2*(wkeep+sdext)}
 XMXN  QN MB VGND VNB sky130_fd_pr__nfet_01v8     w={wnfix} l=0.15
 + ad={wnfix*sdext} as={wnfix*sdext} pd={2*(wnfix+sdext)} ps={2*(wnfix+sdext)}
-XMXP  QN MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wbuf} l=0.15
-+ ad={wbuf*sdext} as={wbuf*sdext} pd={2*(wbuf+sdext)} ps={2*(wbuf+sdext)}
+XMXP  QN MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpullup} l=0.15
++ ad={wpullup*sdext} as={wpullup*sdext} pd={2*(wpullup+sdext)} ps={2*(wpullup+sdext)}
 XMQN  Q QN VGND VNB sky130_fd_pr__nfet_01v8     w={wn_out} l=0.15
 + ad={wn_out*sdext} as={wn_out*sdext} pd={2*(wn_out+sdext)} ps={2*(wn_out+sdext)}
 XMQP  Q QN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp_out} l=0.15
 + ad={wp_out*sdext} as={wp_out*sdext} pd={2*(wp_out+sdext)} ps={2*(wp_out+sdext)}
 
 * wiring
-CW1   D     Q     {kwire*0.00301f}
-CW2   D     VGND  {kwire*0.01088f}
-CW3   D     VNB   {kwire*0.0943f}
-CW4   D     VPB   {kwire*0.13245f}
-CW5   D     VPWR  {kwire*0.09213f}
-CW6   D     DN    {kwire*0.03557f}
-CW7   D     MB    {kwire*0.00319f}
+CW1   D     Q     {kwire*0.00422f}
+CW2   D     VGND  {kwire*0.01074f}
+CW3   D     VNB   {kwire*0.09769f}
+CW4   D     VPB   {kwire*0.14684f}
+CW5   D     VPWR  {kwire*0.09369f}
+CW6   D     DN    {kwire*0.03526f}
+CW7   D     MB    {kwire*0.00469f}
 CW8   D     QN    {kwire*0.01438f}
 CW9   GATE  VGND  {kwire*0.01535f}
 CW10  GATE  VNB   {kwire*0.22136f}
@@ -170,49 +169,49 @@ CW13  GATE  DN    {kwire*0.03731f}
 CW14  GATE  GN    {kwire*0.10537f}
 CW15  GATE  M     {kwire*0.01565f}
 CW16  GATE  MB    {kwire*0.06755f}
-CW17  Q     VGND  {kwire*0.04334f}
-CW18  Q     VNB   {kwire*0.01507f}
-CW19  Q     VPB   {kwire*0.01832f}
-CW20  Q     VPWR  {kwire*0.05294f}
-CW21  Q     DN    {kwire*0.14235f}
-CW22  Q     MB    {kwire*0.00223f}
-CW23  Q     QN    {kwire*0.05048f}
+CW17  Q     VGND  {kwire*0.06203f}
+CW18  Q     VNB   {kwire*0.01772f}
+CW19  Q     VPB   {kwire*0.01855f}
+CW20  Q     VPWR  {kwire*0.0584f}
+CW21  Q     DN    {kwire*0.14099f}
+CW22  Q     MB    {kwire*0.00236f}
+CW23  Q     QN    {kwire*0.04976f}
 CW24  VGND  DN    {kwire*0.09321f}
 CW25  VGND  GN    {kwire*0.17467f}
 CW26  VGND  KN    {kwire*0.00509f}
 CW27  VGND  M     {kwire*0.04507f}
 CW28  VGND  MB    {kwire*0.26196f}
-CW29  VGND  QN    {kwire*0.05783f}
-CW30  VNB   DN    {kwire*0.06475f}
+CW29  VGND  QN    {kwire*0.05845f}
+CW30  VNB   DN    {kwire*0.06211f}
 CW31  VNB   GN    {kwire*0.18833f}
-CW32  VNB   M     {kwire*0.07604f}
-CW33  VNB   MB    {kwire*0.34799f}
-CW34  VNB   QN    {kwire*0.08764f}
-CW35  VPB   DN    {kwire*0.10468f}
+CW32  VNB   M     {kwire*0.0763f}
+CW33  VNB   MB    {kwire*0.34698f}
+CW34  VNB   QN    {kwire*0.08756f}
+CW35  VPB   DN    {kwire*0.10365f}
 CW36  VPB   GN    {kwire*0.05313f}
-CW37  VPB   M     {kwire*0.07874f}
-CW38  VPB   MB    {kwire*0.23554f}
-CW39  VPB   QN    {kwire*0.07807f}
-CW40  VPWR  DN    {kwire*0.26467f}
+CW37  VPB   M     {kwire*0.07942f}
+CW38  VPB   MB    {kwire*0.23379f}
+CW39  VPB   QN    {kwire*0.07979f}
+CW40  VPWR  DN    {kwire*0.26715f}
 CW41  VPWR  GN    {kwire*0.04054f}
 CW42  VPWR  KP    {kwire*0.00107f}
-CW43  VPWR  M     {kwire*0.02742f}
-CW44  VPWR  MB    {kwire*0.31824f}
-CW45  VPWR  QN    {kwire*0.05805f}
+CW43  VPWR  M     {kwire*0.02747f}
+CW44  VPWR  MB    {kwire*0.31442f}
+CW45  VPWR  QN    {kwire*0.07892f}
 CW46  DN    GN    {kwire*0.07245f}
 CW47  DN    KN    {kwire*0.0012f}
 CW48  DN    KP    {kwire*0.00665f}
-CW49  DN    M     {kwire*0.15463f}
-CW50  DN    MB    {kwire*0.17332f}
-CW51  DN    QN    {kwire*0.02061f}
+CW49  DN    M     {kwire*0.15465f}
+CW50  DN    MB    {kwire*0.1728f}
+CW51  DN    QN    {kwire*0.02754f}
 CW52  GN    KN    {kwire*0.00101f}
 CW53  GN    M     {kwire*0.06089f}
 CW54  GN    MB    {kwire*0.05151f}
 CW55  KN    M     {kwire*0.0058f}
 CW56  KP    MB    {kwire*0.00176f}
-CW57  M     MB    {kwire*0.11243f}
-CW58  M     QN    {kwire*0.00132f}
-CW59  MB    QN    {kwire*0.15452f}
+CW57  M     MB    {kwire*0.11143f}
+CW58  M     QN    {kwire*0.00159f}
+CW59  MB    QN    {kwire*0.16955f}
 .ends
 
 * ---------------------------------------------------------------------------
@@ -288,128 +287,124 @@ CL_CAP_KIT qcap_kit 0 {cload}
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-set wclklist   = ( 0.42 0.47 )
-set wdatalist  = ( 0.7 0.75 0.8 0.85 )
-set wbuflist   = ( 0.45 0.5 0.55 0.6 )
-set wn_outlist = ( 0.55 0.6 0.65 )
-set wp_outlist = ( 0.8 0.85 0.9 )
+set wclklist    = ( 0.42 0.47 )
+set wpulluplist = ( 0.6 0.65 0.7 )
+set wn_outlist  = ( 0.6 0.65 0.7 )
+set wp_outlist  = ( 0.8 0.85 0.9 )
 let npoint = 0
 foreach wclk $wclklist
-  foreach wdata $wdatalist
-    foreach wbuf $wbuflist
-      foreach wn_out $wn_outlist
-        foreach wp_out $wp_outlist
-          alterparam wclk=$wclk
-          alterparam wdata=$wdata
-          alterparam wbuf=$wbuf
-          alterparam wn_out=$wn_out
-          alterparam wp_out=$wp_out
-          reset
+  foreach wpullup $wpulluplist
+    foreach wn_out $wn_outlist
+      foreach wp_out $wp_outlist
+        alterparam wclk=$wclk
+        alterparam wpullup=$wpullup
+        alterparam wn_out=$wn_out
+        alterparam wp_out=$wp_out
+        reset
 
-          * Steps of at most 10 ps move the delays by less than 1 % against
-          * 1 ps steps and take half the time.
-          tran 0.5p $&tend 0 10p
-          let npoint = npoint + 1
-          let crise_from = tdelay + 2*tper - tper/8
-          let crise_to = tdelay + 2*tper + tper/4
-          let cfall_from = crise_from + tper/2
-          let cfall_to = crise_to + tper/2
+        * Steps of at most 10 ps move the delays by less than 1 % against
+        * 1 ps steps and take half the time.
+        tran 0.5p $&tend 0 10p
+        let npoint = npoint + 1
+        let crise_from = tdelay + 2*tper - tper/8
+        let crise_to = tdelay + 2*tper + tper/4
+        let cfall_from = crise_from + tper/2
+        let cfall_to = crise_to + tper/2
 
-          * window edges
-          let lo = 0.1*vsup
-          let mid = 0.5*vsup
-          let hi = 0.9*vsup
-          let tgr_from = tgr_at - tsettle
-          let tdf_from = tdf_at - tsettle
-          let tdr_from = tdr_at - tsettle
-          let tgf_from = tgf_at - tsettle
-          let low1_from = tzero + tsettle
-          let high1_from = tgr_at + tsettle
-          let low2_from = tdf_at + tsettle
-          let high2_from = tdr_at + tsettle
-          let low3_from = tgf_at + tsettle
+        * window edges
+        let lo = 0.1*vsup
+        let mid = 0.5*vsup
+        let hi = 0.9*vsup
+        let tgr_from = tgr_at - tsettle
+        let tdf_from = tdf_at - tsettle
+        let tdr_from = tdr_at - tsettle
+        let tgf_from = tgf_at - tsettle
+        let low1_from = tzero + tsettle
+        let high1_from = tgr_at + tsettle
+        let low2_from = tdf_at + tsettle
+        let high2_from = tdr_at + tsettle
+        let low3_from = tgf_at + tsettle
 
-          foreach side 0 1
-            if $side = 0
-              set tag = dut
-            else
-              set tag = kit
-            end
-            if ($side = 0) | (npoint = 1)
-              foreach load 1 4
-                * delays and slews
-                let tgr = -1
-                let tgf = -1
-                let tdr = -1
-                let tdf = -1
-                let gate_rise = -1
-                let gate_fall = -1
-                let data_rise = -1
-                let data_fall = -1
-                let orise = -1
-                let ofall = -1
-                meas tran tgr TRIG v(gate_$tag$load) VAL=$&mid RISE=1 TD=$&tgr_from TARG v(q_$tag$load) VAL=$&mid RISE=1 TD=$&tgr_from
-                meas tran tgf TRIG v(gate_$tag$load) VAL=$&mid RISE=1 TD=$&tgf_from TARG v(q_$tag$load) VAL=$&mid FALL=1 TD=$&tgf_from
-                meas tran tdr TRIG v(d_$tag$load) VAL=$&mid RISE=1 TD=$&tdr_from TARG v(q_$tag$load) VAL=$&mid RISE=1 TD=$&tdr_from
-                meas tran tdf TRIG v(d_$tag$load) VAL=$&mid FALL=1 TD=$&tdf_from TARG v(q_$tag$load) VAL=$&mid FALL=1 TD=$&tdf_from
-                meas tran gate_rise TRIG v(gate_$tag$load) VAL=$&lo RISE=1 TD=$&tgr_from TARG v(gate_$tag$load) VAL=$&hi RISE=1 TD=$&tgr_from
-                meas tran gate_fall TRIG v(gate_$tag$load) VAL=$&hi FALL=1 TD=$&tgr_from TARG v(gate_$tag$load) VAL=$&lo FALL=1 TD=$&tgr_from
-                meas tran data_rise TRIG v(d_$tag$load) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(d_$tag$load) VAL=$&hi RISE=1 TD=$&tdr_from
-                meas tran data_fall TRIG v(d_$tag$load) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(d_$tag$load) VAL=$&lo FALL=1 TD=$&tdf_from
-                meas tran orise TRIG v(q_$tag$load) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(q_$tag$load) VAL=$&hi RISE=1 TD=$&tdr_from
-                meas tran ofall TRIG v(q_$tag$load) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(q_$tag$load) VAL=$&lo FALL=1 TD=$&tdf_from
+        foreach side 0 1
+          if $side = 0
+            set tag = dut
+          else
+            set tag = kit
+          end
+          if ($side = 0) | (npoint = 1)
+            foreach load 1 4
+              * delays and slews
+              let tgr = -1
+              let tgf = -1
+              let tdr = -1
+              let tdf = -1
+              let gate_rise = -1
+              let gate_fall = -1
+              let data_rise = -1
+              let data_fall = -1
+              let orise = -1
+              let ofall = -1
+              meas tran tgr TRIG v(gate_$tag$load) VAL=$&mid RISE=1 TD=$&tgr_from TARG v(q_$tag$load) VAL=$&mid RISE=1 TD=$&tgr_from
+              meas tran tgf TRIG v(gate_$tag$load) VAL=$&mid RISE=1 TD=$&tgf_from TARG v(q_$tag$load) VAL=$&mid FALL=1 TD=$&tgf_from
+              meas tran tdr TRIG v(d_$tag$load) VAL=$&mid RISE=1 TD=$&tdr_from TARG v(q_$tag$load) VAL=$&mid RISE=1 TD=$&tdr_from
+              meas tran tdf TRIG v(d_$tag$load) VAL=$&mid FALL=1 TD=$&tdf_from TARG v(q_$tag$load) VAL=$&mid FALL=1 TD=$&tdf_from
+              meas tran gate_rise TRIG v(gate_$tag$load) VAL=$&lo RISE=1 TD=$&tgr_from TARG v(gate_$tag$load) VAL=$&hi RISE=1 TD=$&tgr_from
+              meas tran gate_fall TRIG v(gate_$tag$load) VAL=$&hi FALL=1 TD=$&tgr_from TARG v(gate_$tag$load) VAL=$&lo FALL=1 TD=$&tgr_from
+              meas tran data_rise TRIG v(d_$tag$load) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(d_$tag$load) VAL=$&hi RISE=1 TD=$&tdr_from
+              meas tran data_fall TRIG v(d_$tag$load) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(d_$tag$load) VAL=$&lo FALL=1 TD=$&tdf_from
+              meas tran orise TRIG v(q_$tag$load) VAL=$&lo RISE=1 TD=$&tdr_from TARG v(q_$tag$load) VAL=$&hi RISE=1 TD=$&tdr_from
+              meas tran ofall TRIG v(q_$tag$load) VAL=$&hi FALL=1 TD=$&tdf_from TARG v(q_$tag$load) VAL=$&lo FALL=1 TD=$&tdf_from
 
-                * levels of Q, a failed measure leaving the worst value
-                let low1 = vsup
-                let high1 = 0
-                let low2 = vsup
-                let high2 = 0
-                let low3 = vsup
-                meas tran low1 MAX v(q_$tag$load) FROM=$&low1_from TO=$&tgr_at
-                meas tran high1 MIN v(q_$tag$load) FROM=$&high1_from TO=$&tdf_at
-                meas tran low2 MAX v(q_$tag$load) FROM=$&low2_from TO=$&tdr_at
-                meas tran high2 MIN v(q_$tag$load) FROM=$&high2_from TO=$&tgf_at
-                meas tran low3 MAX v(q_$tag$load) FROM=$&low3_from TO=$&tend
+              * levels of Q, a failed measure leaving the worst value
+              let low1 = vsup
+              let high1 = 0
+              let low2 = vsup
+              let high2 = 0
+              let low3 = vsup
+              meas tran low1 MAX v(q_$tag$load) FROM=$&low1_from TO=$&tgr_at
+              meas tran high1 MIN v(q_$tag$load) FROM=$&high1_from TO=$&tdf_at
+              meas tran low2 MAX v(q_$tag$load) FROM=$&low2_from TO=$&tdr_at
+              meas tran high2 MIN v(q_$tag$load) FROM=$&high2_from TO=$&tgf_at
+              meas tran low3 MAX v(q_$tag$load) FROM=$&low3_from TO=$&tend
 
-                * energy
-                let qpwr = 0
-                let qdrv = 0
-                meas tran qpwr INTEG i(vpwr_$tag$load) FROM=$&tstart TO=$&tend
-                meas tran qdrv INTEG i(vdrv_$tag$load) FROM=$&tstart TO=$&tend
-                let qrise = 0
-                let qfall = 0
-                meas tran qrise INTEG i(vcap_$tag) FROM=$&crise_from TO=$&crise_to
-                meas tran qfall INTEG i(vcap_$tag) FROM=$&cfall_from TO=$&cfall_to
+              * energy
+              let qpwr = 0
+              let qdrv = 0
+              meas tran qpwr INTEG i(vpwr_$tag$load) FROM=$&tstart TO=$&tend
+              meas tran qdrv INTEG i(vdrv_$tag$load) FROM=$&tstart TO=$&tend
+              let qrise = 0
+              let qfall = 0
+              meas tran qrise INTEG i(vcap_$tag) FROM=$&crise_from TO=$&crise_to
+              meas tran qfall INTEG i(vcap_$tag) FROM=$&cfall_from TO=$&cfall_to
 
-                * figures
-                let epwr = -qpwr*vsup/ncyc
-                let edrv = -qdrv*vsup/ncyc
-                let energy = epwr + edrv
-                let cpin = (qfall - qrise)/(2*vsup)
-                let slew_gate = (gate_rise + gate_fall)/2
-                if (gate_rise le 0) | (gate_fall le 0)
-                  let slew_gate = -1
-                end
-                let slew_data = (data_rise + data_fall)/2
-                if (data_rise le 0) | (data_fall le 0)
-                  let slew_data = -1
-                end
-                let vhigh = high1/vsup
-                if high2 lt high1
-                  let vhigh = high2/vsup
-                end
-                let vlow = low1/vsup
-                if low2/vsup gt vlow
-                  let vlow = low2/vsup
-                end
-                if low3/vsup gt vlow
-                  let vlow = low3/vsup
-                end
-                if $side = 0
-                  echo "point load=$load wclk=$wclk wdata=$wdata wbuf=$wbuf wn_out=$wn_out wp_out=$wp_out tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data orise=$&orise ofall=$&ofall cpin=$&cpin vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
-                else
-                  echo "kit load=$load cell=sky130_fd_sc_hd__dlxtp_1 tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data orise=$&orise ofall=$&ofall cpin=$&cpin vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
-                end
+              * figures
+              let epwr = -qpwr*vsup/ncyc
+              let edrv = -qdrv*vsup/ncyc
+              let energy = epwr + edrv
+              let cpin = (qfall - qrise)/(2*vsup)
+              let slew_gate = (gate_rise + gate_fall)/2
+              if (gate_rise le 0) | (gate_fall le 0)
+                let slew_gate = -1
+              end
+              let slew_data = (data_rise + data_fall)/2
+              if (data_rise le 0) | (data_fall le 0)
+                let slew_data = -1
+              end
+              let vhigh = high1/vsup
+              if high2 lt high1
+                let vhigh = high2/vsup
+              end
+              let vlow = low1/vsup
+              if low2/vsup gt vlow
+                let vlow = low2/vsup
+              end
+              if low3/vsup gt vlow
+                let vlow = low3/vsup
+              end
+              if $side = 0
+                echo "point load=$load wclk=$wclk wpullup=$wpullup wn_out=$wn_out wp_out=$wp_out tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data orise=$&orise ofall=$&ofall cpin=$&cpin vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
+              else
+                echo "kit load=$load cell=sky130_fd_sc_hd__dlxtp_1 tgr=$&tgr tgf=$&tgf tdr=$&tdr tdf=$&tdf slew_gate=$&slew_gate slew_data=$&slew_data orise=$&orise ofall=$&ofall cpin=$&cpin vhigh=$&vhigh vlow=$&vlow epwr=$&epwr edrv=$&edrv energy=$&energy"
               end
             end
           end

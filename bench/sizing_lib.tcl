@@ -19,7 +19,8 @@ namespace eval ::sizing {
     # input slews are only reported. A deck that prints ok judges its points
     # itself; otherwise vhigh and vlow are judged here. The energy of the
     # first load picks the point. The pin capacitance of the clock or input
-    # pin is reported beside the kit's.
+    # pin is reported beside the kit's. A point that was drawn and whose
+    # extracted netlist then missed the bound is refused, with the reason.
     variable cells {
         ag12t_inv_1 {
             deck     bench/inv_sizing.sp
@@ -40,7 +41,7 @@ namespace eval ::sizing {
             deck     bench/dlxtp_sizing.sp
             table    doc/sizing_dlxtp_1.csv
             kit      sky130_fd_sc_hd__dlxtp_1
-            axes     {wclk 4 wdata 1 wbuf 1 wn_out 1 wp_out 1}
+            axes     {wclk 4 wpullup 2 wn_out 1 wp_out 1}
             loads    {1 4}
             delays   {tgr tgf tdr tdf}
             slews    {slew_gate slew_data}
@@ -50,6 +51,10 @@ namespace eval ::sizing {
             energies {epwr edrv energy}
             currents {}
             deck_ok  0
+            refused  {
+                0.4200/0.7000/0.5500/0.8500
+                "drawn, its extraction reaches 1.205 on the Q fall time at ss_100C_1v60 and load 4"
+            }
         }
         ag12t_dlclkp_1 {
             deck     bench/dlclkp_sizing.sp
@@ -75,6 +80,15 @@ proc ::sizing::spec {cell} {
         error "unknown cell '$cell', expected one of: [join [dict keys $cells] {, }]"
     }
     dict get $cells $cell
+}
+
+# Points refused after extraction, key to reason
+proc ::sizing::refused {cell} {
+    set spec [spec $cell]
+    if {![dict exists $spec refused]} {
+        return {}
+    }
+    dict get $spec refused
 }
 
 proc ::sizing::axes {cell} {
@@ -647,6 +661,9 @@ proc ::sizing::pick {tt_run ss_run} {
         if {![eligible $tt [dict get $ss_points $key] $tt_kit $ss_kit $cell]} {
             continue
         }
+        if {[dict exists [refused $cell] $key]} {
+            continue
+        }
         if {$chosen eq ""} {
             set chosen $key
             continue
@@ -772,7 +789,7 @@ proc ::sizing::table_rows {tt_run ss_run chosen} {
             lappend header ${corner}_$name
         }
     }
-    lappend header eligible chosen
+    lappend header eligible refused chosen
     set rows [list $header]
 
     set tt_kit [dict get $tt_run kit]
@@ -782,7 +799,7 @@ proc ::sizing::table_rows {tt_run ss_run chosen} {
         set tt [dict get $tt_kit $load]
         set ss [dict get $ss_kit $load]
         lappend rows [concat [list [dict get $tt cell]] $blanks [list $load] \
-            [corner_fields $tt $tt $cell] [corner_fields $ss $ss $cell] [list "" ""]]
+            [corner_fields $tt $tt $cell] [corner_fields $ss $ss $cell] [list "" "" ""]]
     }
 
     dict for {key tt} [dict get $tt_run points] {
@@ -792,11 +809,12 @@ proc ::sizing::table_rows {tt_run ss_run chosen} {
             lappend widths [format %.2f $width]
         }
         set eligible [eligible $tt $ss $tt_kit $ss_kit $cell]
+        set refused [dict exists [refused $cell] $key]
         foreach load [loads $cell] {
             lappend rows [concat [list $cell] $widths [list $load] \
                 [corner_fields [dict get $tt $load] [dict get $tt_kit $load] $cell] \
                 [corner_fields [dict get $ss $load] [dict get $ss_kit $load] $cell] \
-                [list $eligible [expr {$key eq $chosen}]]]
+                [list $eligible $refused [expr {$key eq $chosen}]]]
         }
     }
     return $rows

@@ -25,9 +25,9 @@ proc tree_text {name} {
 }
 
 # grids of the case files
-set dlxtp_grid   {{0.42} {0.42 0.6} {0.42} {0.84} {0.42}}
-set levels_grid  {{0.42} {0.42 0.6} {0.42} {0.84 1.0} {0.42}}
-set bound_grid   {{0.42} {0.42 0.6 0.8} {0.42} {0.84 1.0} {0.42}}
+set dlxtp_grid   {{0.42} {0.42 0.6} {0.84} {0.42}}
+set levels_grid  {{0.42} {0.42 0.6} {0.84 1.0} {0.42}}
+set bound_grid   {{0.42} {0.42 0.6 0.8} {0.84 1.0} {0.42}}
 set dlclkp_grid  {{0.42} {0.6 0.75} {0.52} {0.8}}
 
 proc dlxtp_case {name {grid ""}} {
@@ -41,8 +41,8 @@ proc dlclkp_case {name} {
     sizing::parse_output [case_text $name] $name $::dlclkp_grid ag12t_dlclkp_1
 }
 
-proc dlxtp_point {run wdata wn_out {load 1}} {
-    dict get $run points [sizing::point_key [list 0.42 $wdata 0.42 $wn_out 0.42]] $load
+proc dlxtp_point {run wpullup wn_out {load 1}} {
+    dict get $run points [sizing::point_key [list 0.42 $wpullup $wn_out 0.42]] $load
 }
 
 proc dlclkp_point {run wnand {load 1}} {
@@ -60,7 +60,7 @@ test latch-1.1 {grids of both latch decks parse} -body {
         lappend lengths [llength $grid]
     }
     return $lengths
-} -result {5 4}
+} -result {4 4}
 
 test latch-1.3 {latch deck without a width list fails} -body {
     sizing::grid_of_deck [case_text grid.sp] grid.sp ag12t_dlxtp_1
@@ -168,7 +168,7 @@ test latch-3.2 {each edge just past 1.2 is rejected on its own} -body {
 
 test latch-3.3 {point at the bound wins over cheaper points past it} -body {
     sizing::pick [dlxtp_case dlxtp_bound.out $bound_grid] [dlxtp_case dlxtp_bound_ss.out $bound_grid]
-} -result 0.4200/0.4200/0.4200/0.8400/0.4200
+} -result 0.4200/0.4200/0.8400/0.4200
 
 test latch-3.4 {latch ratios carry each edge, the output slews and both means} -body {
     set run [dlxtp_case dlxtp_tt.out]
@@ -177,12 +177,12 @@ test latch-3.4 {latch ratios carry each edge, the output slews and both means} -
 
 test latch-3.8 {Q fall time just past 1.2 at load 4 is rejected} -body {
     set run [dlxtp_case dlxtp_tt.out]
-    set key [sizing::point_key {0.42 0.42 0.42 0.84 0.42}]
+    set key [sizing::point_key {0.42 0.42 0.84 0.42}]
     dict set run points $key 4 ofall 6.0003E-11
     set ss [dlxtp_case dlxtp_ss.out]
     list [sizing::meets_bound [dlxtp_point $run 0.42 0.84 4] [dict get $run kit 4] ag12t_dlxtp_1] \
         [sizing::pick $run $ss]
-} -result {0 0.4200/0.6000/0.4200/0.8400/0.4200}
+} -result {0 0.4200/0.6000/0.8400/0.4200}
 
 test latch-3.5 {clock gate at the bound at both corners is picked} -body {
     sizing::pick [dlclkp_case dlclkp_tt.out] [dlclkp_case dlclkp_ss.out]
@@ -202,17 +202,17 @@ test latch-3.7 {CLK falling just past 1.2 at ss is rejected} -body {
 
 test latch-4.1 {least energy first} -body {
     sizing::pick [dlxtp_case dlxtp_tt.out] [dlxtp_case dlxtp_ss.out]
-} -result 0.4200/0.4200/0.4200/0.8400/0.4200
+} -result 0.4200/0.4200/0.8400/0.4200
 
 test latch-4.2 {least energy last} -body {
     sizing::pick [dlxtp_case dlxtp_tt_reversed.out] [dlxtp_case dlxtp_ss.out]
-} -result 0.4200/0.6000/0.4200/0.8400/0.4200
+} -result 0.4200/0.6000/0.8400/0.4200
 
 test latch-4.3 {latch that fails to hold at ss is never picked} -body {
     set ss [dlxtp_case dlxtp_ss_hold.out]
     list [dict get [dlxtp_point $ss 0.42 0.84] ok] \
         [sizing::pick [dlxtp_case dlxtp_tt.out] $ss]
-} -result {0 0.4200/0.6000/0.4200/0.8400/0.4200}
+} -result {0 0.4200/0.6000/0.8400/0.4200}
 
 test latch-4.4 {clock gate that pulses while gated at ss is never picked} -body {
     set ss [dlclkp_case dlclkp_ss_gated.out]
@@ -221,10 +221,28 @@ test latch-4.4 {clock gate that pulses while gated at ss is never picked} -body 
 
 test latch-4.5 {equal energy goes to the smaller total width} -body {
     set tt [dlxtp_case dlxtp_tt.out]
-    dict set tt points [sizing::point_key {0.42 0.6 0.42 0.84 0.42}] 1 energy 4.6E-14
+    dict set tt points [sizing::point_key {0.42 0.6 0.84 0.42}] 1 energy 4.6E-14
     list [sizing::pick $tt [dlxtp_case dlxtp_ss.out]] \
-        [format %.2f [sizing::total_width 0.4200/0.6000/0.4200/0.8400/0.4200 ag12t_dlxtp_1]]
-} -result {0.4200/0.4200/0.4200/0.8400/0.4200 3.96}
+        [format %.2f [sizing::total_width 0.4200/0.6000/0.8400/0.4200 ag12t_dlxtp_1]]
+} -result {0.4200/0.4200/0.8400/0.4200 4.14}
+
+test latch-4.6 {a point refused after extraction is passed over, and marked so} -setup {
+    set saved $sizing::cells
+    dict set sizing::cells ag12t_dlxtp_1 refused {0.4200/0.4200/0.8400/0.4200 "a test reason"}
+} -body {
+    set tt [dlxtp_case dlxtp_tt.out]
+    set ss [dlxtp_case dlxtp_ss.out]
+    set chosen [sizing::pick $tt $ss]
+    set rows [sizing::table_rows $tt $ss $chosen]
+    set header [lindex $rows 0]
+    set marks {}
+    foreach row [lrange $rows 3 end] {
+        lappend marks [lindex $row [lsearch $header refused]]
+    }
+    list $chosen $marks
+} -cleanup {
+    set sizing::cells $saved
+} -result {0.4200/0.6000/0.8400/0.4200 {1 1 0 0}}
 
 # ---------------------------------------------------------------------------
 # Missing and garbled output
@@ -236,15 +254,15 @@ test latch-5.1 {garbled number fails at its line} -body {
 
 test latch-5.2 {line short of a field fails} -body {
     dlxtp_case dlxtp_short.out
-} -returnCodes error -match glob -result {dlxtp_short.out:8: garbled line, 18 fields, 19 expected:*}
+} -returnCodes error -match glob -result {dlxtp_short.out:8: garbled line, 17 fields, 18 expected:*}
 
 test latch-5.3 {inverter line in a latch run fails} -body {
     sizing::parse_output [case_text tt_bound.out] tt_bound.out $dlxtp_grid ag12t_dlxtp_1
-} -returnCodes error -match glob -result {tt_bound.out:5: garbled line, 14 fields, 19 expected:*}
+} -returnCodes error -match glob -result {tt_bound.out:5: garbled line, 14 fields, 18 expected:*}
 
 test latch-5.4 {missing point fails} -body {
     dlxtp_case dlxtp_missing.out
-} -returnCodes error -result {dlxtp_missing.out: point wclk=0.42 wdata=0.6 wbuf=0.42 wn_out=0.84 wp_out=0.42 missing at load 1, 1 of 2 printed}
+} -returnCodes error -result {dlxtp_missing.out: point wclk=0.42 wpullup=0.6 wn_out=0.84 wp_out=0.42 missing at load 1, 1 of 2 printed}
 
 test latch-5.5 {missing kit line fails} -body {
     dlxtp_case dlxtp_no_kit.out
@@ -272,7 +290,7 @@ test latch-5.10 {GATE-low energy that is not positive fails} -body {
 
 test latch-5.11 {wrong number of width lists fails} -body {
     sizing::parse_output [case_text dlxtp_tt.out] dlxtp_tt.out {{0.42} {0.42 0.6}} ag12t_dlxtp_1
-} -returnCodes error -result {dlxtp_tt.out: 2 width lists, 5 expected}
+} -returnCodes error -result {dlxtp_tt.out: 2 width lists, 4 expected}
 
 # ---------------------------------------------------------------------------
 # Sweep table
@@ -280,16 +298,16 @@ test latch-5.11 {wrong number of width lists fails} -body {
 
 test latch-6.1 {table of a latch names its widths and marks the chosen point} -body {
     set tt [dlxtp_case dlxtp_tt.out]
-    set rows [sizing::table_rows $tt [dlxtp_case dlxtp_ss.out] 0.4200/0.4200/0.4200/0.8400/0.4200]
+    set rows [sizing::table_rows $tt [dlxtp_case dlxtp_ss.out] 0.4200/0.4200/0.8400/0.4200]
     set header [lindex $rows 0]
     set marked {}
     foreach row [lrange $rows 3 end] {
         if {[lindex $row end]} {
-            lappend marked [lrange $row 0 6]
+            lappend marked [lrange $row 0 5]
         }
     }
     list [lrange $header 0 13] [llength $header] [llength [lindex $rows 1]] $marked
-} -result {{cell wclk_um wdata_um wbuf_um wn_out_um wp_out_um load tt_tgr_ps tt_tgf_ps tt_tdr_ps tt_tdf_ps tt_tp_ps tt_orise_ps tt_ofall_ps} 43 43 {{ag12t_dlxtp_1 0.42 0.42 0.42 0.84 0.42 1} {ag12t_dlxtp_1 0.42 0.42 0.42 0.84 0.42 4}}}
+} -result {{cell wclk_um wpullup_um wn_out_um wp_out_um load tt_tgr_ps tt_tgf_ps tt_tdr_ps tt_tdf_ps tt_tp_ps tt_orise_ps tt_ofall_ps tt_ratio} 43 43 {{ag12t_dlxtp_1 0.42 0.42 0.84 0.42 1} {ag12t_dlxtp_1 0.42 0.42 0.84 0.42 4}}}
 
 test latch-6.2 {clock gate table carries both energies} -body {
     set rows [sizing::table_rows [dlclkp_case dlclkp_tt.out] [dlclkp_case dlclkp_ss.out] \

@@ -17,7 +17,7 @@ rect 365 228 395 312
 rect 451 228 481 312
 rect 567 228 597 312
 rect 757 228 787 312
-rect 883 192 913 312
+rect 883 182 913 312
 rect 1078 228 1108 312
 << pmoshvt >>
 rect 80 434 110 518
@@ -25,9 +25,9 @@ rect 175 434 205 518
 rect 270 434 300 518
 rect 365 434 395 518
 rect 567 434 597 518
-rect 757 434 787 534
+rect 757 434 787 564
 rect 883 434 913 604
-rect 1078 434 1108 594
+rect 1078 434 1108 564
 << ndiff >>
 rect 27 287 80 312
 rect 27 253 35 287
@@ -62,11 +62,13 @@ rect 787 287 883 312
 rect 787 253 830 287
 rect 864 253 883 287
 rect 787 228 883 253
-rect 833 192 883 228
-rect 913 269 966 312
-rect 913 235 924 269
-rect 958 235 966 269
-rect 913 192 966 235
+rect 833 182 883 228
+rect 913 298 966 312
+rect 913 264 924 298
+rect 958 264 966 298
+rect 913 230 966 264
+rect 913 196 924 230
+rect 958 196 966 230
 rect 1025 287 1078 312
 rect 1025 253 1033 287
 rect 1067 253 1078 287
@@ -75,8 +77,10 @@ rect 1108 287 1161 312
 rect 1108 253 1119 287
 rect 1153 253 1161 287
 rect 1108 228 1161 253
+rect 913 182 966 196
 << pdiff >>
-rect 833 534 883 604
+rect 833 564 883 604
+rect 704 550 757 564
 rect 27 493 80 518
 rect 27 459 35 493
 rect 69 459 80 493
@@ -102,14 +106,19 @@ rect 597 493 650 518
 rect 597 459 608 493
 rect 642 459 650 493
 rect 597 434 650 459
-rect 704 501 757 534
-rect 704 467 712 501
-rect 746 467 757 501
-rect 704 434 757 467
-rect 787 501 883 534
-rect 787 467 830 501
-rect 864 467 883 501
-rect 787 434 883 467
+rect 704 516 712 550
+rect 746 516 757 550
+rect 704 482 757 516
+rect 704 448 712 482
+rect 746 448 757 482
+rect 704 434 757 448
+rect 787 550 883 564
+rect 787 516 830 550
+rect 864 516 883 550
+rect 787 482 883 516
+rect 787 448 830 482
+rect 864 448 883 482
+rect 787 434 883 448
 rect 913 570 966 604
 rect 913 536 924 570
 rect 958 536 966 570
@@ -117,20 +126,20 @@ rect 913 502 966 536
 rect 913 468 924 502
 rect 958 468 966 502
 rect 913 434 966 468
-rect 1025 565 1078 594
-rect 1025 531 1033 565
-rect 1067 531 1078 565
-rect 1025 497 1078 531
-rect 1025 463 1033 497
-rect 1067 463 1078 497
-rect 1025 434 1078 463
-rect 1108 565 1161 594
-rect 1108 531 1119 565
-rect 1153 531 1161 565
-rect 1108 497 1161 531
-rect 1108 463 1119 497
-rect 1153 463 1161 497
-rect 1108 434 1161 463
+rect 1025 550 1078 564
+rect 1025 516 1033 550
+rect 1067 516 1078 550
+rect 1025 482 1078 516
+rect 1025 448 1033 482
+rect 1067 448 1078 482
+rect 1025 434 1078 448
+rect 1108 550 1161 564
+rect 1108 516 1119 550
+rect 1153 516 1161 550
+rect 1108 482 1161 516
+rect 1108 448 1119 482
+rect 1153 448 1161 482
+rect 1108 434 1161 448
 << ndiffc >>
 rect 35 253 69 287
 rect 121 253 155 287
@@ -140,7 +149,8 @@ rect 492 253 526 287
 rect 608 253 642 287
 rect 712 253 746 287
 rect 830 253 864 287
-rect 924 235 958 269
+rect 924 264 958 298
+rect 924 196 958 230
 rect 1033 253 1067 287
 rect 1119 253 1153 287
 << pdiffc >>
@@ -150,14 +160,16 @@ rect 311 459 345 493
 rect 406 459 440 493
 rect 522 459 556 493
 rect 608 459 642 493
-rect 712 467 746 501
-rect 830 467 864 501
+rect 712 516 746 550
+rect 712 448 746 482
+rect 830 516 864 550
+rect 830 448 864 482
 rect 924 536 958 570
 rect 924 468 958 502
-rect 1033 531 1067 565
-rect 1033 463 1067 497
-rect 1119 531 1153 565
-rect 1119 463 1153 497
+rect 1033 516 1067 550
+rect 1033 448 1067 482
+rect 1119 516 1153 550
+rect 1119 448 1153 482
 << poly >>
 rect 1031 715 1108 731
 rect 1031 681 1041 715
@@ -175,11 +187,11 @@ rect 224 627 234 661
 rect 175 611 234 627
 rect 175 518 205 611
 rect 883 604 913 630
+rect 757 564 787 590
 rect 270 518 300 544
 rect 365 518 395 544
 rect 567 518 597 544
-rect 757 534 787 560
-rect 1078 594 1108 665
+rect 1078 564 1108 665
 rect 80 357 110 434
 rect 175 408 205 434
 rect 270 357 300 434
@@ -217,7 +229,7 @@ rect 550 110 560 130
 rect 594 110 604 144
 rect 757 130 787 228
 rect 1078 202 1108 228
-rect 883 166 913 192
+rect 883 156 913 182
 rect 550 94 604 110
 rect 745 114 799 130
 rect 745 80 755 114
@@ -285,12 +297,14 @@ rect 363 114 397 130
 rect 492 17 526 253
 rect 608 287 642 459
 rect 608 160 642 253
-rect 712 501 746 517
-rect 712 387 746 467
-rect 830 501 864 799
+rect 712 550 746 566
+rect 712 482 746 516
+rect 712 387 746 448
+rect 830 550 864 799
 rect 1041 715 1075 731
 rect 1041 629 1075 681
-rect 830 451 864 467
+rect 830 482 864 516
+rect 830 432 864 448
 rect 924 570 983 586
 rect 958 536 983 570
 rect 924 502 983 536
@@ -308,17 +322,18 @@ rect 560 94 755 110
 rect 608 80 755 94
 rect 755 64 789 80
 rect 830 17 864 253
-rect 924 269 983 468
-rect 958 235 983 269
-rect 1033 577 1067 581
-rect 1033 497 1067 531
-rect 1033 287 1067 463
-rect 1119 565 1153 799
-rect 1119 497 1153 531
-rect 1119 447 1153 463
+rect 924 298 983 468
+rect 958 264 983 298
+rect 924 230 983 264
+rect 1033 482 1067 516
+rect 1033 287 1067 448
+rect 1119 550 1153 799
+rect 1119 482 1153 516
+rect 1119 432 1153 448
 rect 1033 237 1067 253
 rect 1119 287 1153 303
-rect 924 219 983 235
+rect 958 196 983 230
+rect 924 180 983 196
 rect 1119 17 1153 253
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -351,8 +366,8 @@ rect 1133 799 1167 833
 rect 190 627 224 661
 rect 406 543 440 577
 rect 608 627 642 661
-rect 1033 565 1067 577
-rect 1033 543 1067 565
+rect 1033 550 1067 577
+rect 1033 543 1067 550
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -426,7 +441,7 @@ rlabel locali 1041 629 1075 731 0 D
 port 1 nsew signal input
 rlabel locali 29 561 81 731 0 GATE
 port 2 nsew signal input
-rlabel locali 924 219 983 586 0 Q
+rlabel locali 924 180 983 586 0 Q
 port 3 nsew signal output
 rlabel metal1 0 -48 1196 48 0 VGND
 port 4 nsew ground bidirectional abutment

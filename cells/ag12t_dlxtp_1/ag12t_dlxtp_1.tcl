@@ -17,11 +17,11 @@ set w(MFP2) 0.42
 set w(MSN)  0.42
 set w(MSP)  0.42
 set w(MXN)  0.42
-set w(MXP)  0.50
-set w(MQN)  0.60
+set w(MXP)  0.65
+set w(MQN)  0.65
 set w(MQP)  0.85
 set w(MDN)  0.42
-set w(MDP)  0.80
+set w(MDP)  0.65
 
 # Every nfet hangs from ntop and every pfet stands on pbottom, so that the
 # poly crossing between them stays short. The gap holds one li1 track or one
