@@ -1,852 +1,753 @@
+.. ---------------------------------------------------------------------------
+.. sizing.rst  device widths of the central cells against the kit
+.. ---------------------------------------------------------------------------
+
+=======================================================
 ag12t_inv_1, ag12t_dlxtp_1 and ag12t_dlclkp_1 sizing
-====================================================
+=======================================================
 
 1. Design
+=========
+
+Each central cell is sized for the least energy per cycle at tt_025C_1v80 among the
+points that work and meet the delay bound. The bound sets every point beside the kit's
+cell of the same function and drive (sky130_fd_sc_hd__inv_1, __dlxtp_1 or __dlclkp_1) in
+the same bench and the same simulation. Each delay, each output transition time, the
+mean of the delays and the mean of the two transition times must be at most 1.2 times
+the kit's, at tt_025C_1v80 and at ss_100C_1v60, and at both loads. The energy of the first load picks the point, and a
+tie goes to the smaller total device width.
+
+The kit's cells are taken as extracted from their own layouts. ``signoff extract`` reads
+``signoff/hd_ref.toml``, a configuration of kind cells that names the kit's .mag files as
+layout and the kit's CDL as schematic, matches each layout and writes its netlist under
+``build/extracted/``. ``bench/kit_ref.tcl`` renames the three subcircuits ``hdx_inv_1``,
+``hdx_dlxtp_1`` and ``hdx_dlclkp_1`` into ``build/kitref/hdx_cells.spice``, so that no
+bench reads a name of the kit's library. Nothing of the kit is copied into the project.
+
+The swept cell is a copy of its schematic with the widths as parameters, its drain and
+source junctions as drawn, and the wiring capacitance of the drawn cell. For the latches
+the wiring is copied by ``bench/wiring.tcl`` from the netlist that ``signoff extract``
+writes for the drawn cell, less the capacitors between two supply or bias nets. The
+inverter carries one capacitor of 0.48 fF on A and one on Y (``cwire``), within 0.012 fF
+of the extracted wiring on each node with the A to Y coupling counted twice. Once the
+cell is drawn at the chosen point, its extracted netlist takes the place of the swept
+subcircuit in the same benches (``bench/*_compare.sp``, written by ``bench/compare.tcl``).
+
+2. Benches
+==========
+
+The sweep decks are ``bench/inv_sizing.sp``, ``bench/dlxtp_sizing.sp`` and
+``bench/dlclkp_sizing.sp``. Each holds five benches in one circuit: the swept cell and the
+kit's cell at each of the two loads, and a copy of each for the pin capacitance. The
+bench conditions are given in the following table.
+
+=====================  ==============================================================
+condition              value
+=====================  ==============================================================
+corners                tt_025C_1v80 (tt, 1.8 V, 25 C), ss_100C_1v60 (ss, 1.6 V, 100 C)
+models                 ``libs.tech/combined/sky130.lib.spice``
+clock                  100 MHz, ideal source edges of 50 ps
+drivers                hdx_inv_1 on a supply of their own (``vdrv``), whose energy is
+                       counted
+load 1                 4 fF and the input of one hdx_inv_1
+load 4                 4 fF and the inputs of four hdx_inv_1
+thresholds             50 % for delays, 10 to 90 % for transition times
+pin capacitance        an ideal 50 ps ramp on the pin, the charge given on the rise and
+                       taken back on the fall over twice the swing, output on 4 fF
+time step              at most 5 ps (inv_1) or 10 ps with bypass (latches)
+``.spiceinit``         ``ngbehavior=hsa``, ``ng_nomodcheck``, one thread, the same at both
+                       corners
+=====================  ==============================================================
+
+A point works when its output reaches 10 % of each rail within half a period of the edge
+that moves it (inv_1), or stays within 10 % of the rail that it must hold from one eighth
+of a period after each edge until the next (latches). A point that fails at either corner
+or either load is not eligible. Each figure is defined in the header of its deck. The
+kit's benches are measured on the first point of each share of the grid, in the same
+transient as the swept cell.
+
+3. Reference cells
+==================
+
+The kit's cells as extracted are described in the following table. The wiring leaves out
+the capacitors between two supply or bias nets. The pin capacitance is the one measured
+in the comparison runs of section 7 at tt_025C_1v80, set beside the value in the kit's
+Liberty file of that corner.
+
+==========================  =======  ===========  ==========  =====  ==========  ===========
+kit cell                    devices  wiring (fF)  area (um2)  pin    pin C (fF)  Liberty (fF)
+==========================  =======  ===========  ==========  =====  ==========  ===========
+sky130_fd_sc_hd__inv_1            2         0.66        3.75  A           2.423        2.302
+sky130_fd_sc_hd__dlxtp_1         18         5.51       15.01  GATE        1.992        1.751
+sky130_fd_sc_hd__dlclkp_1        20         6.54       17.52  CLK         4.662        4.151
+==========================  =======  ===========  ==========  =====  ==========  ===========
+
+The measured pin capacitance holds the extracted wiring and the charge of the cell's own
+output edges, so it lies above the Liberty figure, by 5 % for the inverter, 14 %
+for the GATE of the latch with D low, and 12 % for the clock gate's CLK with GATE high.
+
+4. ag12t_inv_1
+==============
+
+ag12t_inv_1 is a static inverter of one nfet_01v8 and one pfet_01v8_hvt, both single
+fingers of 0.15 um, in 3 sites, the width of the kit's inv_1. The sweep covers Wn from
+0.50 to 0.70 um and Wp from 0.75 to 1.00 um in steps of 0.05 um. A first pass of the same
+deck over Wn 0.42 to 1.0 um and Wp 0.42 to 1.5 um placed the least eligible point inside
+this grid. Its table was overwritten by the second pass and is not kept.
+
+The energy per cycle at tt_025C_1v80 and load 1 is given in the following table, in fJ,
+with Wn in rows and Wp in columns. The chosen point is marked with an asterisk.
+
+================  =======  =======  =======  =======  =======  =======
+wn / wp           0.75     0.80     0.85     0.90     0.95     1.00   
+================  =======  =======  =======  =======  =======  =======
+0.50              39.14    39.45    39.75    40.05    40.35    40.66  
+0.55              39.57    39.88    40.18    40.48    40.78    41.08  
+0.60              39.99    40.30    40.60*   40.90    41.20    41.50  
+0.65              40.41    40.71    41.02    41.32    41.62    41.91  
+0.70              40.82    41.13    41.43    41.73    42.03    42.33  
+================  =======  =======  =======  =======  =======  =======
+
+The worst ratio to the kit's cell over both corners and both loads is given in the
+following table. The rise time of Y sets it in the columns up to Wp = 0.85 um, and the
+fall time in the rows of Wn = 0.50 and 0.55 um.
+
+================  =======  =======  =======  =======  =======  =======
+wn / wp           0.75     0.80     0.85     0.90     0.95     1.00   
+================  =======  =======  =======  =======  =======  =======
+0.50              1.353    1.356    1.358    1.361    1.363    1.365  
+0.55              1.336    1.248    1.228    1.230    1.232    1.234  
+0.60              1.339    1.251    1.175*   1.113    1.116    1.118  
+0.65              1.343    1.254    1.178    1.112    1.058    1.020  
+0.70              1.346    1.257    1.181    1.117    1.062    1.016  
+================  =======  =======  =======  =======  =======  =======
+
+The chosen point is Wn = 0.60 um and Wp = 0.85 um. Its worst ratio is 1.175, set by the
+rising transition of Y at ss_100C_1v60 and load 4. Both neighbours that draw less energy
+fail the bound: Wn = 0.55 um by its falling transition at tt_025C_1v80 and load 4 (1.228),
+and Wp = 0.80 um by its rising transition at ss_100C_1v60 and load 4 (1.251). The cell
+draws 0.78 fJ (1.9 %) less than the kit's at load 1, in 1.5 times its area (5.63 um2
+against 3.75 um2), the cost of the 12-track height.
+
+The drawn cell, as extracted, is compared with the kit's cell in the following table.
+The pin is A, and the slew is that of A, set by the driver.
+
+======================  =======  =======  =======  =======  =======  =======  =======  =======
+corner                  tt                                  ss                                
+load                    1                 4                 1                 4               
+netlist                 ag12t    kit      ag12t    kit      ag12t    kit      ag12t    kit    
+======================  =======  =======  =======  =======  =======  =======  =======  =======
+tpr (ps)                  83.06    73.49   145.10   126.14   119.32   105.42   199.74   173.12
+tpf (ps)                  48.51    46.47    70.29    66.51    75.58    72.46   107.89   102.02
+orise (ps)               143.36   124.21   274.35   236.12   199.90   172.19   377.78   322.72
+ofall (ps)                59.48    55.27   112.06   101.79    91.35    84.63   174.46   157.38
+worst ratio               1.154    1.000    1.162    1.000    1.161    1.000    1.171    1.000
+energy (fJ)              40.536   41.317   64.285   65.107   32.533   33.177   50.864   51.538
+pin C (fF)                2.308    2.423    2.308    2.423    2.256    2.368    2.256    2.368
+A slew (ps)               39.99    41.19    39.33    40.47    55.28    56.97    54.62    56.17
+======================  =======  =======  =======  =======  =======  =======  =======  =======
+
+5. ag12t_dlxtp_1
+================
+
+5.1 Circuit
+-----------
+
+ag12t_dlxtp_1 is a positive latch of 16 devices in 13 sites. GATE drives an inverter (GN)
+and, with GN, the pass gate from the data inverter (DN) to the storage node M. M drives
+the storage inverter (MB), and MB returns to M through a clocked inverter that conducts
+while GATE is low. Q is buffered from MB by two inverters, the first of which gives QN.
+The sweep sets the widths in the following table, and every other device is 0.42 um.
+
+============  ====================================================
+width         devices
+============  ====================================================
+``wclk``      the GATE inverter and the pass gate (4 devices)
+``wpullup``   the pfets of the data and QN inverters (2 devices)
+``wn_out``    the output nfet
+``wp_out``    the output pfet
+============  ====================================================
+
+The data and QN inverters are skewed. Their pfets lie on the path from D falling to Q
+falling (tdf), which sets the bound, because the kit's latch is fast on that edge (243 ps
+against 368 ps for D rising at tt_025C_1v80 and load 1). Their nfets lie only on the path
+from D rising, which has time to spare, so they stay at the least width. The two pfets
+take one width. In a pass with a width for each, whose table is not kept, the least
+energies of the eligible points lay within 0.01 fJ of each other along a line on which
+the two widths add to about 1.3 um, so a second axis bought nothing that the sweep could
+resolve.
+
+The output was first driven from M, as in the drawing that this section replaces. With
+the output transition bounded, no point of that circuit was eligible. In a first pass of
+the sweep deck with that circuit (pass gate 0.42 and 0.6 um, data inverter 0.55 to
+1.05 um, output nfet 0.55 to 1.15 um, output pfet 0.75 to 1.25 um), the fall time of Q
+stayed between 1.33 and 2.1 times the kit's at tt_025C_1v80 and load 1, because M is
+charged through the pass gate and carried the output stage. That deck is not kept. With
+Q buffered from MB, M carries only the storage inverter and the feedback, and the output
+edge follows the QN inverter. The two extra devices cost two sites.
+
+5.2 Sweep
 ---------
 
-ag12t_inv_1 is a static inverter of one sky130_fd_pr__nfet_01v8 and one
-sky130_fd_pr__pfet_01v8_hvt, each with a single finger and L = 0.15 um. The layout
-allows Wn from 0.42 to 1.25 um and Wp from 0.42 to 1.80 um. The widths are chosen for
-the least energy per cycle at tt_025C_1v80, among the points that work at both corners
-and whose delay at tt_025C_1v80 and at ss_100C_1v60 is at most 1.2 times that of
-sky130_fd_sc_hd__inv_1 at the same corner, in the same bench and the same run. The bound
-applies to the rising edge, the falling edge and their mean.
+The sweep covers ``wclk`` 0.42 and 0.47 um and the other three widths in steps of
+0.05 um around the chosen point, 54 points in all. Earlier passes of the
+buffered circuit set the grid, and their tables are not kept. With both inverters
+symmetric, tdf set the bound at nearly every point, and with the wiring of the first
+buffered drawing only 3 of 162 points met it (at 1.193 to 1.198), all at an edge of that
+grid. That led to the skew.
 
-The ports are listed in the following table.
+The energy per cycle at tt_025C_1v80 and load 1 is given in the following table for
+``wclk`` = 0.42 um, in fJ. The chosen point is marked with an asterisk. Every point at
+``wclk`` = 0.47 um draws more.
 
-======  =========  ==============
-port    direction  use
-======  =========  ==============
-A       input      data
-Y       output     inverted A
-VGND    supply     ground
-VNB     bias       p-substrate
-VPB     bias       n-well
-VPWR    supply     1.8 V supply
-======  =========  ==============
+========================  =======  =======  =======
+wpullup, wn_out / wp_out  0.80     0.85     0.90   
+========================  =======  =======  =======
+0.60, 0.60                43.80    43.87    43.94  
+0.60, 0.65                43.89    43.97    44.04  
+0.60, 0.70                43.99    44.06    44.13  
+0.65, 0.60                43.95    44.01    44.09  
+0.65, 0.65                44.04    44.11*   44.19  
+0.65, 0.70                44.14    44.21    44.28  
+0.70, 0.60                44.09    44.16    44.23  
+0.70, 0.65                44.19    44.26    44.33  
+0.70, 0.70                44.29    44.36    44.43  
+========================  =======  =======  =======
 
-2. Bench
---------
+The worst ratio over both corners and both loads at the same widths is given in the
+following table.
 
-The bench is ``bench/inv_sizing.sp``. A is driven by a kit inv_1 on the supply ``vdrv``,
-which is itself driven by an ideal pulse, so that A sees a realistic edge and the charge
-of the input pin is drawn from a counted supply. Y drives a 4 fF capacitor and the input
-of a kit inv_1, whose own supply is not counted. The kit's cell runs in a copy of the
-same bench inside the same simulation. Its subcircuit is read from the kit's
-``sky130_fd_sc_hd.spice`` at run time.
+========================  =======  =======  =======
+wpullup, wn_out / wp_out  0.80     0.85     0.90   
+========================  =======  =======  =======
+0.60, 0.60                1.246    1.252    1.257  
+0.60, 0.65                1.241    1.244    1.249  
+0.60, 0.70                1.244    1.239    1.244  
+0.65, 0.60                1.238    1.204    1.209  
+0.65, 0.65                1.241    1.196*   1.201  
+0.65, 0.70                1.244    1.190    1.195  
+0.70, 0.60                1.238    1.164    1.169  
+0.70, 0.65                1.241    1.167    1.161  
+0.70, 0.70                1.244    1.170    1.155  
+========================  =======  =======  =======
 
-The swept cell carries a wiring capacitor (``cwire``) of 0.48 fF from A to VGND and
-another from Y to VGND. This is the capacitance that extraction added on each node of
-the cell as first drawn, at Wn = 0.65 um and Wp = 0.90 um. Without it the sweep had
-chosen that point, whose rising edge then reached 1.232 times that of the kit's cell at
-tt on the extracted netlist.
+The chosen point is ``wclk`` = 0.42 um, ``wpullup`` = 0.65 um, ``wn_out`` = 0.65 um and
+``wp_out`` = 0.85 um, with a worst ratio of 1.196, set by tdf at tt_025C_1v80 and load 1.
+The neighbours that draw less energy fail the bound: ``wpullup`` = 0.60 um by tdf there
+(1.244), ``wn_out`` = 0.60 um by tdf there (1.204), and ``wp_out`` = 0.80 um by the rise
+time of Q at ss_100C_1v60 and load 4 (1.241). The cell draws 29 % less energy than the
+kit's latch at load 1 (44.11 fJ against 62.25 fJ), in 1.63 times its area (24.40 um2
+against 15.01 um2). Its GATE pin carries 1.35 times the kit's capacitance.
 
-The bench conditions are given in the following table.
+The drawn cell, as extracted, is compared with the kit's cell in the following table.
+The pin is GATE with D low, and the slew is that of GATE, set by the driver.
 
-=====================  ==========================================================
-condition              value
-=====================  ==========================================================
-corners                tt_025C_1v80 (tt, 1.8 V, 25 C), ss_100C_1v60 (ss, 1.6 V, 100 C)
-frequency              100 MHz, A toggles once a cycle (activity 1)
-load                   4 fF plus one sky130_fd_sc_hd__inv_1
-driver                 sky130_fd_sc_hd__inv_1 on ``vdrv``, ideal source edges 50 ps
-input slew at A        25 to 45 ps at tt, 10-90 % (29.4 ps for the kit cell)
-energy window          cycles 2 to 5 (10 to 50 ns), first cycle settles the bench
-drain diffusion        0.26 um beyond the gate on both devices of ag12t_inv_1
-wiring                 0.48 fF from A and from Y to VGND on ag12t_inv_1 (``cwire``)
-sweep                  Wn 0.42 0.52 0.65 0.84 1.00, Wp 0.42 0.55 0.74 0.90 1.10 1.30 1.50
-=====================  ==========================================================
+======================  =======  =======  =======  =======  =======  =======  =======  =======
+corner                  tt                                  ss                                
+load                    1                 4                 1                 4               
+netlist                 ag12t    kit      ag12t    kit      ag12t    kit      ag12t    kit    
+======================  =======  =======  =======  =======  =======  =======  =======  =======
+tgr (ps)                 305.14   343.37   367.51   396.27   508.22   563.49   589.56   632.06
+tgf (ps)                 268.38   300.61   289.59   322.27   452.01   514.33   483.29   546.23
+tdr (ps)                 326.80   368.31   389.24   421.30   546.33   591.24   627.67   659.81
+tdf (ps)                 290.62   242.95   311.90   264.58   482.95   411.31   514.29   443.15
+orise (ps)               145.15   127.30   275.16   237.35   203.68   177.90   379.78   325.56
+ofall (ps)                60.69    61.70   105.88   106.85    91.47    93.37   163.12   164.63
+worst ratio               1.196    1.000    1.179    1.000    1.174    1.000    1.167    1.000
+energy (fJ)              44.118   62.255   50.082   68.226   35.459   49.807   40.071   54.427
+pin C (fF)                2.694    1.992    2.694    1.992    2.624    1.942    2.624    1.942
+GATE slew (ps)            50.85    38.15    50.85    38.15    67.31    50.05    67.31    50.05
+======================  =======  =======  =======  =======  =======  =======  =======  =======
 
-The figures are defined as follows.
+6. ag12t_dlclkp_1
+=================
 
-* The delays tpr and tpf run from the 50 % crossing of A to the 50 % crossing of Y, for
-  Y rising and Y falling, in the second cycle.
-* The energy per cycle is the charge drawn from VPWR and from ``vdrv`` over the window,
-  times the supply voltage, divided by the four cycles.
-* A point works when Y comes within 10 % of each rail within half a period of the A
-  crossing that starts the edge.
+ag12t_dlclkp_1 is a latch-based clock gate of 18 devices in 12 sites. GATE is stored in
+a latch (E) that is transparent while CLK is low, and a NAND of CLK and E drives the
+output inverter to GCLK. The sweep sets ``wclk`` (the CLK inverter and the pass gate),
+``wnand`` (the four NAND devices), ``wn_out`` and ``wp_out`` (the output inverter), and
+every other device is 0.42 um. The grid covers ``wclk`` 0.42 and 0.47 um, ``wnand`` 0.42,
+0.45 and 0.50 um, and the output widths in steps of 0.05 um around the chosen point, 54
+points in all. Earlier passes over ``wnand`` from 0.45 to 0.9 um, with the wiring of the
+previous drawing, set the grid, and their tables are not kept.
 
-The kit's schematic carries no diffusion areas and no wiring, while ag12t_inv_1 is given
-its drain and source junctions and ``cwire``. The comparison is therefore conservative
-for ag12t_inv_1 in both delay and energy.
+The energy per cycle at tt_025C_1v80 and load 1 with GATE high is given in the following
+table for ``wclk`` = 0.42 um, in fJ. Every point at ``wclk`` = 0.47 um draws more.
 
-3. Sweep
---------
+======================  =======  =======  =======
+wnand, wn_out / wp_out  0.80     0.85     0.90   
+======================  =======  =======  =======
+0.42, 0.55              65.88    66.15    66.43  
+0.42, 0.60              66.25    66.53*   66.80  
+0.42, 0.65              66.64    66.92    67.18  
+0.45, 0.55              66.35    66.64    66.92  
+0.45, 0.60              66.73    67.02    67.30  
+0.45, 0.65              67.12    67.40    67.68  
+0.50, 0.55              67.13    67.42    67.71  
+0.50, 0.60              67.52    67.81    68.10  
+0.50, 0.65              67.90    68.19    68.48  
+======================  =======  =======  =======
 
-All 35 points work at both corners. The energy per cycle at tt_025C_1v80 is given in the
-following table, in fJ.
+The worst ratio over both corners and both loads at the same widths is given in the
+following table.
 
-=========  ======  ======  ======  ======  ======  ======  ======
-Wn \\ Wp   0.42    0.55    0.74    0.90    1.10    1.30    1.50
-=========  ======  ======  ======  ======  ======  ======  ======
-0.42       32.02   32.89   34.09   35.08   36.31   37.53   38.73
-0.52       32.92   33.79   34.98   35.97   37.19   38.41   39.59
-0.65       34.06   34.91   36.10   37.08   38.29   39.50   40.68
-0.84       35.66   36.51   37.68   38.65   39.86   41.06   42.22
-1.00       36.98   37.82   38.99   39.95   41.15   42.33   43.50
-=========  ======  ======  ======  ======  ======  ======  ======
+======================  =======  =======  =======
+wnand, wn_out / wp_out  0.80     0.85     0.90   
+======================  =======  =======  =======
+0.42, 0.55              1.223    1.227    1.230  
+0.42, 0.60              1.217    1.146*   1.137  
+0.42, 0.65              1.220    1.149    1.090  
+0.45, 0.55              1.211    1.210    1.214  
+0.45, 0.60              1.214    1.143    1.119  
+0.45, 0.65              1.218    1.147    1.088  
+0.50, 0.55              1.208    1.191    1.195  
+0.50, 0.60              1.211    1.142    1.097  
+0.50, 0.65              1.215    1.145    1.086  
+======================  =======  =======  =======
 
-The worst of the three delay ratios to the kit's cell at tt_025C_1v80 is given in the
-following table. Seven points meet the bound of 1.2 at this corner.
+The chosen point is ``wclk`` = 0.42 um, ``wnand`` = 0.42 um, ``wn_out`` = 0.60 um and
+``wp_out`` = 0.85 um, with a worst ratio of 1.146, set by the rising transition of GCLK at
+ss_100C_1v60 and load 4. The NAND and the clock path are at the least width. The
+neighbours that draw less energy fail the bound: ``wn_out`` = 0.55 um by its falling
+transition at ss_100C_1v60 and load 4 (1.227), and ``wp_out`` = 0.80 um by its rising
+transition there (1.217). The cell draws 27 % less energy than the kit's with GATE high
+and 39 % less with GATE low, in 1.29 times its area (22.52 um2 against 17.52 um2).
 
-=========  ======  ======  ======  ======  ======  ======  ======
-Wn \\ Wp   0.42    0.55    0.74    0.90    1.10    1.30    1.50
-=========  ======  ======  ======  ======  ======  ======  ======
-0.42       2.286   1.807   1.437   1.480   1.534   1.587   1.638
-0.52       2.335   1.845   1.403   1.302   1.349   1.396   1.441
-0.65       2.393   1.890   1.437   1.226   1.169   1.209   1.248
-0.84       2.471   1.952   1.485   1.267   1.084   1.048   1.083
-1.00       2.536   2.003   1.523   1.299   1.112   0.982   1.001
-=========  ======  ======  ======  ======  ======  ======  ======
+The drawn cell, as extracted, is compared with the kit's cell in the following table.
+The pin is CLK with GATE high, and the slew is that of CLK, set by the driver.
 
-The same ratio at ss_100C_1v60 is given in the following table. The same seven points
-meet the bound at this corner, and these are the eligible points.
+======================  =======  =======  =======  =======  =======  =======  =======  =======
+corner                  tt                                  ss                                
+load                    1                 4                 1                 4               
+netlist                 ag12t    kit      ag12t    kit      ag12t    kit      ag12t    kit    
+======================  =======  =======  =======  =======  =======  =======  =======  =======
+tcr (ps)                 151.26   160.47   213.79   213.98   241.92   264.97   323.61   334.90
+tcf (ps)                 135.33   133.71   160.11   156.18   224.04   207.09   261.31   240.12
+orise (ps)               147.01   131.85   276.02   241.17   208.33   187.91   382.78   333.85
+ofall (ps)                72.00    65.55   123.64   111.21   112.09    99.02   194.34   171.23
+worst ratio               1.115    1.000    1.145    1.000    1.132    1.000    1.147    1.000
+energy (fJ)              66.584   90.703   90.442  114.644   53.159   72.390   71.591   90.901
+energy GATE low (fJ)     28.852   47.022   28.832   47.021   23.373   37.726   23.369   37.727
+pin C (fF)                4.334    4.662    4.334    4.662    4.215    4.560    4.215    4.560
+CLK slew (ps)             64.77    67.15    64.77    67.15    86.92    89.94    86.91    89.93
+======================  =======  =======  =======  =======  =======  =======  =======  =======
 
-=========  ======  ======  ======  ======  ======  ======  ======
-Wn \\ Wp   0.42    0.55    0.74    0.90    1.10    1.30    1.50
-=========  ======  ======  ======  ======  ======  ======  ======
-0.42       2.585   1.875   1.545   1.594   1.653   1.711   1.767
-0.52       2.648   1.921   1.431   1.330   1.380   1.429   1.477
-0.65       2.727   1.977   1.472   1.241   1.176   1.218   1.258
-0.84       2.831   2.053   1.529   1.289   1.101   1.059   1.094
-1.00       2.915   2.114   1.575   1.328   1.134   1.001   1.016
-=========  ======  ======  ======  ======  ======  ======  ======
+7. Extracted cells
+==================
 
-Every figure of every point, both corners included, is in ``doc/sizing_inv_1.csv``,
-which also marks each point as eligible or not.
+Each drawn cell is also run from its extracted netlist in the sweep's benches. The
+comparison deck ``bench/<cell>_compare.sp`` is the sweep deck with the extracted netlist
+in the swept subcircuit's place and the grid cut to the chosen point. ``bench/compare.tcl``
+writes it, after it has checked that the schematic is drawn at the chosen widths of the
+sweep table, and ``tests/sizing_compare.test`` holds each committed deck equal to the
+generator's output. ``tclsh bench/sizing.tcl --compare`` runs, at both corners, the sweep
+deck cut to the chosen point and the comparison deck, and writes
+``doc/sizing_<cell>_extracted.csv``.
 
-4. Chosen point
----------------
+The largest difference between the extracted netlist and the swept schematic at the
+chosen point, over both corners and both loads, is given in the following table.
 
-The chosen point is Wn = 0.65 um and Wp = 1.10 um, the eligible point with the least
-energy. Its falling edge sets the worst ratio at both corners (1.169 at tt, 1.176 at ss).
-None of the 19 points with less energy meets the bound at either corner. The nearest is
-Wn = 0.65 um with Wp = 0.90 um, which draws 1.22 fJ less but whose rising edge reaches
-1.226 at tt and 1.241 at ss with the wiring in place. Narrower nfets fail on the falling
-edge instead (1.349 at tt for Wn = 0.52 um with Wp = 1.10 um). The next eligible point,
-Wn = 0.84 um with Wp = 1.10 um, draws 1.57 fJ (4.1 %) more than the chosen point.
+==============  =================  ===================  ==================
+cell            largest delay (%)  largest slew (%)     energy (%)
+==============  =================  ===================  ==================
+ag12t_inv_1                  0.34                 0.78                0.16
+ag12t_dlxtp_1                0.12                 0.02                0.01
+ag12t_dlclkp_1               0.08                 0.09                0.12
+==============  =================  ===================  ==================
 
-The chosen point and the kit's cell are compared in the following table.
+Every drawn cell meets the bound at both corners and both loads as extracted, and the
+tables of sections 4 to 6 give its figures.
 
-=========================  =============  ======================
-figure                     ag12t_inv_1    sky130_fd_sc_hd__inv_1
-=========================  =============  ======================
-Wn, Wp (um)                0.65, 1.10     0.65, 1.00
-size (um)                  1.38 x 4.08    1.38 x 2.72
-area (um2)                 5.63           3.75
-tt tpr (ps)                65.00          61.92
-tt tpf (ps)                43.05          36.84
-tt mean delay (ps)         54.03          49.38
-tt worst delay ratio       1.169          1.000
-tt input slew (ps)         34.96          29.41
-tt energy per cycle (fJ)   38.29          32.88
-tt from VPWR, vdrv (fJ)    26.77, 11.53   23.40, 9.48
-ss tpr (ps)                91.79          86.57
-ss tpf (ps)                66.49          56.53
-ss worst delay ratio       1.176          1.000
-ss energy per cycle (fJ)   30.62          26.20
-=========================  =============  ======================
+ag12t_dlxtp_1 was first drawn at the least-energy point of its sweep, with ``wn_out`` =
+0.55 um. There the extracted netlist and the swept schematic part at ss_100C_1v60 only.
+The fall time of Q at load 4 came out at 198.43 ps from the extraction against 195.10 ps
+from the schematic, 1.205 and 1.185 times the kit's, while the two agree within 0.03 % at
+tt_025C_1v80. That run is kept as ``doc/sizing_dlxtp_1_refused_extracted.csv``. The
+cause is the form of the width. With ``ngbehavior=hsa``, which signoff sets for sky130
+and the sizing runs copy, ngspice treats a width written as a number differently from
+the same width written as an expression, as the sweep decks write every width. The
+bench ``bench/width_form.sp``, run in a folder with that ``.spiceinit``, gives the drain
+current of a lone nfet_01v8 at ss_100C_1v60 in both forms, as in the following table.
+Without ``hsa`` both forms give the expression's figure.
 
-5. Run
-------
+=========  ===============  ===================
+W (um)     number (uA)      expression (uA)
+=========  ===============  ===================
+0.42       99.635           99.635
+0.55       140.222          140.377
+0.551      140.556          140.699
+0.60       156.738          156.738
+=========  ===============  ===================
 
-The figures come from the run given in the following table.
+The extracted netlist writes its widths as numbers, as signoff simulates them, so the
+comparison run decides. The point is listed as refused in ``bench/sizing_lib.tcl`` with
+its reason, the sweep passes over it, and the cell is drawn at the next eligible point.
 
-===============  ==========================================
-item             value
-===============  ==========================================
-command          ``tclsh bench/sizing.tcl``
-simulator        ngspice-45, one thread a corner
-run folders      ``build/sizing/tt_025C_1v80``, ``build/sizing/ss_100C_1v60``
-date             2026-12-19, table written at 21:15:07 UTC
-wall time        40.6 s, both corners side by side
-===============  ==========================================
+8. Hand calculation
+===================
 
-6. Hand calculation
--------------------
+ag12t_inv_1 is an inverter with one nfet_01v8 of 0.60 um and one pfet_01v8_hvt of
+0.85 um, both 0.15 um long. Its energy, delays, output transition times and pin
+capacitance are estimated here by hand at tt_025C_1v80 (tt models, 1.8 V, 25 C) and
+load 1, and each estimate is compared with the extracted cell in the comparison run of
+section 7. Those figures are the row ``extracted`` of
+``doc/sizing_inv_1_extracted.csv``, written from ``bench/inv_compare.sp``, which places
+``build/extracted/ag12t_inv_1.spice`` in the benches of ``bench/inv_sizing.sp``. In that
+bench A is driven by hdx_inv_1 (the kit's sky130_fd_sc_hd__inv_1 extracted from its own
+layout, with a 0.65 um nfet and a 1.00 um pfet) on its own supply ``vdrv``, and Y drives
+4 fF (``cload``) and one hdx_inv_1 input. A toggles once per 10 ns cycle.
 
-6.1 Energy
-^^^^^^^^^^
+Every comparison is given as estimate / simulated. A factor of 2 in either figure is
+caught when this ratio lies within a factor of 1.41 (the square root of 2) of 1, because
+the factor would then move it outside that band.
 
-Each cycle charges node A once from ``vdrv`` and node Y once from VPWR, so the energy is
-(C_A + C_Y) V^2 with V = 1.8 V. The capacitances are estimated from the parameters of the
-kit's continuous models (``models_fet.spice``). The gate term is Cox W Leff, with Leff
-from ``dlc``. The overlap term is (``cgso`` + ``cf``) W on each side, and an overlap
-between two nodes that swing in opposite directions is counted twice. The junction terms
-use ``cjs``, ``cjsws`` and ``cjswgs`` with the drain areas of the bench, averaged over
-the swing. The wiring capacitors ``cwire`` are added to A and Y as they stand in the
-bench. The pfet at 1.10 um falls in a different model bin from the one at 0.90 um, but
-the two bins carry the same capacitance parameters.
+The files read are listed in the following table. The PDK files are in
+``$PDK_ROOT/sky130A/libs.tech/combined/continuous``.
 
-The model values used are given in the following table.
+=====================================  ====================================================
+file                                   used for
+=====================================  ====================================================
+``bench/inv_sizing.sp``                definitions of the figures, ``cload``, the supplies
+                                       of driver, cell and receiver
+``bench/inv_compare.sp``               the comparison run with the extracted cell
+``build/extracted/ag12t_inv_1.spice``  devices X0 and X1 (w, ad, pd), wiring Cw0 to Cw14
+``build/kitref/hdx_cells.spice``       hdx_inv_1 devices X0 and X1 (w, ad, pd), wiring
+                                       Cw0 to Cw14
+``doc/sizing_inv_1_extracted.csv``     simulated figures, rows ``extracted`` and
+                                       ``sky130_fd_sc_hd__inv_1`` at tt_025C_1v80, load 1
+``models_fet.spice``                   bins ``nshort_model.40``, ``phighvt_model.40`` and
+                                       ``phighvt_model.32``
+``parameters_fet_tt.spice``            ``sw_tox_lv_corner``, ``sw_nsd_pw_cj``,
+                                       ``sw_psd_nw_cj``
+``models_global.spice``                ``sw_tox_lv_nom``, ``sw_func_tox_lv_ratio``,
+                                       ``sw_func_nsd_pw_cj``, ``sw_func_psd_nw_cj``
+=====================================  ====================================================
 
-=====================  ================  ====================
-parameter              nfet_01v8         pfet_01v8_hvt
-=====================  ================  ====================
-Cox (fF/um2)           8.32              8.16
-Leff for C (um)        0.130             0.155
-overlap (fF/um)        0.246             0.071
-drain junction (fF)    0.306             0.485
-=====================  ================  ====================
+The benches set ``.option scale=1e-6``, so every width, area and perimeter is in microns.
+The nfets of 0.60 um (ag12t_inv_1) and 0.65 um (hdx_inv_1) fall in bin
+``nshort_model.40`` of ``sky130_fd_pr__nfet_01v8`` (L from 0.15 to below 0.18 um, W from
+0.55 to below 1.0 um). The 0.85 um pfet falls in ``phighvt_model.40`` of
+``sky130_fd_pr__pfet_01v8_hvt`` with the same ranges, and the 1.00 um pfet of hdx_inv_1
+in ``phighvt_model.32`` (W from 1.0 to below 3.0 um). The two pfet bins carry the same
+capacitance parameters. At tt ``sw_tox_lv`` (``sw_tox_lv_corner`` plus
+``sw_tox_lv_mc``, which is 0) equals ``sw_tox_lv_nom`` (4.148E-9 m), so
+``sw_func_tox_lv_ratio`` is 1. ``sw_nsd_pw_cj`` is 1.35E-3, so ``sw_func_nsd_pw_cj`` is 1,
+and ``sw_psd_nw_cj`` is 7.408E-4, so ``sw_func_psd_nw_cj`` is 7.408E-4 / 7.3802E-4 =
+1.00377. The last factor multiplies the three pfet junction coefficients.
 
-The capacitances at the chosen point are added up in the following table. Each total is
-taken before its terms are rounded.
+The parameters used are given in the following table as written in the bins, before the
+switch functions are applied.
+
+=================  =====================  =====================================
+parameter          nshort_model.40        phighvt_model.40 and phighvt_model.32
+=================  =====================  =====================================
+toxe (m)           4.148E-9               4.23E-9
+epsrox             3.9                    3.9
+dlc (m)            9.87908E-9             -2.56E-9
+dwc (m)            0                      0
+cgso, cgdo (F/m)   2.449068E-10           5.93202E-11
+cf (F/m)           1.4067E-12             1.2E-11
+cgsl, cgdl (F/m)   0                      7.513892E-12
+cgbo (F/m)         1E-13                  0
+cjs (F/m2)         1.35E-3                7.433E-4
+mjs                0.44                   0.34629
+pbs (V)            0.729                  0.6587
+cjsws (F/m)        3.67354204E-11         9.2435E-11
+mjsws              9E-4                   0.26859
+pbsws (V)          0.2                    0.7418
+cjswgs (F/m)       2.38232788E-10         2.4701E-10
+mjswgs             0.8                    0.70393
+pbswgs (V)         0.95578                1.3925
+tcj, tcjsw (1/K)   7.92E-4, 1E-5          1.2407E-3, 0
+tcjswg (1/K)       0                      2E-12
+tpb, tpbsw (V/K)   1.2287E-3, 0           1.9551E-3, 1.4242E-4
+tpbswg (V/K)       0                      0
+tnom (C)           30                     30
+capmod, permod     2, 1                   2, 1
+=================  =====================  =====================================
+
+The gate capacitance per area is Cox = epsrox eps0 / toxe, and the length for capacitance
+is L - 2 dlc. With ``dwc`` = 0 the width for capacitance and for the junctions is the
+drawn width. The overlap on each side is (cgso + cf) W, which is how BSIM4 forms it. The
+derived values are given in the following table.
+
+=====================================  =========  =============
+quantity                               nfet_01v8  pfet_01v8_hvt
+=====================================  =========  =============
+Cox (fF/um2)                           8.325      8.163
+length for capacitance (um)            0.13024    0.15512
+overlap per side, cgso + cf (fF/um)    0.24631    0.07132
+=====================================  =========  =============
+
+The drain junction is taken from the area term (``cjs``, ``mjs``, ``pbs``), the sidewall
+away from the gate (``cjsws``, ``mjsws``, ``pbsws``) and the gate-edge sidewall
+(``cjswgs``, ``mjswgs``, ``pbswgs``). The drain has no parameters of its own, so it takes
+the source values. With ``permod`` = 1 the perimeter pd includes the gate edge, so the
+sidewall length is pd - W and the gate edge is W. Each term is the junction charge over a
+reverse bias of 0 to V = 1.8 V divided by V, that is C0 pb ((1 + V/pb)^(1-m) - 1) /
+((1 - m) V). Both drains of an inverter see exactly this swing, the nfet drain against
+its p-well at ground and the pfet drain against its n-well at the supply. The
+coefficients and potentials are moved from tnom = 30 C to 25 C with the ``tcj`` and
+``tpb`` terms, which changes none of them by more than 1.5 %.
+
+The averaged drain junctions of the four devices are given in the following table, in fF.
+
+====================  =====  ========  =======  =====  ========  =========  =======  =======
+device                W      ad (um2)  pd (um)  area   sidewall  gate edge  average  at 0 V
+====================  =====  ========  =======  =====  ========  =========  =======  =======
+ag12t_inv_1 X0 nfet   0.60   0.159     1.73     0.156  0.041     0.090      0.287    0.399
+ag12t_inv_1 X1 pfet   0.85   0.22525   2.23     0.128  0.105     0.153      0.387    0.507
+hdx_inv_1 X0 nfet     0.65   0.169     1.82     0.166  0.043     0.097      0.306    0.426
+hdx_inv_1 X1 pfet     1.00   0.26      2.52     0.148  0.116     0.180      0.444    0.583
+====================  =====  ========  =======  =====  ========  =========  =======  =======
+
+8.1 Energy
+----------
+
+Each cycle charges Y once from VPWR and A once from ``vdrv``, so the energy per cycle is
+C_Y V^2 from VPWR and C_A V^2 from ``vdrv``, with V = 1.8 V. A capacitor from a switching
+node to a supply or to ground draws C V per cycle from the supply of the cell that drives
+the node. A capacitor between two nodes that swing in opposite directions (the A and Y of
+one cell) draws 2 C V, so it is counted twice. The gate term is Cox W Leff with the length
+for capacitance, and the wiring is the capacitors Cw of the two extracted netlists. In
+both cells Cw0 to Cw3 join A to VGND, VNB, VPB and VPWR, Cw4 joins A to Y, and Cw8, Cw11,
+Cw13 and Cw14 join Y to VGND, VNB, VPB and VPWR.
+
+C_Y holds the load, the input of the receiver and the output of ag12t_inv_1, as in the
+following table.
 
 ==========================================================  ========
-term                                                        C (fF)
+term on Y                                                   C (fF)
 ==========================================================  ========
-A, ag12t_inv_1 gate, Cox W Leff                             2.098
-A, ag12t_inv_1 overlap to the rails                         0.239
-A, ag12t_inv_1 overlap to Y, counted twice                  0.477
-A, driver overlap to its input, counted twice               0.463
-A, wiring (``cwire``)                                       0.480
-**C_A**                                                     **3.756**
-Y, load capacitor                                           4.000
-Y, receiver input (gate 1.971, overlaps 0.231 and 0.463)    2.665
-Y, ag12t_inv_1 drain junctions                              0.791
-Y, ag12t_inv_1 overlap to A, counted twice                  0.477
-Y, wiring (``cwire``)                                       0.480
-**C_Y**                                                     **8.414**
+``cload``                                                   4.000
+receiver hdx_inv_1, nfet gate, Cox W Leff (W 0.65)          0.705
+receiver hdx_inv_1, pfet gate, Cox W Leff (W 1.00)          1.266
+receiver overlaps to its rails                              0.231
+receiver overlaps to its output, counted twice              0.463
+receiver wiring Cw0 to Cw3                                  0.272
+receiver wiring Cw4, counted twice                          0.095
+ag12t_inv_1 nfet drain junction                             0.287
+ag12t_inv_1 pfet drain junction                             0.387
+ag12t_inv_1 overlaps to A, counted twice                    0.417
+ag12t_inv_1 wiring Cw8, Cw11, Cw13, Cw14                    0.345
+ag12t_inv_1 wiring Cw4, counted twice                       0.128
+**C_Y**                                                     **8.596**
 ==========================================================  ========
 
-The estimate and the simulation are compared in the following table.
+C_A holds the input of ag12t_inv_1 and the output of the driver, with its own drain
+junctions and the wiring of its Y in hdx_inv_1, as in the following table.
 
-===========  ===========  ================  ============
-supply       hand (fJ)    simulated (fJ)    hand / sim
-===========  ===========  ================  ============
-``vdrv``     12.17        11.53             1.06
-VPWR         27.26        26.77             1.02
-total        39.43        38.29             1.03
-===========  ===========  ================  ============
-
-The total agrees within 3.0 %. The agreement required is a factor of 1.3, which an
-error of 2 in either figure would exceed.
-
-6.2 Delay
-^^^^^^^^^
-
-The delay is estimated as 0.69 R C_Y with R = 0.75 V / Ion, where V is the 1.8 V supply.
-Ion is the drain current of a lone device at the chosen width with Vgs and Vds of 1.8 V
-in magnitude, which the bench prints for every point (296.2 uA for the nfet and 147.7 uA
-for the pfet). The estimate assumes a step at A, while the bench applies a 35 ps ramp,
-which adds to both simulated edges.
+==========================================================  ========
+term on A                                                   C (fF)
+==========================================================  ========
+ag12t_inv_1 nfet gate, Cox W Leff (W 0.60)                  0.651
+ag12t_inv_1 pfet gate, Cox W Leff (W 0.85)                  1.076
+ag12t_inv_1 overlaps to the rails                           0.208
+ag12t_inv_1 overlaps to Y, counted twice                    0.417
+ag12t_inv_1 wiring Cw0 to Cw3                               0.357
+ag12t_inv_1 wiring Cw4, counted twice                       0.128
+driver hdx_inv_1 nfet drain junction                        0.306
+driver hdx_inv_1 pfet drain junction                        0.444
+driver overlaps to its input, counted twice                 0.463
+driver wiring Cw8, Cw11, Cw13, Cw14                         0.341
+driver wiring Cw4, counted twice                            0.095
+**C_A**                                                     **4.486**
+==========================================================  ========
 
 The estimates are compared with the simulation in the following table.
 
-=======  ========  ===========  ================  ===============
-edge     R (kΩ)    hand (ps)    simulated (ps)    sim / hand
-=======  ========  ===========  ================  ===============
-tpf      4.56      26.5         43.05             1.63
-tpr      9.14      53.1         65.00             1.22
-=======  ========  ===========  ================  ===============
-
-Both edges agree within the required factor of 2. The falling edge is the further off
-because the ramp at A is a larger share of the faster edge. With the edges swapped, tpr
-would be 2.46 times its estimate.
-
-7. Limits of the sweep
-----------------------
-
-The sweep judges the schematic with estimated drain areas and wiring against the kit's
-bare schematic, and its grid is coarse.
-
-7.1 Extracted cell
-^^^^^^^^^^^^^^^^^^
-
-The layout of ag12t_inv_1 is drawn at the chosen point. The bench
-``bench/inv_extracted.sp`` runs three copies of the sizing bench side by side at
-tt_025C_1v80, with the same driver, load and measures: the swept schematic fixed at the
-chosen point with ``cwire``, the netlist extracted from the layout, and the kit's inv_1.
-The extraction carries 0.42 fF from A and 0.45 fF from Y to the other nodes, 0.066 fF of
-it between A and Y. With that capacitance counted twice, A carries 0.49 fF and Y 0.51 fF,
-against 0.48 fF each in the bench. The extracted drain diffusion reaches 0.265 um beyond
-the gate.
-
-The three netlists are compared in the following table. The last column is the ratio of
-the extracted cell to the kit's cell.
-
-==========================  ============  ============  ============  ==========
-figure                      schematic     extracted     kit inv_1     ext / kit
-==========================  ============  ============  ============  ==========
-tpr (ps)                    65.00         65.51         61.92         1.058
-tpf (ps)                    43.05         43.32         36.84         1.176
-mean delay (ps)             54.03         54.41         49.38         1.102
-input slew (ps)             34.96         34.65         29.41
-energy per cycle (fJ)       38.294        38.387        32.884        1.167
-from VPWR (fJ)              26.768        26.857        23.402
-from ``vdrv`` (fJ)          11.526        11.530        9.482
-==========================  ============  ============  ============  ==========
-
-The schematic figures repeat those of the sweep at the precision of the table. The
-extracted cell is at most 0.8 % slower than the schematic on either edge, and its energy
-is 0.09 fJ (0.24 %) higher, so the schematic with ``cwire`` agrees with the extraction in
-energy. The extracted cell meets the bound at tt with its falling edge at 1.176. The
-committed bench runs at tt_025C_1v80 only, so the extracted cell has no figures at
-ss_100C_1v60, where the schematic reaches 1.176.
-
-The run is given in the following table.
-
-===============  ==========================================================
-item             value
-===============  ==========================================================
-extraction       ``signoff extract signoff/ag12t.toml ag12t_inv_1``
-netlist          ``build/extracted/ag12t_inv_1.spice``
-command          ``OMP_NUM_THREADS=1 ngspice -b bench/inv_extracted.sp``, from the project root
-simulator        ngspice-45, one thread
-date             2026-12-19, 21:16 UTC
-===============  ==========================================================
-
-7.2 Kit reference
-^^^^^^^^^^^^^^^^^
-
-The kit's cell is simulated from its schematic, without diffusion areas or wiring, so it
-is not compared with ag12t_inv_1 on equal terms. The extracted cell draws 5.50 fJ
-(16.7 %) more than the kit's cell. The method of section 6.1 gives 33.23 fJ for the
-kit's bench (C_A = 3.128 fF, C_Y = 7.128 fF, 1.01 times the simulated figure), which is
-6.20 fJ below ag12t_inv_1. Of this, 3.11 fJ comes from the 0.96 fF of wiring and 2.56 fJ
-from the 0.791 fF of drain junctions, both of which the kit's schematic leaves out. The
-remaining 0.53 fJ is due to the pfet being 0.10 um wider. The bench therefore accounts for
-about 91 % of the gap, or about 5.0 fJ (15 % of the kit's energy), and the cell itself
-for about 0.5 fJ (1.4 %).
-
-The delay ratios carry the same bias. By the estimate of section 6.2, the falling edge,
-whose nfet has the kit's width, is slower than the kit's by the ratio of the loads on Y
-(8.41 to 7.13 fF, or 1.18), against 1.169 simulated. Without the wiring and junctions
-the load on Y would be 7.14 fF, so nearly all of the falling-edge ratio that sets the
-chosen point comes from the bench.
-
-7.3 Grid
-^^^^^^^^
-
-At Wn = 0.65 um the rising edge rules out Wp = 0.90 um (1.241 at ss), and the falling
-edge rules out Wp = 1.30 um (1.218 at ss). At Wp = 1.10 um the falling edge rules out
-Wn = 0.52 um (1.380 at ss). A point with Wp between 0.90 and 1.10 um could save up to
-1.2 fJ. Wn above 1.00 um and Wp above 1.50 um are not swept, because the energy rises
-with either width over the whole grid.
-
-8. Latch and clock gate design
-------------------------------
-
-ag12t_dlxtp_1 is a D latch that is transparent while GATE is high. Its 14 devices form
-a GATE inverter, a D inverter, a transmission gate, a storage inverter, a clocked
-feedback inverter and an output inverter. ag12t_dlclkp_1 is a latch-based clock gate.
-Its 18 devices form a CLK inverter, a GATE inverter, a transmission gate that is open
-while CLK is low, the E inverter, a clocked feedback inverter, a NAND of CLK and E, and an
-output inverter, so GCLK is CLK AND E. The topology is fixed by the schematics in
-``cells/``, and only the widths are chosen here. ag12t_dlxtp_1 is drawn in 11 sites
-(5.06 x 4.08 um, 20.64 um2) and ag12t_dlclkp_1 in 12 sites (5.52 x 4.08 um, 22.52 um2).
-
-Every device is a single finger of sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8_hvt
-with L = 0.15 um. Widths run from 0.42 um up to 1.2 um for an nfet and 1.6 um for a
-pfet. A point is eligible when the cell works at ss_100C_1v60 and each of its delays,
-edge by edge, is at most 1.2 times that of the kit's cell in the same bench and run, at
-tt_025C_1v80 and at ss_100C_1v60. Among eligible points the least energy per cycle at
-tt_025C_1v80 is chosen, and a tie goes to the smaller total device width. The margin of
-a point is 1.2 less its worst ratio over both corners and every edge.
-
-The swept widths and the devices that carry them are given in the following table, with
-the widths of the drawn cells in um. A swept width applies to the nfet and the pfet alike.
-
-==========  ===========================  =====  =================================  =====
-width       ag12t_dlxtp_1                drawn  ag12t_dlclkp_1                     drawn
-==========  ===========================  =====  =================================  =====
-wclk        XMGN, XMGP, XMTN, XMTP       0.42   XMCN, XMCP, XMTN, XMTP             0.42
-wdata       XMDN, XMDP                   0.80
-wnand                                           XMNN1, XMNN2, XMNP1, XMNP2         0.75
-wn_out      XMQN                         0.60   XMQN                               0.50
-wp_out      XMQP                         0.42   XMQP                               0.70
-wkeep       XMSN, XMSP, XMFN1, XMFN2,    0.42   XMDN, XMDP, XMEN, XMEP, XMFN1,     0.42
-            XMFP1, XMFP2                        XMFN2, XMFP1, XMFP2
-==========  ===========================  =====  =================================  =====
-
-9. Latch and clock gate bench
------------------------------
-
-The benches are ``bench/dlxtp_sizing.sp`` and ``bench/dlclkp_sizing.sp``. Each input is
-driven by a kit inv_1 on the supply ``vdrv``, whose energy is counted, from an ideal pulse
-with 50 ps edges. The output drives 4 fF and the input of a kit inv_1 on a supply that is
-not counted. The kit's cell runs in a copy of the bench inside the same simulation, and
-its subcircuit is read from the kit's ``sky130_fd_sc_hd.spice`` at run time.
-
-The swept cell carries the junctions and the wiring of the drawn cell. A diffusion end
-with a contact reaches 0.26 um beyond the gate, against 0.265 um in the extraction. A
-terminal on a diffusion shared by two gates takes half the drawn gap between them and a
-single gate edge. The half gaps are read from the areas of the extracted devices, and
-the present drawings keep those of the previous ones. They are given in the following
-table in um.
-
-==============  ===============================================  ==========
-cell            terminal                                         half gap
-==============  ===============================================  ==========
-ag12t_dlxtp_1   M (``sdm``), KN (``sdkn``)                       0.14
-ag12t_dlxtp_1   KP (``sdkp``)                                    0.185
-ag12t_dlclkp_1  GN (``sdgn``)                                    0.14
-ag12t_dlclkp_1  M (``sdm``)                                      0.285
-ag12t_dlclkp_1  KN and KP (``sdk``)                              0.105
-ag12t_dlclkp_1  NK and the pfet side of NG (``sdnand``)          0.15
-==============  ===============================================  ==========
-
-The wiring capacitors are copied from the extraction of the drawn cells, less those
-between two supply or bias nets, and are the same at every point of the sweep. They are
-52 capacitors of 4.19 fF in all for ag12t_dlxtp_1 and 59 of 4.91 fF for ag12t_dlclkp_1.
-The kit's schematic carries neither junctions nor wiring, so the comparison is
-conservative for the ag12t cells.
-
-The wiring on each switching net of ag12t_dlxtp_1 is given in the following table in fF,
-for the previous drawing (wn_out = 0.65 um) and the present one. A capacitor between two
-nets is counted in both, so the nets add up to more than the total.
-
-=======  ================  ===============
-net      previous drawing  present drawing
-=======  ================  ===============
-GATE     0.677             0.677
-GN       0.703             0.703
-D        0.560             0.560
-DN       1.065             1.065
-M        0.884             0.881
-MB       1.146             1.145
-Q        0.228             0.205
-total    4.211             4.192
-=======  ================  ===============
-
-The same figures for ag12t_dlclkp_1 are given in the following table. Its previous
-drawing had wnand = 0.90 um and wn_out = wp_out = 1.00 um.
-
-=======  ================  ===============
-net      previous drawing  present drawing
-=======  ================  ===============
-CLK      1.187             1.176
-CN       1.183             1.182
-GATE     0.278             0.278
-GN       0.343             0.343
-M        0.572             0.572
-E        1.640             1.652
-NG       0.663             0.637
-GCLK     0.380             0.318
-total    4.973             4.908
-=======  ================  ===============
-
-The bench conditions are given in the following table.
-
-=====================  =============================================================
-condition              value
-=====================  =============================================================
-corners                tt_025C_1v80 (tt, 1.8 V, 25 C), ss_100C_1v60 (ss, 1.6 V, 100 C)
-clock                  100 MHz, high for the first half of each cycle
-dlxtp_1 activity       GATE every cycle, D toggles every other cycle (one rise in 4)
-dlclkp_1 activity      CLK every cycle, GATE held high, then held low
-load                   4 fF plus one sky130_fd_sc_hd__inv_1
-driver                 sky130_fd_sc_hd__inv_1 on ``vdrv``, ideal source edges 50 ps
-dlxtp_1 energy window  cycles 1 to 8 (9.8 to 89.8 ns)
-dlclkp_1 windows       cycles 1 and 2 with GATE high, 4 and 5 with GATE low
-time step              at most 10 ps, device bypass on
-=====================  =============================================================
-
-The figures are defined as follows.
-
-* Delays run from the 50 % crossing of the input to the 50 % crossing of the output. For
-  ag12t_dlxtp_1, tgr and tgf are GATE rising to Q rising and falling after D changed
-  while the latch was opaque, and tdr and tdf are D rising and falling to Q while it is
-  transparent. For ag12t_dlclkp_1, tcr and tcf are CLK rising and falling to GCLK.
-* The energy per cycle is the charge drawn from VPWR and ``vdrv`` over the window, times
-  the supply voltage, divided by the number of cycles.
-* A cell works when its output lies within 10 % of the expected rail from 1.25 ns after
-  each edge that moves it until the next such edge, and every delay finds its crossing.
-  The stimulus makes the latch hold. D of ag12t_dlxtp_1 changes twice while the latch is
-  opaque, and GATE of ag12t_dlclkp_1 falls once and rises once while CLK is high. Three
-  gated cycles follow the fall. The kit's cell must pass the same check, or the run
-  fails.
-
-Device bypass moves the figures by about 0.1 %, and steps of at most 10 ps move a delay
-by less than 1 % against steps of 1 ps, so the sweep does not tell apart two points whose
-energies differ by less than 0.1 %. Near the least points, the runs of sections 10.2 and
-11.2 with 1 ps steps and bypass off raised every energy by 0.04 to 0.16 fJ (at most
-0.24 %) and lowered every margin by up to 0.004. The order of the points by energy was
-kept, but one point of ag12t_dlclkp_1 with a margin of 0.000 in the sweep fell past the
-bound.
-
-10. ag12t_dlxtp_1
------------------
-
-10.1 Sweep
-^^^^^^^^^^
-
-The sweep covers wdata from 0.70 to 1.00 um in steps of 0.05 um and wn_out at 0.42, 0.50,
-0.55, 0.60, 0.65, 0.70, 0.75 and 0.84 um, with wclk and wp_out at 0.42 um, 56 points in
-all. An earlier sweep on a coarser grid, with the wiring of an earlier drawing, found
-that a wider clock path costs about 2.9 fJ a cycle and that a wider output pfet raises
-the worst ratio, so both stay at the least width. Every point works at both corners,
-with Q never further than 0.5 % of the supply from its rail, and 35 points meet the
-delay bound.
-
-The falling edge from D sets the worst ratio at every point, and ss_100C_1v60 is always
-the stricter corner. Q falls when M is pulled up by the D inverter's pfet through the
-transmission gate and the output nfet then discharges Q, so tdf needs both wdata and
-wn_out. The worst ratio of the two corners is given in the following table, with the
-energy per cycle at tt_025C_1v80 in fJ in parentheses. An asterisk marks an eligible
-point.
-
-=======  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
-wdata    wn_out 0.42     0.50            0.55            0.60            0.65            0.70            0.75            0.84
-=======  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
-0.70     1.376 (36.41)   1.308 (36.57)   1.278 (36.66)   1.254 (36.76)   1.236 (36.85)   1.223 (36.95)   1.214 (37.04)   1.201 (37.21)
-0.75     1.338 (36.58)   1.272 (36.74)   1.242 (36.84)   1.218 (36.94)   1.201 (37.03)   1.188 (37.12)*  1.178 (37.22)*  1.166 (37.39)*
-0.80     1.307 (36.75)   1.241 (36.91)   1.212 (37.01)   1.188 (37.10)*  1.171 (37.20)*  1.158 (37.29)*  1.148 (37.38)*  1.136 (37.55)*
-0.85     1.280 (36.92)   1.215 (37.08)   1.186 (37.18)*  1.163 (37.27)*  1.146 (37.36)*  1.133 (37.46)*  1.123 (37.55)*  1.111 (37.72)*
-0.90     1.257 (37.09)   1.193 (37.25)*  1.164 (37.34)*  1.141 (37.44)*  1.124 (37.53)*  1.111 (37.63)*  1.102 (37.72)*  1.089 (37.89)*
-0.95     1.237 (37.26)   1.173 (37.42)*  1.145 (37.51)*  1.122 (37.60)*  1.105 (37.70)*  1.093 (37.79)*  1.083 (37.89)*  1.071 (38.06)*
-1.00     1.220 (37.42)   1.157 (37.58)*  1.129 (37.68)*  1.105 (37.77)*  1.089 (37.87)*  1.076 (37.96)*  1.067 (38.06)*  1.054 (38.22)*
-=======  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
-
-Near the bound, a step of 0.05 um in wdata costs about 0.17 fJ and lowers the worst ratio
-by 0.025 to 0.030, and a step in wn_out costs about 0.09 fJ and lowers it by 0.017 to
-0.024. The cheapest eligible points therefore lie along a diagonal of the table.
-
-10.2 Chosen point and drawn point
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-The chosen point is wclk = 0.42, wdata = 0.80, wn_out = 0.60 and wp_out = 0.42 um, at
-37.100 fJ a cycle. Its worst ratio is 1.188 (tdf at ss_100C_1v60), a margin of 0.012.
-The cell is drawn at this point.
-
-The previous drawing had wn_out = 0.65 um, a point taken from a run with the wiring of
-the drawing before it. With the wiring of its own extraction, the sweep chose
-wn_out = 0.60 um instead, and the cell was redrawn there. The redraw takes 0.023 fF of
-wiring from Q and less than 0.005 fF from each other net. Against the sweep with the
-previous wiring, every worst ratio falls by at most 0.002 and every energy by 0.010 to
-0.019 fJ, and the same 35 points are eligible. The previous widths now take 37.195 fJ,
-0.095 fJ (0.26 %) more than the drawn point, with a margin of 0.029.
-
-The next point, wdata = 0.75 um and wn_out = 0.70 um, is only 0.022 fJ (0.06 %) dearer
-with the same margin at the precision of the table, which the sweep does not resolve. The
-twelve points with wdata from 0.75 to 0.85 um and wn_out from 0.55 to 0.70 um were run
-again at both corners with steps of at most 1 ps and bypass off. That run picks the
-drawn point as well, at 37.152 fJ with a margin of 0.009, and places the next point
-0.014 fJ (0.04 %) above it with a margin of 0.009. The margin of the drawn point is
-about the 1 % by which the sweep's time step can move a delay.
-
-The drawn point, the next point and the kit's cell are compared in the following table.
-The area applies to the drawn cell.
-
-=============================  ================  ================  =========================
-figure                         drawn point       next point        sky130_fd_sc_hd__dlxtp_1
-=============================  ================  ================  =========================
-wdata, wn_out (um)             0.80, 0.60        0.75, 0.70
-area (um2)                     20.64                               15.01 (5.52 x 2.72)
-tt tgr, tgf (ps)               203.82, 173.04    208.51, 170.10    237.03, 178.83
-tt tdr, tdf (ps)               213.75, 194.79    218.60, 193.72    260.21, 165.92
-ss tgr, tgf (ps)               334.38, 295.18    343.00, 291.91    376.32, 296.92
-ss tdr, tdf (ps)               350.71, 323.69    359.69, 323.64    404.65, 272.49
-worst ratio, tt and ss         1.174, 1.188      1.168, 1.188      1.000, 1.000
-margin                         0.012             0.012
-tt slew at GATE, D (ps)        41.21, 38.86      41.07, 37.16      23.98, 24.89
-tt energy per cycle (fJ)       37.100            37.122            34.972
-tt from VPWR, vdrv (fJ)        22.791, 14.309    22.923, 14.199    26.357, 8.615
-ss energy per cycle (fJ)       29.600            29.611            27.469
-tt energy, no wiring (fJ)      28.570
-=============================  ================  ================  =========================
-
-The last row comes from the sweep deck at the drawn point with the wiring capacitors
-removed (``kwire`` = 0). The wiring of the drawn cell accounts for 8.53 fJ of the
-37.10 fJ, about half of it on GATE and GN, which switch every cycle. The D and GATE
-inputs also load the drivers more than the kit's cell does, so ``vdrv`` supplies 1.66
-times the energy that it supplies to the kit's cell.
-
-11. ag12t_dlclkp_1
-------------------
-
-11.1 Sweep
-^^^^^^^^^^
-
-The sweep covers wnand from 0.70 to 0.85 um and wp_out from 0.65 to 0.80 um, each in
-steps of 0.05 um, and wn_out at 0.42, 0.45, 0.50 and 0.55 um, with wclk at 0.42 um, 64
-points in all. Every point works at both corners, and GCLK stays within 0.1 % of the
-supply from its rails. Of the 64 points, 20 meet the delay bound.
-
-GCLK rises when NG is pulled down through the NAND's two series nfets and the output pfet
-pulls GCLK up. It falls when NG is pulled up through the NAND's CLK pfet and the output
-nfet pulls GCLK down. The worst ratio is set by tcf at ss_100C_1v60 at 44 points and by
-tcr at tt_025C_1v80 at the other 20. A wider output pfet speeds tcr but loads NG, which
-slows tcf, and each pair of wnand and wn_out therefore has a best wp_out. The worst ratio
-of the two corners is given in the following table, with the energy per cycle with GATE
-high at tt_025C_1v80 in fJ in parentheses. An asterisk marks an eligible point.
-
-=====  ======  ==============  ==============  ==============  ==============
-wnand  wn_out  wp_out 0.65     0.70            0.75            0.80
-=====  ======  ==============  ==============  ==============  ==============
-0.70   0.42    1.279 (64.27)   1.293 (64.59)   1.307 (64.91)   1.320 (65.20)
-0.70   0.45    1.245 (64.51)   1.258 (64.84)   1.272 (65.15)   1.285 (65.45)
-0.70   0.50    1.251 (64.94)   1.214 (65.25)   1.226 (65.56)   1.239 (65.88)
-0.70   0.55    1.264 (65.36)   1.214 (65.68)   1.192 (65.97)*  1.205 (66.27)
-0.75   0.42    1.252 (64.97)   1.265 (65.30)   1.278 (65.62)   1.291 (65.92)
-0.75   0.45    1.224 (65.24)   1.230 (65.55)   1.243 (65.86)   1.255 (66.17)
-0.75   0.50    1.236 (65.65)   1.188 (65.97)*  1.197 (66.29)*  1.209 (66.60)
-0.75   0.55    1.249 (66.09)   1.200 (66.40)*  1.163 (66.70)*  1.174 (67.00)*
-0.80   0.42    1.230 (65.69)   1.242 (66.02)   1.255 (66.34)   1.267 (66.64)
-0.80   0.45    1.213 (65.96)   1.207 (66.26)   1.219 (66.57)   1.231 (66.90)
-0.80   0.50    1.225 (66.38)   1.176 (66.69)*  1.173 (67.00)*  1.185 (67.32)*
-0.80   0.55    1.237 (66.81)   1.187 (67.11)*  1.145 (67.43)*  1.150 (67.73)*
-0.85   0.42    1.211 (66.40)   1.223 (66.72)   1.235 (67.03)   1.247 (67.34)
-0.85   0.45    1.203 (66.65)   1.188 (66.97)*  1.199 (67.28)*  1.211 (67.60)
-0.85   0.50    1.215 (67.08)   1.166 (67.40)*  1.153 (67.71)*  1.164 (68.03)*
-0.85   0.55    1.227 (67.51)   1.177 (67.82)*  1.135 (68.14)*  1.129 (68.44)*
-=====  ======  ==============  ==============  ==============  ==============
-
-The edge at CLK takes 66 to 70 ps at tt_025C_1v80 against 37 ps for the kit's cell,
-because CLK drives the clock inverter, the pass gate, the feedback and the NAND. The
-energy with GATE low runs from 27.80 to 28.83 fJ.
-
-11.2 Chosen point and drawn point
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-The chosen point is wclk = 0.42, wnand = 0.75, wn_out = 0.50 and wp_out = 0.70 um, at
-65.966 fJ a cycle with GATE high. CLK rising at tt_025C_1v80 sets its worst ratio
-(1.188), a margin of 0.012. The cell is drawn at this point, which was also the least
-point with the wiring of the previous drawing (66.308 fJ, margin 0.003).
-
-The next point, wnand = 0.70, wn_out = 0.55 and wp_out = 0.75 um, is only 0.007 fJ
-(0.01 %) dearer with a margin of 0.008, which the sweep does not resolve. The eight points
-with wnand 0.70 and 0.75 um, wn_out 0.50 and 0.55 um and wp_out 0.70 and 0.75 um were run
-again at both corners with steps of at most 1 ps and bypass off. That run picks the drawn
-point as well, at 66.112 fJ with a margin of 0.009, and places the next point 0.013 fJ
-above it with a margin of 0.007.
-
-The drawn point, the next point and the kit's cell are compared in the following table.
-The area applies to the drawn cell.
-
-=============================  ================  ================  =========================
-figure                         drawn point       next point        sky130_fd_sc_hd__dlclkp_1
-=============================  ================  ================  =========================
-wnand, wn_out, wp_out (um)     0.75, 0.50, 0.70  0.70, 0.55, 0.75
-area (um2)                     22.52                               17.52 (6.44 x 2.72)
-tt tcr, tcf (ps)               138.61, 107.71    136.89, 109.38    116.71, 94.50
-ss tcr, tcf (ps)               210.31, 168.71    207.88, 169.73    185.31, 142.38
-worst ratio, tt and ss         1.188, 1.185      1.173, 1.192      1.000, 1.000
-margin                         0.012             0.008
-tt slew at CLK, GATE (ps)      67.53, 26.35      66.24, 26.35      36.83, 24.36
-tt energy, GATE high (fJ)      65.966            65.973            58.563
-tt from VPWR, vdrv (fJ)        45.858, 20.108    46.292, 19.682    47.150, 11.413
-tt energy, GATE low (fJ)       28.141            27.853            24.301
-ss energy, GATE high (fJ)      52.610            52.614            45.864
-ss energy, GATE low (fJ)       22.669            22.400            19.040
-tt energy, no wiring (fJ)      53.765, 19.108
-=============================  ================  ================  =========================
-
-The last row gives both energies from the sweep deck at the drawn point with the wiring
-capacitors removed. The wiring of the drawn cell accounts for 12.20 fJ with GATE high and
-9.03 fJ with GATE low, mostly on CLK and CN. The load of CLK also makes ``vdrv`` supply
-1.76 times the energy that it supplies to the kit's cell.
-
-12. Latch and clock gate run
-----------------------------
-
-The figures of sections 10 and 11 come from the runs given in the following table. The
-script is the one that sweeps ag12t_inv_1, and the two corners of a cell run side by
-side, one thread each.
-
-=============  =======================================================  =======================================================
-item           ag12t_dlxtp_1                                            ag12t_dlclkp_1
-=============  =======================================================  =======================================================
-extraction     ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1``     ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1 ag12t_dlclkp_1``
-command        ``tclsh bench/sizing.tcl ag12t_dlxtp_1``                 ``tclsh bench/sizing.tcl ag12t_dlxtp_1 ag12t_dlclkp_1``
-simulator      ngspice-45                                               ngspice-45
-run folders    ``build/sizing/dlxtp_1/<corner>``                        ``build/sizing/dlclkp_1/<corner>``
-sweep table    ``doc/sizing_dlxtp_1.csv``                               ``doc/sizing_dlclkp_1.csv``
-written        2026-12-20, 00:02 UTC                                    2026-12-19, 23:43 UTC
-wall time      164 s on 2 cores                                         213 s on 2 cores
-=============  =======================================================  =======================================================
-
-The further runs of sections 10.2, 11.2 and 13 were made with the same simulator, one
-thread each and at most two at a time, on the day of the sweep of each cell. They use
-copies of the sweep decks with the grid, the ``tran`` line, the bypass option or
-``kwire`` changed, a single-edge bench that holds the swept subcircuit of each deck, and
-a copy of ``bench/latch_extracted.sp`` with the corner lines of ss_100C_1v60. These decks
-are not committed.
-
-13. Latch and clock gate checks
--------------------------------
-
-13.1 Energy
-^^^^^^^^^^^
-
-The energy per cycle at tt_025C_1v80 of each drawn point is estimated as the sum of
-a C V^2 over the switching nodes, where a is the number of rises per cycle. Gate and
-overlap terms use the model values of section 6.1. Junctions use the area, isolated
-sidewall and gate-edge sidewall terms of the model, each averaged over a 0 to 1.8 V
-swing, on the drain and source areas and perimeters of the bench, half gaps included.
-The wiring capacitors are taken from the bench. A capacitor between the input and
-output of an inverter is counted twice, and every other capacitor once at each end. The
-inner nodes of the feedback stacks and short-circuit current are left out.
-
-The junction values used are given in the following table.
-
-=================================  ============  ==============
-parameter                          nfet_01v8     pfet_01v8_hvt
-=================================  ============  ==============
-area, ``cjs`` (fF/um2)             1.350         0.746
-isolated sidewall, ``cjsws``       0.037         0.093
-(fF/um)
-gate edge, ``cjswgs`` (fF/um)      0.238         0.248
-=================================  ============  ==============
-
-The node terms of ag12t_dlxtp_1 at its drawn point are given in the following table.
-GATE and D include the overlap of the kit driver (0.46 fF), and Q includes the 4 fF load
-and the receiver (2.67 fF).
-
-=======  ========  ========  ==========
-node     C (fF)    a         E (fJ)
-=======  ========  ========  ==========
-GATE     3.90      1         12.63
-GN       2.75      1         8.93
-D        3.70      0.25      3.00
-DN       2.89      0.25      2.34
-M        4.93      0.25      3.99
-MB       3.21      0.25      2.60
-Q        7.75      0.25      6.28
-=======  ========  ========  ==========
-
-The node terms of ag12t_dlclkp_1 at its drawn point with GATE high are given in the
-following table. The latch nodes do not switch while GATE is held.
-
-=======  ========  ========  ==========
-node     C (fF)    a         E (fJ)
-=======  ========  ========  ==========
-CLK      7.03      1         22.78
-CN       3.34      1         10.84
-NG       4.02      1         13.02
-GCLK     7.96      1         25.78
-=======  ========  ========  ==========
-
-The estimates and the simulation are compared in the following table. The terms of the
-input pins are drawn from ``vdrv`` and the rest from VPWR.
-
-=======================  ===========  ================  ==========
-figure                   hand (fJ)    simulated (fJ)    ratio
-=======================  ===========  ================  ==========
-dlxtp_1 from ``vdrv``    15.63        14.31             1.09
-dlxtp_1 from VPWR        24.13        22.79             1.06
-dlxtp_1 total            39.76        37.10             1.07
-dlclkp_1 from ``vdrv``   22.78        20.11             1.13
-dlclkp_1 from VPWR       49.64        45.86             1.08
-dlclkp_1 total           72.41        65.97             1.10
-=======================  ===========  ================  ==========
-
-The estimates lie 6 to 13 % above the simulation. An error of 2 in the window, the
-cycle count or a supply would show as a ratio near 0.5 or 2.
-
-13.2 Delay
-^^^^^^^^^^
-
-One delay of each drawn point is simulated again in a second bench with a single edge.
-It holds the swept subcircuit with the same drivers, load, junctions and wiring, runs
-with steps of at most 1 ps and no bypass, and finds the 50 % crossings by linear
-interpolation of the written waveforms instead of an ngspice measure. For
-ag12t_dlxtp_1, GATE is held high and D falls once (tdf). For ag12t_dlclkp_1, GATE is
-held high and CLK rises once (tcr). These are the edges that set the bound at
-tt_025C_1v80.
-
-The second simulation and the sweep are compared in the following table. The last
-column shows the ratio that a swapped edge would give.
-
-==========  ===========  ===============  ========  ==================
-delay       sweep (ps)   second (ps)      ratio     against other edge
-==========  ===========  ===============  ========  ==================
-tdf         194.79       194.52           0.999     0.910 (tdr)
-tcr         138.61       138.52           0.999     1.286 (tcf)
-==========  ===========  ===============  ========  ==================
-
-Both delays agree within 0.2 %, well inside the distance to the other edge and to a
-factor of 2.
-
-13.3 Extracted cells
-^^^^^^^^^^^^^^^^^^^^
-
-The bench ``bench/latch_extracted.sp`` runs, at tt_025C_1v80, three copies of each
-sizing bench side by side with the same drivers, load, stimulus and measures: the swept
-schematic fixed at the drawn point, the netlist extracted from the layout, and the kit's
-cell. The time step and bypass are those of the sweep. The extracted netlists hold the
-same wiring capacitors as the decks, together with the supply and bias capacitors that
-the decks leave out.
-
-The three netlists of ag12t_dlxtp_1 are compared in the following table. The last column
-is the ratio of the extracted cell to the kit's cell.
-
-==========================  ============  ============  ============  ==========
-figure                      schematic     extracted     kit           ext / kit
-==========================  ============  ============  ============  ==========
-tgr (ps)                    203.82        203.93        237.03        0.860
-tgf (ps)                    173.04        173.09        178.83        0.968
-tdr (ps)                    213.75        213.91        260.21        0.822
-tdf (ps)                    194.79        195.01        165.92        1.175
-slew at GATE, D (ps)        41.21, 38.86  41.20, 38.86  23.98, 24.89
-energy per cycle (fJ)       37.103        37.141        34.972        1.062
-from VPWR (fJ)              22.794        22.831        26.357
-from ``vdrv`` (fJ)          14.310        14.310        8.615
-==========================  ============  ============  ============  ==========
-
-The three netlists of ag12t_dlclkp_1 are compared in the following table.
-
-==========================  ============  ============  ============  ==========
-figure                      schematic     extracted     kit           ext / kit
-==========================  ============  ============  ============  ==========
-tcr (ps)                    138.61        138.71        116.68        1.189
-tcf (ps)                    107.71        107.80        94.50         1.141
-slew at CLK, GATE (ps)      67.53, 26.35  67.54, 26.35  36.82, 24.36
-energy, GATE high (fJ)      65.963        66.021        58.558        1.127
-from VPWR (fJ)              45.855        45.913        47.146
-from ``vdrv`` (fJ)          20.108        20.108        11.412
-energy, GATE low (fJ)       28.133        28.198        24.299        1.160
-==========================  ============  ============  ============  ==========
-
-Every bench works, with the outputs within 0.5 % of the supply from their rails. The
-schematic figures repeat those of the sweep at the drawn points within 0.01 ps and
-0.01 fJ. The extracted cells are at most 0.12 % slower than the schematic on any edge and
-draw at most 0.23 % more energy, so the decks agree with the drawn cells. Every delay of
-the extracted cells is within the bound at tt_025C_1v80, the worst being tcr of
-ag12t_dlclkp_1 at 1.189.
-
-A copy of the bench with the corner lines set to ss_100C_1v60 gives a worst ratio of
-1.189 for ag12t_dlxtp_1 (tdf) and 1.186 for ag12t_dlclkp_1 (tcf) on the extracted cells,
-again at most 0.12 % slower than the schematic.
-
-The runs are given in the following table. Both are made with
-``OMP_NUM_THREADS=1 ngspice -b bench/latch_extracted.sp`` from the project root, with
-ngspice-45 on one thread.
-
-=============  =======================================================  =======================================================
-item           ag12t_dlxtp_1                                            ag12t_dlclkp_1
-=============  =======================================================  =======================================================
-extraction     ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1``     ``signoff extract signoff/ag12t.toml ag12t_dlxtp_1 ag12t_dlclkp_1``
-netlist        ``build/extracted/ag12t_dlxtp_1.spice``                  ``build/extracted/ag12t_dlclkp_1.spice``
-date           2026-12-20, 00:03 UTC                                    2026-12-19, 23:44 UTC
-=============  =======================================================  =======================================================
-
-The figures of ag12t_dlclkp_1 come from the run made before the width and wiring of
-ag12t_dlxtp_1 were changed in the bench. The present bench repeats them within 0.01 ps
-and 0.05 fJ, the largest change being the schematic with GATE low at 28.176 fJ. Because
-the two cells share the time steps of one simulation, a change to one cell moves the
-bypassed figures of the other. With bypass off, both versions of the bench give the
-figures of ag12t_dlclkp_1 within 0.001 fJ of each other.
-
-14. Limits of the latch and clock gate sweeps
----------------------------------------------
-
-The junctions and wiring of the decks are those of the cells as drawn, and they stay the
-same at every point of the sweep. Both cells are drawn at their chosen points, and the
-figures of every other point hold only as far as its wiring would match that of the
-drawn widths. The committed extracted bench runs at tt_025C_1v80 only.
-
-Both drawn cells sit close to the bound. Each has a margin of 0.012 in the sweep, which
-falls to 0.009 with 1 ps steps, and the extraction takes about 0.001 more. Added wiring
-on the nets that set tdf or tcr and tcf will narrow the margins further.
-
-The chosen points lie inside the grid in wdata, wnand, wn_out and wp_out. wclk of both
-cells and wp_out of ag12t_dlxtp_1 are held at 0.42 um, the least width. wdata of
-ag12t_dlxtp_1 gives the D inverter's nfet and pfet the same width, although only the
-pfet sets tdf.
-
-The kit's cells are simulated from their schematics, without junctions or wiring.
-Without wiring, the drawn ag12t_dlxtp_1 draws 18 % less energy than the kit's cell, and
-the drawn ag12t_dlclkp_1 draws 8 % less with GATE high and 21 % less with GATE low. Most
-of the difference in sections 10.2 and 11.2 is therefore the wiring of the 12-track
-layouts.
+=========  ======  =============  ==============  ===================
+supply     C (fF)  estimate (fJ)  simulated (fJ)  estimate/simulated
+=========  ======  =============  ==============  ===================
+VPWR       8.596   27.851         27.102 (epwr)   1.028
+``vdrv``   4.486   14.536         13.433 (edrv)   1.082
+total      13.082  42.387         40.536          1.046
+=========  ======  =============  ==============  ===================
+
+Both supplies agree within 9 %, so a factor of 2 in either figure would be caught. The
+energy per cycle is the same whichever edge comes first, so it cannot show an exchange
+of the edges. An exchange of the two supplies would be caught, because the VPWR estimate
+over the ``vdrv`` figure is 2.073 and the ``vdrv`` estimate over the VPWR figure is 0.536.
+
+The short-circuit charge, which flows from a supply to ground while both devices of a
+cell conduct, is not estimated, because it depends on the input ramp and on both device
+currents through the transition. It adds to both simulated figures. The bias-dependent
+pfet overlap (``cgdl``, at most 0.006 fF in ag12t_inv_1 and 0.008 fF in hdx_inv_1) and
+the nfet gate-to-bulk overlap (``cgbo`` times the length, 1.3E-5 fF) are left out. The
+gate term overstates an inverter input by about a quarter (8.4). With the simulated pin
+capacitances in place of the hand terms for the two inputs (2.423 fF for hdx_inv_1 from
+the kit row of the same file, 2.308 fF for ag12t_inv_1), C_Y is 7.987 fF and C_A is
+3.957 fF, and both supplies come out at 0.95 of the simulation (25.878 fJ and 12.822 fJ).
+The hand method does not resolve the remaining 4.5 %.
+
+8.2 Delay
+---------
+
+The delay of each edge is estimated as 0.69 R C_Y with R = 0.75 V / Ion and V = 1.8 V,
+and C_Y is the 8.596 fF of 8.1. Ion is the printed drain current of a lone device at the
+width of the cell with Vgs and Vds of 1.8 V in magnitude, 114.0 uA for the pfet (``idp``)
+on the rising edge and 269.4 uA for the nfet (``idn``) on the falling edge. The estimate
+assumes a step at A, while the bench applies the output of the driver, a ramp of 39.99 ps
+(10 to 90 %).
+
+The estimates are compared with the simulation in the following table. The swapped
+columns set the estimate of the other edge against the same simulated figure.
+
+=====  ======  ======  =============  ==============  ==========  =============  ==========
+edge   Ion     R       estimate (ps)  simulated (ps)  estimate/   swapped        swapped/
+       (uA)    (kΩ)                                   simulated   estimate (ps)  simulated
+=====  ======  ======  =============  ==============  ==========  =============  ==========
+tpr    114.0   11.842  70.24          83.06           0.846       29.72          0.358
+tpf    269.4   5.011   29.72          48.51           0.613       70.24          1.448
+=====  ======  ======  =============  ==============  ==========  =============  ==========
+
+Both estimates fall short of the simulation, by 12.82 ps on the rising and 18.79 ps on the
+falling edge, which is 0.32 and 0.47 of the ramp at A. The falling edge is the further off
+because the ramp is the larger share of the faster edge. The rising delay lies within the
+1.41 band, so a factor of 2 in tpr would be caught. The falling delay does not, so tpf
+alone catches a factor of 2 only when the simulated figure is too large (the ratio would
+fall to 0.31) and not when it is too small (the ratio would rise to 1.23). An exchange of
+the edges is caught. It gives ratios of 0.358 and 1.448, and the estimated tpr / tpf
+(idn / idp = 2.363) would become 0.423 against the simulated 1.712.
+
+8.3 Output transition
+---------------------
+
+The 10 to 90 % transition time of Y is estimated as 2.2 R C_Y with the R of 8.2 and the
+C_Y of 8.1. A floor is given with it, the time in which a device that delivered its full
+Ion over the whole swing would move Y by 80 % of 1.8 V (0.8 C_Y V / Ion). The device
+delivers less than Ion over most of the swing, so the simulated figure should lie above
+the floor.
+
+The estimates are compared with the simulation in the following table, with the swapped
+columns formed as in 8.2.
+
+=====  ======  ==========  =============  ==============  ==========  =============  ==========
+edge   R       floor (ps)  estimate (ps)  simulated (ps)  estimate/   swapped        swapped/
+       (kΩ)                                               simulated   estimate (ps)  simulated
+=====  ======  ==========  =============  ==============  ==========  =============  ==========
+orise  11.842  108.58      223.95         143.36          1.562       94.77          0.661
+ofall  5.011   45.95       94.77          59.48           1.593       223.95         3.765
+=====  ======  ==========  =============  ==============  ==========  =============  ==========
+
+Both estimates are high by about the same factor, so the ratio alone misses a factor of 2
+when the simulated figure is too large (the ratio would fall to 0.78 and 0.80). The
+simulated times lie between the floor and the estimate on both edges, at 1.32 and 1.29
+times the floor. A factor of 2 in either direction would move them outside that range on
+both edges (to 0.66 and 0.65 of the floor, or to 1.28 and 1.25 times the estimate), so
+the pair of bounds catches it. A factor of 2 on one edge only would also move the
+simulated orise / ofall from 2.410 to 4.82 or 1.21. An exchange of the edges is caught.
+It gives ratios of 0.661 and 3.765, and the estimated orise / ofall, 2.363, which agrees
+with the simulated 2.410 within 2 %, would become 0.423.
+
+8.4 Pin capacitance
+-------------------
+
+The capacitance of A is estimated as the gate term of both devices, their overlaps to the
+rails, their overlaps to Y counted twice and the wiring of the cell on A, in which Cw4
+(A to Y) is also counted twice. In the ``cpin`` bench A is driven by an ideal 50 ps ramp
+and Y carries 4 fF alone, so Y swings fully against A and the count of two holds. The
+terms are given in the following table.
+
+==========================================================  ========
+term on A                                                   C (fF)
+==========================================================  ========
+nfet gate, Cox W Leff (W 0.60)                              0.651
+pfet gate, Cox W Leff (W 0.85)                              1.076
+overlaps to the rails                                       0.208
+overlaps to Y, counted twice                                0.417
+wiring Cw0 to Cw3                                           0.357
+wiring Cw4, counted twice                                   0.128
+**estimate**                                                **2.837**
+simulated (``cpin``)                                        2.308
+estimate/simulated                                          1.229
+==========================================================  ========
+
+The estimate is 23 % high and lies within the 1.41 band, so a factor of 2 would be caught
+(the ratio would move to 0.61 or 2.46). ``cpin`` is defined over both edges together, so
+it cannot show an exchange of the edges. The same terms give 3.032 fF for the input of
+hdx_inv_1 against 2.423 fF simulated in the kit row of the same file (ratio 1.251), so
+the method overstates an inverter input by about a quarter in both cells. The bias
+dependence of the gate charge is not estimated, because no single model parameter gives
+it. It covers depletion below threshold and the charge-centroid correction of
+``capmod`` = 2 (``acde``, ``moin``), and both keep the gate charge below Cox W Leff V.
+The bias-dependent pfet overlap (``cgdl``, at most 0.006 fF) is left out.
+
+8.5 Summary
+-----------
+
+The four checks are summarised in the following table.
+
+======================  ========  =========  ==================  ===========================
+figure                  estimate  simulated  estimate/simulated  factor of 2 caught
+======================  ========  =========  ==================  ===========================
+energy, VPWR (fJ)       27.851    27.102     1.028               yes
+energy, ``vdrv`` (fJ)   14.536    13.433     1.082               yes
+energy, total (fJ)      42.387    40.536     1.046               yes
+tpr (ps)                70.24     83.06      0.846               yes
+tpf (ps)                29.72     48.51      0.613               only a simulated figure
+                                                                 too large
+orise (ps)              223.95    143.36     1.562               with the floor
+ofall (ps)              94.77     59.48      1.593               with the floor
+cpin (fF)               2.837     2.308      1.229               yes
+======================  ========  =========  ==================  ===========================
+
+An exchange of the rising and falling edges is caught on both the delays and the
+transition times, and does not apply to the energy or to ``cpin``.
+
+9. Runs
+=======
+
+The figures of this datasheet come from the runs given in the following table, all with
+ngspice-45, one thread a process, on the netlists of ``tclsh bench/kit_ref.tcl`` and
+``signoff extract signoff/ag12t.toml``.
+
+===================  ===================================================  ===================  ========
+run                  command                                              written (UTC)        wall (s)
+===================  ===================================================  ===================  ========
+kit reference cells  ``tclsh bench/kit_ref.tcl``                          2026-12-20 03:48:36
+inv_1 sweep          ``tclsh bench/sizing.tcl ag12t_inv_1``               2026-12-20 04:00:45  229.8
+inv_1 comparison     ``tclsh bench/sizing.tcl --compare ag12t_inv_1``     2026-12-20 04:03:13  36.4
+dlclkp_1 sweep       ``tclsh bench/sizing.tcl ag12t_dlclkp_1``            2026-12-20 05:04:56  1018.2
+dlclkp_1 comparison  ``tclsh bench/sizing.tcl --compare ag12t_dlclkp_1``  2026-12-20 05:09:40  74.9
+dlxtp_1 refused      ``tclsh bench/sizing.tcl --compare ag12t_dlxtp_1``   2026-12-20 06:30:30  49.5
+dlxtp_1 sweep        ``tclsh bench/sizing.tcl --jobs 6 ag12t_dlxtp_1``    2026-12-20 07:05:34  346.9
+dlxtp_1 comparison   ``tclsh bench/sizing.tcl --compare ag12t_dlxtp_1``   2026-12-20 07:07:42  50.7
+===================  ===================================================  ===================  ========
+
+The sweeps of ag12t_inv_1 and ag12t_dlclkp_1 ran with two workers (one a corner) and that
+of ag12t_dlxtp_1 with six (three shares of ``wpullup`` a corner), while other runs shared
+the machine, so the wall times are not a measure of the decks. The refused run is that of
+section 7, with the cell drawn at ``wn_out`` = 0.55 um.
+
+The sweep tables (``doc/sizing_<cell>.csv``) hold every figure of every point at both
+corners and both loads, marked eligible or chosen. The comparison tables
+(``doc/sizing_<cell>_extracted.csv``) hold the schematic, the extracted cell and the kit's
+cell at each corner and load.
+
+10. Limits
+==========
+
+The wiring and junctions of each sweep are those of the cell as drawn at its chosen
+point, and they are applied unchanged at every point of the grid. A point far from the
+drawn one would be drawn with other wiring.
+
+Only the widths of sections 5.1 and 6 are swept. The storage and feedback devices stay at
+0.42 um in both latches, and so do the GATE inverter of the clock gate and the nfets of
+the skewed inverters of ag12t_dlxtp_1.
+
+The latch decks take steps of at most 10 ps with bypass on. A ratio within 0.01 of the
+bound is near the resolution of the sweep, and ag12t_dlxtp_1 meets it with 0.004 to
+spare on tdf at tt_025C_1v80 and load 1, as swept and as extracted. ag12t_inv_1 and
+ag12t_dlclkp_1 keep 0.025 and 0.054.
+
+The hand calculation covers ag12t_inv_1 alone, one point for each kind of figure. The
+latches' figures of the same kinds come from the same measures in the same decks.
+
+ag12t_dlxtp_1 takes 13 sites (24.40 um2 against 15.01 um2 for the kit's latch). The three
+inverters on its right side, with a step between the QN and output devices, set that
+width. A floorplan that moves the data inverter into the latch strips might save sites,
+and has not been tried.
+
+Setup, hold and the least pulse width are not part of the sizing. They belong to the
+characterisation of the cells.
