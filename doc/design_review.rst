@@ -250,3 +250,9 @@ whole run         3000        188.1
 The run ended in ``GAUGE PASS`` on ag12t, ``GAUGE FINDINGS 753`` on the kit's 437 cells,
 ``SIGNOFF OPEN`` with every failing item on an open row and all eight damaged copies
 caught, and ``PENDING-CHECK PASS 92 rows``.
+
+Since that run, a step ``kit-ref`` (bound 60 s) extracts the kit's reference cells before
+the tests, which now run the sizing benches at two loads. On a fresh clone of commit
+``4812303``, held to two cores with an empty HOME on 2026-12-20, on a host with a 2.0 GHz
+Xeon, ``kit-ref`` took 6.5 s and ``tests`` 98.0 s, and ``gauge-kit`` ran past its bound
+of 240 s (220.1 s when run again alone). The bounds add up to 35 minutes.

@@ -53,8 +53,8 @@ Two commands do all the work:
 
 ```
 make gauge       # the gauge on every ag12t cell and its committed LEF
-make test        # unit tests, rebuild, gauge on ag12t and on the kit, signoff run,
-                 # and the check of the open items
+make test        # the kit's reference cells, unit tests, rebuild, gauge on ag12t and
+                 # on the kit, signoff run, and the check of the open items
 ```
 
 `.ci/run` installs what it uses and calls `make test`. `make signoff` rebuilds the layouts
