@@ -338,7 +338,14 @@ proc bench_run {cell deck_name changes} {
     if {$altered eq $deck} {
         error "the changes left $deck_name as it was"
     }
-    set text [sizing::corner_deck $altered $deck_name tt 1.8 25]
+
+    # Only the verdicts are judged here, so steps of up to 40 ps serve and
+    # keep the two runs short.
+    set coarse [string map {{tran 0.5p $&tend 0 10p} {tran 5p $&tend 0 40p}} $altered]
+    if {$coarse eq $altered} {
+        error "$deck_name has no tran line to coarsen"
+    }
+    set text [sizing::corner_deck $coarse $deck_name tt 1.8 25]
     set text [sizing::root_includes $text $deck_name $::root]
 
     set folder [file join $::root build tests sizing_latch [file rootname $deck_name]]
