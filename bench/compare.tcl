@@ -16,22 +16,10 @@ if {[llength $cells] == 0} {
 set failed 0
 foreach cell $cells {
     if {[catch {
-        set spec [sizing::spec $cell]
-        set deck_name [dict get $spec deck]
-        set table_name [dict get $spec table]
-        set schematic_name cells/$cell/$cell.spice
-        set deck [sizing::read_text [file join $root $deck_name]]
-        set schematic [sizing::read_text [file join $root $schematic_name]]
-        set chosen [sizing::chosen_of_table [sizing::read_text [file join $root $table_name]] \
-            $table_name $cell]
-        sizing::check_topology $deck $deck_name $schematic $schematic_name $cell
-        sizing::check_widths $deck $deck_name $schematic $schematic_name $cell $chosen
-        set text [sizing::compare_deck $deck $deck_name $cell $chosen $table_name]
-        set out [regsub {_sizing\.sp$} $deck_name {_compare.sp}]
-        set channel [open [file join $root $out] w]
-        puts -nonewline $channel $text
-        close $channel
-        puts "wrote $out at $chosen"
+        set comparison [sizing::comparison $root $cell]
+        sizing::write_text [file join $root [dict get $comparison name]] \
+            [dict get $comparison text]
+        puts "wrote [dict get $comparison name] at [dict get $comparison chosen]"
     } message]} {
         puts stderr "compare: $cell: $message"
         set failed 1

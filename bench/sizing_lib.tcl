@@ -36,6 +36,7 @@ namespace eval ::sizing {
             energies {epwr edrv energy}
             currents {idn idp}
             deck_ok  1
+            refused  {}
         }
         ag12t_dlxtp_1 {
             deck     bench/dlxtp_sizing.sp
@@ -70,6 +71,7 @@ namespace eval ::sizing {
             energies {epwr edrv energy epwr_low edrv_low energy_low}
             currents {}
             deck_ok  0
+            refused  {}
         }
     }
 }
@@ -84,11 +86,7 @@ proc ::sizing::spec {cell} {
 
 # Points refused after extraction, key to reason
 proc ::sizing::refused {cell} {
-    set spec [spec $cell]
-    if {![dict exists $spec refused]} {
-        return {}
-    }
-    dict get $spec refused
+    dict get [spec $cell] refused
 }
 
 proc ::sizing::axes {cell} {
@@ -206,11 +204,34 @@ proc ::sizing::corner_deck {text source lib vsup temp} {
     return [join $lines \n]
 }
 
+# The deck with one width list set to the given widths
+proc ::sizing::set_widths {deck source axis widths} {
+    set pattern "(?n)^(\\s*set\\s+${axis}list\\s*=\\s*)\\(.*\\)\\s*$"
+    if {[regsub $pattern $deck "\\1( $widths )" deck] != 1} {
+        error "$source: no '${axis}list' line"
+    }
+    return $deck
+}
+
+# The deck cut to one point, given as axis and width pairs
+proc ::sizing::at_point {deck source point} {
+    foreach {axis width} $point {
+        set deck [set_widths $deck $source $axis $width]
+    }
+    return $deck
+}
+
 proc ::sizing::read_text {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     return $text
+}
+
+proc ::sizing::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 # Lines of a deck with each continuation joined to the line above
@@ -608,22 +629,6 @@ proc ::sizing::eligible {tt ss tt_kit ss_kit {cell ag12t_inv_1}} {
     return 1
 }
 
-# Worst ratio of a point over its loads at one corner, blank if it fails
-proc ::sizing::point_worst {point kit cell} {
-    set worst 0.0
-    foreach load [loads $cell] {
-        set record [dict get $point $load]
-        if {[dict get $record ok] != 1} {
-            return ""
-        }
-        set ratio [worst_ratio $record [dict get $kit $load] $cell]
-        if {$ratio > $worst} {
-            set worst $ratio
-        }
-    }
-    return $worst
-}
-
 proc ::sizing::total_width {key cell} {
     set total 0.0
     foreach count [dict values [dict get [spec $cell] axes]] width [split $key /] {
@@ -802,7 +807,9 @@ proc ::sizing::table_rows {tt_run ss_run chosen} {
             [corner_fields $tt $tt $cell] [corner_fields $ss $ss $cell] [list "" "" ""]]
     }
 
-    dict for {key tt} [dict get $tt_run points] {
+    # Points in grid order, whichever order the workers printed them
+    foreach key [lsort -dictionary [dict keys [dict get $tt_run points]]] {
+        set tt [dict get $tt_run points $key]
         set ss [dict get $ss_run points $key]
         set widths {}
         foreach width [split $key /] {
@@ -956,6 +963,27 @@ proc ::sizing::check_widths {deck deck_source schematic schematic_source cell ch
     return [dict size $drawn]
 }
 
+proc ::sizing::compare_name {deck_name} {
+    regsub {_sizing\.sp$} $deck_name {_compare.sp}
+}
+
+# Sweep deck, chosen point and comparison deck of one cell, once the
+# schematic is shown to be drawn at the chosen point
+proc ::sizing::comparison {root cell} {
+    set spec [spec $cell]
+    set deck_name [dict get $spec deck]
+    set table_name [dict get $spec table]
+    set schematic_name cells/$cell/$cell.spice
+    set deck [read_text [file join $root $deck_name]]
+    set schematic [read_text [file join $root $schematic_name]]
+    set chosen [chosen_of_table [read_text [file join $root $table_name]] $table_name $cell]
+    check_topology $deck $deck_name $schematic $schematic_name $cell
+    check_widths $deck $deck_name $schematic $schematic_name $cell $chosen
+    dict create deck $deck deck_name $deck_name table_name $table_name chosen $chosen \
+        name [compare_name $deck_name] \
+        text [compare_deck $deck $deck_name $cell $chosen $table_name]
+}
+
 # The sweep deck with the extracted cell in place of the swept subcircuit,
 # and its grid cut to the chosen point
 proc ::sizing::compare_deck {deck deck_source cell chosen table_source} {
@@ -990,7 +1018,7 @@ proc ::sizing::compare_deck {deck deck_source cell chosen table_source} {
     if {[lindex $lines 1] ne "* [string repeat - 75]" || [lindex $lines 3] ne [lindex $lines 1]} {
         error "$deck_source: no ruled banner under the title line"
     }
-    set name [file tail [regsub {_sizing\.sp$} $deck_source {_compare.sp}]]
+    set name [file tail [compare_name $deck_source]]
     lset lines 0 "$cell as extracted against the extracted $kit"
     lset lines 2 "* $name  extracted $short in the sizing benches"
     set lines [linsert $lines 4 "*" \
@@ -1002,15 +1030,7 @@ proc ::sizing::compare_deck {deck deck_source cell chosen table_source} {
     }
     set lines [linsert $lines [expr {$include + 1}] ".include build/extracted/$cell.spice"]
 
-    # Grid
-    set text [join $lines \n]
-    foreach {axis width} $chosen {
-        set pattern "(?n)^(\\s*set\\s+${axis}list\\s*=\\s*)\\(.*\\)\\s*$"
-        if {[regsub $pattern $text "\\1( $width )" text] != 1} {
-            error "$deck_source: no '${axis}list' line"
-        }
-    }
-    return $text
+    at_point [join $lines \n] $deck_source $chosen
 }
 
 # ---------------------------------------------------------------------------
@@ -1118,9 +1138,7 @@ proc ::sizing::split_deck {deck source cell parts} {
     set decks {}
     for {set first 0} {$first < [llength $values]} {incr first $size} {
         set share [lrange $values $first [expr {$first + $size - 1}]]
-        set pattern "(?n)^(\\s*set\\s+${axis}list\\s*=\\s*)\\(.*\\)\\s*$"
-        regsub $pattern $deck "\\1( $share )" copy
-        lappend decks $copy
+        lappend decks [set_widths $deck $source $axis $share]
     }
     return $decks
 }

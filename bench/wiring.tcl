@@ -22,9 +22,7 @@ foreach cell $argv {
         set netlist [sizing::read_text [file join $root $netlist_name]]
         set text [sizing::replace_wiring $deck $deck_name \
             [sizing::wiring_lines $netlist $netlist_name $cell] $cell]
-        set channel [open [file join $root $deck_name] w]
-        puts -nonewline $channel $text
-        close $channel
+        sizing::write_text [file join $root $deck_name] $text
         puts "wrote the wiring of $netlist_name into $deck_name"
     } message]} {
         puts stderr "wiring: $cell: $message"

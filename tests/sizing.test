@@ -325,6 +325,12 @@ test sizing-9.1 {table marks the chosen point at both loads} -body {
     list [llength $rows] [lindex $rows 1 0] [lindex $rows 2 3] $marked
 } -result {11 sky130_fd_sc_hd__inv_1 4 {{ag12t_inv_1 0.42 0.42 1} {ag12t_inv_1 0.42 0.42 4}}}
 
+test sizing-9.3 {table rows follow the grid, not the printed order} -body {
+    set tt [parse_case order_least_last.out {0.42} {0.42 0.55}]
+    set rows [sizing::table_rows $tt [parse_case order_ss.out {0.42} {0.42 0.55}] 0.4200/0.4200]
+    lmap row [lrange $rows 3 end] {lrange $row 1 3}
+} -result {{0.42 0.42 1} {0.42 0.42 4} {0.42 0.55 1} {0.42 0.55 4}}
+
 test sizing-9.2 {failed point keeps its delays blank} -body {
     set ss [parse_case ss_fail.out {0.42} {0.42 0.55}]
     set fields [sizing::corner_fields [point_of $ss 0.42 0.42] [kit_of $ss]]

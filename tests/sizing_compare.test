@@ -95,7 +95,7 @@ test compare-3.1 {committed comparison decks equal the generator's output} -body
         set deck_name [dict get $spec deck]
         set table_name [dict get $spec table]
         set chosen [sizing::chosen_of_table [tree_text $table_name] $table_name $cell]
-        set name [regsub {_sizing\.sp$} $deck_name {_compare.sp}]
+        set name [sizing::compare_name $deck_name]
         if {[tree_text $name] ne [sizing::compare_deck [tree_text $deck_name] $deck_name \
                 $cell $chosen $table_name]} {
             lappend stale $name

@@ -329,11 +329,12 @@ test latch-6.2 {clock gate table carries both energies} -body {
 proc bench_run {cell deck_name changes} {
     set deck [tree_text bench/$deck_name]
     set grid {}
+    set point {}
     foreach axis [sizing::axes $cell] widths [sizing::grid_of_deck $deck $deck_name $cell] {
-        set first [lindex $widths 0]
-        regsub -line "^(\\s*set\\s+${axis}list\\s*=\\s*)\\(.*\\)\\s*$" $deck "\\1( $first )" deck
-        lappend grid [list $first]
+        lappend point $axis [lindex $widths 0]
+        lappend grid [list [lindex $widths 0]]
     }
+    set deck [sizing::at_point $deck $deck_name $point]
     set altered [string map $changes $deck]
     if {$altered eq $deck} {
         error "the changes left $deck_name as it was"
