@@ -706,22 +706,23 @@ ngspice-45, one thread a process, on the netlists of ``tclsh bench/kit_ref.tcl``
 run                  command                                              written (UTC)        wall (s)
 ===================  ===================================================  ===================  ========
 kit reference cells  ``tclsh bench/kit_ref.tcl``                          2026-12-20 03:48:36
-inv_1 sweep          ``tclsh bench/sizing.tcl ag12t_inv_1``               2026-12-20 04:00:45  229.8
+inv_1 sweep          ``tclsh bench/sizing.tcl --jobs 8 ag12t_inv_1``      2026-12-20 07:44:52  67.9
 inv_1 comparison     ``tclsh bench/sizing.tcl --compare ag12t_inv_1``     2026-12-20 04:03:13  36.4
-dlclkp_1 sweep       ``tclsh bench/sizing.tcl ag12t_dlclkp_1``            2026-12-20 05:04:56  1018.2
+dlclkp_1 sweep       ``tclsh bench/sizing.tcl --jobs 8 ag12t_dlclkp_1``   2026-12-20 07:51:53  420.6
 dlclkp_1 comparison  ``tclsh bench/sizing.tcl --compare ag12t_dlclkp_1``  2026-12-20 05:09:40  74.9
 dlxtp_1 refused      ``tclsh bench/sizing.tcl --compare ag12t_dlxtp_1``   2026-12-20 06:30:30  49.5
-dlxtp_1 sweep        ``tclsh bench/sizing.tcl --jobs 6 ag12t_dlxtp_1``    2026-12-20 07:05:34  346.9
+dlxtp_1 sweep        ``tclsh bench/sizing.tcl --jobs 8 ag12t_dlxtp_1``    2026-12-20 07:59:50  476.4
 dlxtp_1 comparison   ``tclsh bench/sizing.tcl --compare ag12t_dlxtp_1``   2026-12-20 07:07:42  50.7
 ===================  ===================================================  ===================  ========
 
-The sweeps of ag12t_inv_1 and ag12t_dlclkp_1 ran with two workers (one a corner) and that
-of ag12t_dlxtp_1 with six (three shares of ``wpullup`` a corner), while other runs shared
-the machine, so the wall times are not a measure of the decks. The refused run is that of
-section 7, with the cell drawn at ``wn_out`` = 0.55 um.
+Each sweep ran with eight workers, four shares of its longest width list a corner, on a
+host with a 2.0 GHz Xeon. Earlier runs of the same decks with two and six workers, on the
+same netlists, gave every figure of the three tables identical. The comparison runs came
+before the last sweeps, and their sweep-deck rows repeat the sweep tables exactly. The
+refused run is that of section 7, with the cell drawn at ``wn_out`` = 0.55 um.
 
 The sweep tables (``doc/sizing_<cell>.csv``) hold every figure of every point at both
-corners and both loads, marked eligible or chosen. The comparison tables
+corners and both loads, marked eligible, refused or chosen. The comparison tables
 (``doc/sizing_<cell>_extracted.csv``) hold the schematic, the extracted cell and the kit's
 cell at each corner and load.
 

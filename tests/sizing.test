@@ -75,11 +75,12 @@ test sizing-2.3 {built netlists are taken from the project root} -setup {
 } -result {1 {.include $PDK_ROOT/x.spice}}
 
 test sizing-2.4 {a built netlist that is missing fails} -body {
-    sizing::root_includes ".include build/kitref/none.spice" inv_sizing.sp /nonexistent
-} -returnCodes error -match glob -result {inv_sizing.sp: /nonexistent/build/kitref/none.spice is missing*}
+    set root [file join [tcltest::temporaryDirectory] no_root]
+    sizing::root_includes ".include build/kitref/none.spice" inv_sizing.sp $root
+} -returnCodes error -match glob -result {inv_sizing.sp: *no_root/build/kitref/none.spice is missing*}
 
 test sizing-2.5 {a deck without a built netlist fails} -body {
-    sizing::root_includes ".include \$PDK_ROOT/x.spice" inv_sizing.sp /nonexistent
+    sizing::root_includes ".include \$PDK_ROOT/x.spice" inv_sizing.sp [tcltest::temporaryDirectory]
 } -returnCodes error -result {inv_sizing.sp: no .include of a built netlist}
 
 test sizing-2.6 {the sweep deck takes the extracted kit cells} -body {
