@@ -366,9 +366,9 @@ tt_025C_1v80. That run is kept as ``doc/sizing_dlxtp_1_refused_extracted.csv``. 
 cause is the form of the width. With ``ngbehavior=hsa``, which signoff sets for sky130
 and the sizing runs copy, ngspice treats a width written as a number differently from
 the same width written as an expression, as the sweep decks write every width. The
-bench ``bench/width_form.sp``, run in a folder with that ``.spiceinit``, gives the drain
-current of a lone nfet_01v8 at ss_100C_1v60 in both forms, as in the following table.
-Without ``hsa`` both forms give the expression's figure.
+bench ``bench/width_form.sp``, run with ``ngspice -b`` on 2026-12-20 in a folder with that
+``.spiceinit``, gives the drain current of a lone nfet_01v8 at ss_100C_1v60 in both forms,
+as in the following table. Without ``hsa`` both forms give the expression's figure.
 
 =========  ===============  ===================
 W (um)     number (uA)      expression (uA)
@@ -720,6 +720,10 @@ host with a 2.0 GHz Xeon. Earlier runs of the same decks with two and six worker
 same netlists, gave every figure of the three tables identical. The comparison runs came
 before the last sweeps, and their sweep-deck rows repeat the sweep tables exactly. The
 refused run is that of section 7, with the cell drawn at ``wn_out`` = 0.55 um.
+
+The earlier passes quoted in sections 4 to 6 ran on 2026-12-20 with the same command on
+earlier grids, and for ag12t_dlxtp_1 on earlier forms of its deck. Their tables were
+overwritten and are not kept, so their figures stand as reported here and nowhere else.
 
 The sweep tables (``doc/sizing_<cell>.csv``) hold every figure of every point at both
 corners and both loads, marked eligible, refused or chosen. The comparison tables
